@@ -1,0 +1,44 @@
+# Azumo: build what the benches need, test, and sign off.
+#
+#   make        gm/ID tables (build/gmid) and the calibration logic's Verilator library for
+#               d_cosim (build/vl/azumo_cal_cosim.so)
+#   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
+#   make sim    the whole-circuit bench (loop) at tt, printing its figures
+
+NGSPICE    ?= ngspice
+VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
+PYTHON     ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL        := rtl/azumo_cal.sv rtl/azumo_cal_cosim.v
+
+.PHONY: all gmid vl test sim clean
+
+all: gmid vl
+
+gmid: build/gmid/nmos_tt.csv
+
+build/gmid/nmos_tt.csv: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py build --out build/gmid
+
+vl: build/vl/azumo_cal_cosim.so
+
+# vlnggen runs Verilator and g++ in the current folder; it is given a copy of the sources.
+build/vl/azumo_cal_cosim.so: $(RTL)
+	rm -rf build/vl && mkdir -p build/vl
+	cp $(RTL) build/vl/
+	cd build/vl && $(NGSPICE) -b $(abspath $(VLNGGEN)) -- --top-module azumo_cal_cosim \
+	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
+	test -f $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+sim: all
+	signoff sim signoff/azumo.toml loop --corner tt
+
+clean:
+	rm -rf build

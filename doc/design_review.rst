@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work by hand analysis of concrete cases (headroom,
+range, stability and start-up at the worst corner; the logic's sequences; the CPU time of the
+longest run). Each finding below was worked through with the plan's own numbers; the
+architecture carries its fix. A second reading of the plan and the specification added
+cases S1 to S3. The last column names the bench and row of ``signoff/azumo.toml`` that covers
+each case, or the pending row where that test comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The loop's start by ``.ic`` of 20 V on Cm drives 27.8 uA of DC through Rm and Lm: 97x the
+       target current instead of a tenth.
+     - blocker
+     - Normal operating point, then a 100 ps, 2.65 uA current pulse across Cm at t = 0
+       (``bench/resonator.spice``).
+     - bench ``kick``, row ``kick_current`` (28.7 nA +- 5%); ``loop`` prints ``im1_na``.
+   * - R2
+     - Lm and Cm typed rounded put f0 68 ppm high.
+     - serious
+     - Lm and Cm are ``.param`` expressions of f0, Q and Rm.
+     - bench ``res``, row ``res_f0`` (+- 5 ppm).
+   * - R3
+     - A follower conducting only at the crest sits below its DC replica; the trip falls at
+       253-324 mV, above the frozen maximum.
+     - blocker
+     - Both followers in weak inversion at equal W/L, replica at about 6x the sink current;
+       hold node discharged while en is low.
+     - bench ``trip``, row ``trip_sine`` (200 mV +- 8%, all corners); mismatch samples of the
+       trip are part of the pending ``cal`` bench.
+   * - R4
+     - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
+     - serious
+     - sigma(offset) <= 1.7 mV; each follower WL >= 30 um2.
+     - sized in ``cells/azumo_cmp.spice`` and ``cells/azumo_det.spice``; the mismatch run is
+       the pending ``frozen`` row (``cal`` bench).
+   * - R5
+     - A binary degeneration array steps 12-40% a code.
+     - serious
+     - 15 thermometer lines; 15 segments for equal ratio steps of 1/gm + Rs, in the main and
+       the replica arrays.
+     - bench ``tz``, rows ``code_step`` (<= 0.8 dB) and ``code_monotonic``.
+   * - R6
+     - No soft limit; the clip moves 240 mV over the supply range.
+     - blocker
+     - One soft limit at a level set by a current and a resistor ratio; the cascode gate
+       referred to vdd through an RL replica.
+     - bench ``ltz``, row ``sat_drive`` (245 +- 15 mV at every corner).
+   * - R7
+     - The output stack has 40 mV spare at 1.2 V and none at 1.08 V.
+     - serious
+     - RL about 1 kohm with a PMOS source carrying part of the DC; >= 100 mV beyond Vdsat.
+     - bench ``vdsat``, row ``headroom``.
+   * - R8
+     - A PMOS pseudo-resistor at VSG = 0 is 4 Gohm: the main gate can't follow the replica.
+     - blocker
+     - Gate-biased pseudo-resistor of about 1 Mohm; a kit switch precharges the gate while en
+       is low.
+     - bench ``step``, row ``code_step_current`` (3%); bench ``start``, row ``gate_track``
+       (5 mV).
+   * - R9
+     - The frequency is pulled while the oscillation grows: 176 degrees gives -344 ppm.
+     - serious
+     - Code-15 phase 188-198 degrees and the code-15 transimpedance within 2.6 dB over corners.
+     - bench ``loop``, row ``loop_freq``; bench ``tz``, rows ``phase_min``/``phase_max``.
+   * - R10
+     - A restart after en low takes the old peak for the new amplitude.
+     - serious
+     - Hold node discharged while en is low; 512 clocks of blanking; 16 consecutive samples
+       above; increments saturate at 15.
+     - ``rtl/azumo_cal.sv``; the logic bench is pending (``logic_bench``).
+   * - R11
+     - SETTLE can wait forever near the threshold.
+     - serious
+     - Step down only on 16 of 16 above; lock on 8 of 16; a failed SETTLE raises the code.
+     - ``rtl/azumo_cal.sv``; pending ``logic_bench`` and ``frozen``.
+   * - R12
+     - en does nothing while the clock is stopped.
+     - serious
+     - en low asserts the asynchronous reset with rst_n; release is synchronous.
+     - ``rtl/azumo_cal.sv``; pending ``logic_bench`` and ``logic_reset``.
+   * - R13
+     - The TIA's transimpedance is 0.3 dB short at A = 18.
+     - minor
+     - Open-loop gain >= 30, and the j w Rf Cin term kept in the budget.
+     - bench ``tz``, row ``tz_full``.
+   * - S1
+     - One constant-gm bias sets the output stage's current, so its limiting level I*RL
+       follows absolute temperature (190 mV at -40 C, 292 mV at 85 C); cold, code 15 can't
+       reach the trip and the logic never leaves WAIT.
+     - blocker
+     - The output stage's current comes from vbn, a current whose product with an rppd
+       resistance is flat over temperature and supply; the first two stages keep the
+       constant-gm bias.
+     - bench ``ltz``, row ``sat_drive`` at every corner.
+   * - S2
+     - The trip is bisected with a sine, but at lock the detector sees the limited, lopsided
+       wave of the output stage; the model's describing function joined to a sine trip can
+       pass while the real trip sits 35 mV higher.
+     - serious
+     - Bisect the trip with azumo_amp driven into limiting, feeding the transistor detector,
+       and record the fundamental at D as the trip; the cal bench takes that trip.
+     - bench ``triplim``, row ``trip_limited``; the ``cal`` bench that uses it is pending.
+   * - S3
+     - The highest allowed trip (216 mV) can lie above the lowest settled code-15 amplitude:
+       saturated drive is the limit for very large x, not the amplitude at x = 1.7.
+     - serious
+     - Budget the least settled code-15 amplitude at least 3% above the highest trip; the
+       cal bench prints that margin at the 3-sigma trip.
+     - bench ``ltz``, row ``settle_margin`` (>= 223 mV); the margin print of ``cal`` is
+       pending.

@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""Amplitude, frequency, phase, growth, swing and current from ngspice waveforms.
+
+Product code of the Azumo benches. A deck writes its nodes with `wrdata FILE v1 v2 ...`
+(columns: time v1 time v2 ...); a bench's `post` command then calls
+
+    python3 scripts/measure.py loop FILE      figures of the closed loop (growth_pct,
+                                              freq_err_ppm, clk_swing_pct, idd_ma, im1_na)
+    python3 scripts/measure.py ltz FILE I1,I2,..
+                                              large-signal transimpedance of the chain, one
+                                              column a input current amplitude (A, peak)
+    python3 scripts/measure.py settle FILE N TOL
+                                              settle_us: the latest time that any of the N
+                                              columns is more than TOL volts from its end value
+
+and prints `name = number` lines. Every function raises MeasureError on input that it can't
+measure (too few cycles, a missing column, a line that does not parse); the command then
+exits non-zero, so a bench whose waveform can't be measured fails instead of passing.
+
+Conventions: a cycle runs from one rising crossing of the waveform's mean to the next, each
+crossing time interpolated linearly between samples. Amplitude is peak, (max - min) / 2 of a
+cycle. Phase is that of the second waveform's fundamental against the first's, in degrees,
+positive when the second leads, wrapped to (-180, 180].
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+F0_HZ = 17.22e6
+
+
+class MeasureError(Exception):
+    """The waveform can't give the asked figure."""
+
+
+def load(path, columns):
+    """Read a wrdata file of `columns` vectors; returns (time, [values...]) as numpy arrays."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                row = [float(word) for word in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+            if len(row) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(row)} numbers, expected {2 * columns}")
+            rows.append(row)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def crossings(t, x, level=None):
+    """Times of the rising crossings of `level` (default: the mean of x), interpolated."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.shape != x.shape or t.size < 3:
+        raise MeasureError("time and values differ in length or are too short")
+    if level is None:
+        level = float(np.mean(x))
+    below = x[:-1] < level
+    above = x[1:] >= level
+    idx = np.nonzero(below & above)[0]
+    frac = (level - x[idx]) / (x[idx + 1] - x[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def frequency(t, x, last_cycles):
+    """Mean frequency over the last `last_cycles` whole cycles."""
+    edges = crossings(t, x)
+    if len(edges) < last_cycles + 1:
+        raise MeasureError(f"{len(edges) - 1} cycles, need {last_cycles}")
+    span = edges[-1] - edges[-1 - last_cycles]
+    return last_cycles / span
+
+
+def cycle_amplitudes(t, x, level=None):
+    """Peak amplitude (max - min) / 2 of each whole cycle; returns (start times, amplitudes)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    edges = crossings(t, x, level)
+    if len(edges) < 2:
+        raise MeasureError("fewer than one whole cycle")
+    starts, amps = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        sel = (t >= a) & (t <= b)
+        if np.count_nonzero(sel) < 4:
+            raise MeasureError("fewer than 4 samples in a cycle")
+        starts.append(a)
+        amps.append((np.max(x[sel]) - np.min(x[sel])) / 2)
+    return np.array(starts), np.array(amps)
+
+
+def growth_pct(t, x, first, span, width=10):
+    """Envelope growth in % between cycles [first, first + width) and [first + span, ... + width)."""
+    _, amps = cycle_amplitudes(t, x, level=float(np.mean(x[len(x) // 2:])))
+    if len(amps) < first + span + width:
+        raise MeasureError(f"{len(amps)} cycles, need {first + span + width}")
+    early = np.mean(amps[first:first + width])
+    late = np.mean(amps[first + span:first + span + width])
+    if early <= 0:
+        raise MeasureError("zero amplitude at the start")
+    return (late / early - 1) * 100
+
+
+def swing_pct(t, x, vdd, last_cycles, ref=None):
+    """Worst swing of a clock over its last cycles, in % of vdd: the lowest high level less the
+    highest low level (each cycle's max and min). `ref` gives the cycles (default: x itself)."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    edges = crossings(t, x if ref is None else ref, vdd / 2 if ref is None else None)
+    if len(edges) < last_cycles + 1:
+        raise MeasureError(f"{len(edges) - 1} clock cycles, need {last_cycles}")
+    highs, lows = [], []
+    for a, b in zip(edges[-1 - last_cycles:-1], edges[-last_cycles:]):
+        sel = (t >= a) & (t <= b)
+        highs.append(np.max(x[sel]))
+        lows.append(np.min(x[sel]))
+    return (min(highs) - max(lows)) / vdd * 100
+
+
+def mean_over(t, y, t0, t1):
+    """Time average of y from t0 to t1 (trapezoids, on a non-uniform grid)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0}..{t1} outside the run {t[0]}..{t[-1]}")
+    grid = np.linspace(t0, t1, 20001)
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+
+
+def fundamental(t, x, f, t0, t1):
+    """Complex amplitude of x at f over [t0, t1] (a whole number of cycles is best):
+    x ~ Re(A e^{j w t}); |A| is the peak of the fundamental."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0}..{t1} outside the run {t[0]}..{t[-1]}")
+    grid = np.linspace(t0, t1, 40001)
+    xs = np.interp(grid, t, x)
+    xs = xs - np.trapezoid(xs, grid) / (t1 - t0)
+    w = 2 * math.pi * f
+    return 2 * np.trapezoid(xs * np.exp(-1j * w * grid), grid) / (t1 - t0)
+
+
+def phase_deg(t, x, y, f, t0, t1):
+    """Phase of y's fundamental against x's at f, degrees, positive when y leads."""
+    ax = fundamental(t, x, f, t0, t1)
+    ay = fundamental(t, y, f, t0, t1)
+    if abs(ax) == 0 or abs(ay) == 0:
+        raise MeasureError("no fundamental")
+    ph = math.degrees(np.angle(ay / ax))
+    return 180.0 if ph == -180.0 else ph
+
+
+def loop_figures(path, vdd, last_cycles=100):
+    """Figures of the closed-loop bench from its wrdata file of v(d), v(clk), i(vdd), i(motional)."""
+    t, (d, clk, idd, im) = load(path, 4)
+    f = frequency(t, d, last_cycles)
+    edges = crossings(t, d)
+    t_end = edges[-1]
+    t_start = edges[-1 - last_cycles]
+    first = t < t[0] + 1.0 / F0_HZ
+    return {
+        "growth_pct": growth_pct(t, d, first=10, span=400),
+        "freq_err_ppm": (f / F0_HZ - 1) * 1e6,
+        "clk_swing_pct": swing_pct(t, clk, vdd, last_cycles),
+        # The supply source's current is negative when it delivers.
+        "idd_ma": -mean_over(t, idd, t_start, t_end) * 1e3,
+        "d_amp_end_mv": float(np.mean(cycle_amplitudes(t, d)[1][-10:])) * 1e3,
+        "im1_na": float(np.max(np.abs(im[first]))) * 1e9,
+    }
+
+
+RM_OHM = 698e3
+
+
+def ltz_figures(path, currents, cycles=34):
+    """Describing function of the chain: the drive's fundamental for each input current
+    amplitude (the columns of `path`, in the order of `currents`), the settled amplitude where
+    the large-signal transimpedance falls to Rm, and the saturated drive (largest input)."""
+    currents = [float(c) for c in currents]
+    if any(b <= a for a, b in zip(currents, currents[1:])) or currents[0] <= 0:
+        raise MeasureError("input currents must rise and be positive")
+    t, cols = load(path, len(currents))
+    t1 = t[-1]
+    t0 = t1 - cycles / F0_HZ
+    vd = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols]
+    tz = [v / i for v, i in zip(vd, currents)]
+    figures = {}
+    for k, (i, v, z) in enumerate(zip(currents, vd, tz)):
+        figures[f"ltz_vd_mv_{k}"] = v * 1e3
+        figures[f"ltz_dbohm_{k}"] = 20 * math.log10(z)
+    figures["sat_drive_mv"] = vd[-1] * 1e3
+    if tz[0] <= RM_OHM:
+        raise MeasureError(f"the smallest input already gives {tz[0]:.4g} ohm, below Rm")
+    for k in range(1, len(tz)):
+        if tz[k] <= RM_OHM:
+            # Interpolate log(tz) against log(i) to Rm.
+            a, b = math.log(tz[k - 1] / RM_OHM), math.log(tz[k] / RM_OHM)
+            frac = a / (a - b)
+            i_set = math.exp(math.log(currents[k - 1]) + frac * math.log(currents[k] / currents[k - 1]))
+            figures["settled_mv"] = i_set * RM_OHM * 1e3
+            figures["x_small"] = tz[0] / RM_OHM
+            return figures
+    raise MeasureError("the transimpedance stays above Rm at the largest input: no limit found")
+
+
+def settle_time(path, columns, tol):
+    """Latest time at which any column lies more than tol from its final value; the run must
+    end with every column settled for at least its last tenth."""
+    t, cols = load(path, columns)
+    latest = t[0]
+    for k, x in enumerate(cols):
+        out = np.nonzero(np.abs(x - x[-1]) > tol)[0]
+        if out.size:
+            last = t[min(out[-1] + 1, len(t) - 1)]
+            if last > t[0] + 0.9 * (t[-1] - t[0]):
+                raise MeasureError(f"column {k + 1} has not settled by the end of the run")
+            latest = max(latest, last)
+    return latest
+
+
+def main(argv):
+    shapes = {"loop": 3, "ltz": 4, "settle": 5}
+    if len(argv) < 2 or shapes.get(argv[1]) != len(argv):
+        print(__doc__)
+        return 2
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        print("measure: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    path = argv[2]
+    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        if argv[1] == "loop":
+            figures = loop_figures(path, vdd)
+        elif argv[1] == "ltz":
+            figures = ltz_figures(path, argv[3].split(","))
+        else:
+            figures = {"settle_us": settle_time(path, int(argv[3]), float(argv[4])) * 1e6}
+    except MeasureError as err:
+        print(f"measure: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

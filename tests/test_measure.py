@@ -1,0 +1,162 @@
+"""Tests of scripts/measure.py on synthetic waveforms with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+
+F = measure.F0_HZ
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sine(cycles=50, amp=0.2, f=F, phase_deg=0.0, offset=0.6, per_cycle=500, env=None):
+    t = np.arange(int(cycles * per_cycle) + 1) / (f * per_cycle)
+    a = amp if env is None else amp * env(t)
+    return t, offset + a * np.sin(2 * math.pi * f * t + math.radians(phase_deg))
+
+
+def test_frequency_exact_and_sensitive():
+    t, x = sine(cycles=120, f=F * (1 + 100e-6))
+    f = measure.frequency(t, x, 100)
+    assert abs((f / F - 1) * 1e6 - 100) < 1
+    t, x = sine(cycles=120, f=F * (1 - 250e-6))
+    assert abs((measure.frequency(t, x, 100) / F - 1) * 1e6 + 250) < 1
+
+
+def test_frequency_needs_enough_cycles():
+    t, x = sine(cycles=20)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(t, x, 100)
+
+
+def test_amplitude_is_peak_not_peak_to_peak():
+    t, x = sine(amp=0.2)
+    _, amps = measure.cycle_amplitudes(t, x)
+    assert np.all(np.abs(amps - 0.2) < 0.2 * 0.002)
+
+
+def test_phase_sign_and_order():
+    t, x = sine(cycles=20)
+    _, y = sine(cycles=20, phase_deg=-30.0)  # y lags x by 30 degrees
+    end = 20 / F
+    assert measure.phase_deg(t, x, y, F, 0, end) == pytest.approx(-30.0, abs=0.1)
+    assert measure.phase_deg(t, y, x, F, 0, end) == pytest.approx(30.0, abs=0.1)
+    _, z = sine(cycles=20, phase_deg=180.0)
+    assert abs(measure.phase_deg(t, x, z, F, 0, end)) == pytest.approx(180.0, abs=0.1)
+
+
+def test_fundamental_of_a_square_wave():
+    # A square wave of peak 1 has a fundamental of 4/pi.
+    t, x = sine(cycles=20, amp=1.0, offset=0.0)
+    sq = np.sign(x)
+    a = measure.fundamental(t, sq, F, 0, 20 / F)
+    assert abs(a) == pytest.approx(4 / math.pi, rel=0.01)
+
+
+def test_growth_of_a_known_envelope():
+    # e^(t/tau) over 400 cycles: growth = e^(400/(F tau)) - 1.
+    tau = 400 / F / math.log(1.10)  # 10% over 400 cycles
+    t, x = sine(cycles=430, per_cycle=100, env=lambda t: np.exp(t / tau))
+    assert measure.growth_pct(t, x, first=10, span=400) == pytest.approx(10.0, abs=0.3)
+    t, x = sine(cycles=430, per_cycle=100, env=lambda t: np.exp(-t / tau))
+    assert measure.growth_pct(t, x, first=10, span=400) == pytest.approx(100 / 1.10 - 100, abs=0.3)
+
+
+def test_swing_picks_the_worst_cycle_in_both_orders():
+    vdd = 1.2
+    t = np.arange(0, 9 * 500 + 1) / (F * 500)
+    square = (np.sin(2 * math.pi * F * t) > 0).astype(float)
+    for weak_first in (True, False):
+        high = np.full_like(t, vdd)
+        cycle = np.floor(t * F).astype(int)
+        weak = 2 if weak_first else 7  # first or last of the last six cycles
+        high[cycle == weak] = 0.9 * vdd  # one cycle reaches only 90%
+        x = square * high
+        assert measure.swing_pct(t, x, vdd, 6) == pytest.approx(90.0, abs=0.5)
+        assert measure.swing_pct(t, x, vdd, 1) == pytest.approx(90.0 if not weak_first else 100.0, abs=0.5)
+
+
+def test_mean_current():
+    t = np.linspace(0, 1e-6, 1001)
+    y = 1e-3 + 0.5e-3 * np.sin(2 * math.pi * 5e6 * t)
+    assert measure.mean_over(t, y, 0, 1e-6) == pytest.approx(1e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(t, y, 0, 2e-6)
+
+
+def test_load_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "none.txt", 1)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1\n1e-9 nan?\n2e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(bad, 1)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0\n1e-9 2 1e-9\n2e-9 3 2e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(short, 2)
+
+
+def test_loop_figures_on_a_written_case(tmp_path):
+    # A synthetic loop record: D grows 10% over 400 cycles at +50 ppm, a full-swing clock,
+    # 1.1 mA drawn, a first-cycle motional current of 28.7 nA.
+    f = F * (1 + 50e-6)
+    tau = 400 / f / math.log(1.10)
+    t, d = sine(cycles=425, per_cycle=100, f=f, env=lambda t: np.exp(t / tau))
+    clk = 1.2 * (np.sin(2 * math.pi * f * t) > 0)
+    idd = np.full_like(t, -1.1e-3)
+    im = 28.7e-9 * np.sin(2 * math.pi * f * t) * np.exp(t / tau)
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, np.column_stack([t, d, t, clk, t, idd, t, im]))
+    fig = measure.loop_figures(path, 1.2)
+    assert fig["growth_pct"] == pytest.approx(10.0, abs=0.5)
+    assert fig["freq_err_ppm"] == pytest.approx(50.0, abs=2)
+    assert fig["clk_swing_pct"] == pytest.approx(100.0, abs=0.5)
+    assert fig["idd_ma"] == pytest.approx(1.1, rel=1e-3)
+    assert fig["im1_na"] == pytest.approx(28.7, rel=0.02)
+
+
+def test_command_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure.py", "loop", str(tmp_path / "missing.txt")]) == 1
+
+
+def test_ltz_finds_where_the_transimpedance_falls_to_rm(tmp_path):
+    # A tanh limiter: v = 0.245 tanh(i * 1.5 Mohm / 0.245). Its describing function is
+    # 1 - u^2/4 for a small peak u, and falls to 698/1500 of the small-signal value at
+    # u = 2.531, a fundamental of 288.6 mV (found by bisection on the exact describing
+    # function); the log-log interpolation between the columns is good to 3% here.
+    currents = [0.05e-6, 0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1e-6, 2e-6]
+    t = np.arange(0, 60 * 400 + 1) / (F * 400)
+    cols = []
+    for i in currents:
+        u = np.sin(2 * math.pi * F * t) * i * 1.5e6 / 0.245
+        cols += [t, 0.7 + 0.245 * np.tanh(u)]
+    path = tmp_path / "ltz.txt"
+    np.savetxt(path, np.column_stack(cols))
+    fig = measure.ltz_figures(path, currents)
+    u = 0.05e-6 * 1.5e6 / 0.245
+    assert fig["ltz_dbohm_0"] == pytest.approx(20 * math.log10(1.5e6 * (1 - u * u / 4)), abs=0.02)
+    assert fig["settled_mv"] == pytest.approx(288.6, rel=0.03)
+    assert fig["sat_drive_mv"] > 0.245e3  # a saturated tanh has a fundamental of 4/pi * 0.245
+    with pytest.raises(measure.MeasureError):
+        measure.ltz_figures(path, list(reversed(currents)))
+
+
+def test_settle_takes_the_latest_column_in_both_orders(tmp_path):
+    t = np.linspace(0, 500e-6, 5001)
+    fast = 0.5 * (1 - np.exp(-t / 5e-6))      # within 2 mV after 5 us * ln(250) = 27.6 us
+    slow = 0.8 * (1 - np.exp(-t / 20e-6))     # within 2 mV after 20 us * ln(400) = 119.8 us
+    for first, second in ((fast, slow), (slow, fast)):
+        path = tmp_path / "settle.txt"
+        np.savetxt(path, np.column_stack([t, first, t, second]))
+        assert measure.settle_time(path, 2, 2e-3) * 1e6 == pytest.approx(119.8, abs=0.3)
+    never = 0.8 * (1 - np.exp(-t / 200e-6))
+    np.savetxt(path, np.column_stack([t, fast, t, never]))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(path, 2, 2e-3)
