@@ -23,10 +23,11 @@ build/gmid/nmos_tt.csv: scripts/gmid.py
 vl: build/vl/azumo_cal_cosim.so
 
 # vlnggen runs Verilator and g++ in the current folder; it is given a copy of the sources.
-build/vl/azumo_cal_cosim.so: $(RTL)
+build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 	rm -rf build/vl && mkdir -p build/vl
 	cp $(RTL) build/vl/
 	cd build/vl && $(NGSPICE) -b $(abspath $(VLNGGEN)) -- --top-module azumo_cal_cosim \
+	    --x-initial-edge \
 	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
 

@@ -76,6 +76,22 @@ def crossings(t, x, level=None):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+def detrended(t, x, period, per_period=500):
+    """x resampled on a uniform grid of period/per_period and less its moving mean over one
+    period, so that a drifting DC level (a bias still settling) moves no crossing."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    if t.size < 3 or t[-1] - t[0] < 2 * period:
+        raise MeasureError("shorter than two periods")
+    grid = np.arange(t[0], t[-1], period / per_period)
+    xs = np.interp(grid, t, x)
+    kernel = np.ones(per_period) / per_period
+    mean = np.convolve(xs, kernel, mode="same")
+    half = per_period // 2
+    keep = slice(half, len(grid) - half)
+    return grid[keep], (xs - mean)[keep]
+
+
 def frequency(t, x, last_cycles):
     """Mean frequency over the last `last_cycles` whole cycles."""
     edges = crossings(t, x)
@@ -167,18 +183,20 @@ def phase_deg(t, x, y, f, t0, t1):
 def loop_figures(path, vdd, last_cycles=100):
     """Figures of the closed-loop bench from its wrdata file of v(d), v(clk), i(vdd), i(motional)."""
     t, (d, clk, idd, im) = load(path, 4)
-    f = frequency(t, d, last_cycles)
-    edges = crossings(t, d)
+    # The drive's DC level settles during the run: its cycles are taken about a moving mean.
+    td, dd = detrended(t, d, 1 / F0_HZ)
+    f = frequency(td, dd, last_cycles)
+    edges = crossings(td, dd, 0.0)
     t_end = edges[-1]
     t_start = edges[-1 - last_cycles]
     first = t < t[0] + 1.0 / F0_HZ
     return {
-        "growth_pct": growth_pct(t, d, first=10, span=400),
+        "growth_pct": growth_pct(td, dd, first=5, span=400),
         "freq_err_ppm": (f / F0_HZ - 1) * 1e6,
         "clk_swing_pct": swing_pct(t, clk, vdd, last_cycles),
         # The supply source's current is negative when it delivers.
         "idd_ma": -mean_over(t, idd, t_start, t_end) * 1e3,
-        "d_amp_end_mv": float(np.mean(cycle_amplitudes(t, d)[1][-10:])) * 1e3,
+        "d_amp_end_mv": float(np.mean(cycle_amplitudes(td, dd, 0.0)[1][-10:])) * 1e3,
         "im1_na": float(np.max(np.abs(im[first]))) * 1e9,
     }
 

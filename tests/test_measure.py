@@ -160,3 +160,16 @@ def test_settle_takes_the_latest_column_in_both_orders(tmp_path):
     np.savetxt(path, np.column_stack([t, fast, t, never]))
     with pytest.raises(measure.MeasureError):
         measure.settle_time(path, 2, 2e-3)
+
+
+def test_detrended_crossings_follow_a_drifting_level():
+    # A 20 mV sine on a level that settles by 60 mV with a 5 us time constant: crossings of
+    # the overall mean miss cycles, the detrended ones count every cycle.
+    t, x = sine(cycles=420, amp=0.02, offset=0.0, per_cycle=200)
+    x = x + 0.93 + 0.06 * (1 - np.exp(-t / 5e-6))
+    assert len(measure.crossings(t, x)) < 400
+    td, xd = measure.detrended(t, x, 1 / F)
+    edges = measure.crossings(td, xd, 0.0)
+    assert len(edges) >= 418
+    f = measure.frequency(td, xd, 100)
+    assert abs((f / F - 1) * 1e6) < 2

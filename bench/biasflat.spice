@@ -1,0 +1,35 @@
+* biasflat: azumo_bias unit currents and I*R after a 10 us supply ramp
+* The supply and en ramp together from 0 to vdd in 10 us (en tied to vdd); figures at 100 us.
+* Test mirrors copy each unit into a fixed drain voltage: NMOS w=2u l=1u from vbn, PMOS w=4u
+* l=1u from vbp. R is a 38-square rppd (about 10 kohm) of the same kind, measured with 1 V:
+* i_r_vbn = I(vbn unit) * R in volts, the figure that must stay flat over the corners.
+Vdd vdd 0 pwl 0 0 10u {vdd}
+Xb vdd 0 vdd vbn vbp azumo_bias
+XTN dn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Vdn dn 0 0.5
+XTP dp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Vdp dp 0 0.5
+XRT rt 0 0 rppd w=1u l=38u
+Vrt rt 0 1
+.save i(Vdn) i(Vdp) i(Vrt) i(Vdd)
+.control
+tran 0.1u 100u
+meas tran in_a find i(Vdn) at=99u
+meas tran ip_a find i(Vdp) at=99u
+meas tran ir_a find i(Vrt) at=99u
+meas tran idd_a find i(Vdd) at=99u
+let i_vbn_ua = -in_a*1e6
+let i_vbp_ua = ip_a*1e6
+let r_kohm = -1/ir_a/1e3
+let i_r_vbn = i_vbn_ua*r_kohm*1e-3
+let i_r_vbp = i_vbp_ua*r_kohm*1e-3
+* supply current of the bias cell alone (the PMOS test mirror draws its copy from vdd too)
+let idd_bias_ua = -idd_a*1e6 - i_vbp_ua
+echo "i_vbn_ua = $&i_vbn_ua"
+echo "i_vbp_ua = $&i_vbp_ua"
+echo "r_kohm = $&r_kohm"
+echo "i_r_vbn = $&i_r_vbn"
+echo "i_r_vbp = $&i_r_vbp"
+echo "idd_bias_ua = $&idd_bias_ua"
+.endc
+.end

@@ -1,0 +1,142 @@
+* stab: phase margin of each feedback loop of Azumo: TIA, mid and squarer (Tian / Middlebrook double injection)
+.include ../cells/azumo_tia.spice
+.include ../cells/azumo_mid.spice
+* Each loop is opened at an amplifier gate by a probe: a 0 V source Vp (voltage injection) and
+* a current source Ip into the gate side (current injection), two AC runs per loop:
+*   Tv = -v(ret)/v(gate) (voltage run); ia = i(Vp), the share of the injected 1 A that flows
+*   into the return side (current run), Ti = ia/(1 - ia);
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2) = (Tv*ia + ia - 1)/(Tv*(1 - ia) + 2 - ia)
+*   (Middlebrook's double injection as combined by Tian et al., IEEE Circuits and Devices 2001;
+*   the second form stays finite when the gate side draws no current).
+* T is the return ratio of a negative-feedback loop (positive real at low frequency);
+* phase margin = 180 - |phase(T)| where |T| falls through 1 for the last time.
+* TIA loop: gate of azumo_tia_amp <- Rf and the sense port (698 kohm || 1 pF resonator port),
+*   loaded by azumo_mid. Mid loop: gate of azumo_mid_amp <- its T network, loaded by the
+*   output stage's input (0.3 pF cmim + 100 fF estimated wire). Bias from azumo_bias, en = vdd.
+Vdd vdd 0 {vdd}
+Xb vdd 0 vdd vbn vbp azumo_bias
+* sense port: 1 pF to ground and the resonator's 698 kohm at resonance (DC-blocked by 1 uF,
+* as the motional branch is at DC)
+Cs s 0 1p
+Rs s sr 698k
+Cblk sr 0 1u
+* TIA (amplifier + Rf), opened at the gate
+XTA vdd 0 tg tout vbp azumo_tia_amp
+XTF s tout 0 azumo_tia_rf
+Vpt tg s dc 0 ac 0
+Ipt 0 tg dc 0 ac 0
+* mid (amplifier + T network), opened at the gate
+XMA vdd 0 mg mout vbp azumo_mid_amp
+XMN tout mout mn 0 azumo_mid_net
+Vpm mg mn dc 0 ac 0
+Ipm 0 mg dc 0 ac 0
+* output stage input: 0.3 pF cmim + 100 fF estimated wire
+XCL mout 0 cap_cmim w=14.1u l=14.1u
+XCW mout 0 cparasitic c=100f
+* the same chain closed (azumo_tia, azumo_mid), driven from its own sense port: its
+* transimpedance at 17.22 MHz is printed beside the margins (own run, probes off: the shared
+* vbp line would carry its drive into the probed loops)
+Ir 0 s2 dc 0 ac 0
+Cs2 s2 0 1p
+Rs2 s2 sr2 698k
+Cblk2 sr2 0 1u
+XT2 vdd 0 s2 tout2 vbp azumo_tia
+XM2 vdd 0 tout2 mout2 vbp azumo_mid
+XCL2 mout2 0 cap_cmim w=14.1u l=14.1u
+XCW2 mout2 0 cparasitic c=100f
+.save v(s) v(tg) v(mg) v(mn) i(Vpt) i(Vpm) v(mout2)
+.control
+op
+* TIA: voltage run, then current run
+alter @Vpt[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Vpt[acmag] = 0
+alter @Ipt[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Ipt[acmag] = 0
+* mid: voltage run, then current run
+alter @Vpm[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Vpm[acmag] = 0
+alter @Ipm[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Ipm[acmag] = 0
+let tvt = -ac1.v(s)/ac1.v(tg)
+let iat = ac2.i(Vpt)
+let tt = (tvt*iat + iat - 1)/(tvt*(1 - iat) + 2 - iat)
+let tvm = -ac3.v(mn)/ac3.v(mg)
+let iam = ac4.i(Vpm)
+let tm = (tvm*iam + iam - 1)/(tvm*(1 - iam) + 2 - iam)
+let tt_mag = mag(tt)
+let tt_ph = 180/pi*cph(tt)
+let tm_mag = mag(tm)
+let tm_ph = 180/pi*cph(tm)
+settype notype tt_mag tt_ph tm_mag tm_ph
+* low-frequency loop gains, for the record
+meas ac t_tia_lf find tt_mag at=1e6
+meas ac t_mid_lf find tm_mag at=1e6
+meas ac fc_tia when tt_mag=1 fall=LAST
+meas ac ph_tia find tt_ph at=fc_tia
+meas ac fc_mid when tm_mag=1 fall=LAST
+meas ac ph_mid find tm_ph at=fc_mid
+let pmt = 180 - abs(ph_tia)
+let pmm = 180 - abs(ph_mid)
+let fct = fc_tia/1e6
+let fcm = fc_mid/1e6
+echo "t_tia_1mhz = $&t_tia_lf"
+echo "fc_tia_mhz = $&fct"
+echo "pm_tia_deg = $&pmt"
+echo "t_mid_1mhz = $&t_mid_lf"
+echo "fc_mid_mhz = $&fcm"
+echo "pm_mid_deg = $&pmm"
+* closed chain, last
+alter @Ir[acmag] = 1
+ac lin 1 17.22e6 17.22e6
+let tzr = db(v(mout2))
+echo "tz_chain_ref_dbohm = $&tzr"
+alter @Ir[acmag] = 0
+.endc
+* ---- squarer loop ----
+* ---- squarer section: its own copy of the squarer's front end, opened at the inverter ----
+VSQSS vss 0 0
+VSQD sqd 0 dc 0.6
+RSQD sqd sqin 1k
+XSQCD sqin vss cap_cmim w=25.8u l=25.8u
+XSQFE vdd vss sqin sqg sqy sqfb azumo_sq_fe
+VSQI sqy sqfb dc 0 ac 1
+ISQI 0 sqy dc 0 ac 0
+* inverter 2 of azumo_sq (same devices) and the kit inverter after it
+XSQMN2 sqz sqy vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSQMP2 sqz sqy vdd vdd sg13_lv_pmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XSQ3 sqw sqz vdd vss sg13g2_inv_1
+* a whole azumo_sq, disabled and with its input at vss, so that the sign-off netlist carries
+* the file that defines azumo_sq_fe (the netlister takes the cells that a deck instantiates)
+XSQOFF vdd vss vss sqoff vss azumo_sq
+.save v(sqy) i(vsqi)
+.control
+ac dec 20 1e3 1e10
+set sqp1 = $curplot
+alter VSQI acmag=0
+alter ISQI acmag=1
+ac dec 20 1e3 1e10
+set sqp2 = $curplot
+let sqi1 = {$sqp1}.i(vsqi)
+let sqv1 = {$sqp1}.v(sqy)
+let sqi2 = {$sqp2}.i(vsqi)
+let sqv2 = {$sqp2}.v(sqy)
+let sqt = 1/(1/(2*(sqi1*sqv2 - sqv1*sqi2) + sqv1 + sqi2) - 1)
+let sqmag = mag(sqt)
+let sqph = 180/pi*cph(sqt)
+meas ac sq_fu when sqmag=1 fall=1
+meas ac sq_phu find sqph at=sq_fu
+let pmsq = 180 + sq_phu
+let sqdc = sqmag[0]
+let sqfu = sq_fu/1e6
+echo "pm_sq_deg = $&pmsq"
+echo "sq_loop_dc = $&sqdc"
+echo "sq_fu_mhz = $&sqfu"
+alter VSQI acmag=1
+alter ISQI acmag=0
+.endc
+* ---- end of the squarer section ----
+.end

@@ -1,0 +1,50 @@
+* vdsat: output-stage headroom at code 0 (R7)
+.include ../cells/azumo_out.spice
+* Operating point of azumo_out at code 0 (all th low) with its bias; prints the least Vds - Vdsat
+* over the main stack (input device XM1, cascode XM2, and the PMOS source XMP at x). At code 0 the
+* segment switches are all off and the source path is the whole rppd chain, so no switch sits in
+* the path. Input driven through 1 kohm (the mid stage's output) from a 0 V source; out loaded with
+* 1 pF + 0.3 pF of cmim. Needs --schematic for the device probes.
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vth0 th0 0 0
+Vth1 th1 0 0
+Vth2 th2 0 0
+Vth3 th3 0 0
+Vth4 th4 0 0
+Vth5 th5 0 0
+Vth6 th6 0 0
+Vth7 th7 0 0
+Vth8 th8 0 0
+Vth9 th9 0 0
+Vth10 th10 0 0
+Vth11 th11 0 0
+Vth12 th12 0 0
+Vth13 th13 0 0
+Vth14 th14 0 0
+Xb vdd 0 en vbn vbp azumo_bias
+Vin vi 0 dc 0 ac 0
+Rsrc vi in 1k
+Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en azumo_out
+XCL1 out 0 cap_cmim w=25.8u l=25.8u
+XCL2 out 0 cap_cmim w=14.1u l=14.1u
+.control
+op
+let m_in = 1000*(abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xm1.nsg13_lv_nmos[vdss])
+let m_cas = 1000*(abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xm2.nsg13_lv_nmos[vdss])
+let m_p = 1000*(abs(@n.xdut.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xmp.nsg13_lv_pmos[vdss])
+let m_min = m_in
+if m_cas < m_min
+  let m_min = m_cas
+end
+if m_p < m_min
+  let m_min = m_p
+end
+let idd_ua = -1e6*i(vdd)
+echo "vds_vdsat_in_mv = $&m_in"
+echo "vds_vdsat_cas_mv = $&m_cas"
+echo "vds_vdsat_psrc_mv = $&m_p"
+echo "vds_vdsat_min_mv = $&m_min"
+echo "idd_out_ua = $&idd_ua"
+.endc
+.end

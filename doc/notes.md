@@ -18,3 +18,9 @@ Each entry: what failed, its cause, its fix. Newest last.
   output stage would start at code 0 and jump to code 15 half a microsecond into the loop
   run. Fix: the cosim wrapper hands the gain lines out inverted and kit inverters at the
   crossing restore them, so the held 0 is code 15, the reset state.
+- **The loop's output stage left its operating point within 10 ns and came back after
+  0.7 us.** Cause: rst_n is low from time 0, so the logic's asynchronous reset saw no falling
+  edge, and Verilator's zero-initialised registers (code 0) went out at the first evaluation
+  until the first clock edge applied the reset. Fix: the Verilator library is built with
+  `--x-initial-edge`, so a reset input that starts low resets the logic at its first
+  evaluation (a smoke run shows code 15 from the first output event on).
