@@ -10,6 +10,7 @@
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
+Cref vref 0 10p
 Ven ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Vclk clks 0 PULSE(0 {vdd} 0.5u 0.2n 0.2n 0.4998u 1u)

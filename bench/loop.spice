@@ -18,6 +18,7 @@
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
+Cref vref 0 10p
 * Bench logic sources, each through a kit buffer: en high from the start, rst_n released
 * after 0.2 us, clk_cal 1 MHz with 0.2 ns edges.
 Ven ens 0 {vdd}

@@ -1,15 +1,18 @@
 * ltz: large-signal transimpedance of the chain against input amplitude at full code (R6)
 *
-* Ten copies of the chain share one bias block, each driven at S by a 17.22 MHz sine current
+* Six copies of the chain share one bias block, each driven at S by a 17.22 MHz sine current
 * of its own amplitude (0.05 to 2 uA peak) through the resonator's source impedance, and loaded
-* at D as in the tz bench. After 6 us (the AC couplings settled), scripts/measure.py takes the
-* fundamental of D over the last 34 cycles: the chain's describing function. Figures: the drive
-* and transimpedance at each amplitude, settled_mv (where the large-signal transimpedance falls
-* to Rm = 698 kohm: the amplitude that the closed loop settles at, full code), sat_drive_mv
-* (the fundamental at 2 uA, the saturated drive; budget 245 +- 15 mV) and x_small.
+* at D as in the tz bench (the 1 pF port, the detector, the squarer). After 8 us (the AC
+* couplings settled), scripts/measure.py takes the fundamental of D over the last 34 cycles:
+* the chain's describing function. Figures: the drive and transimpedance at each amplitude;
+* settled_mv (where the large-signal transimpedance falls to Rm = 698 kohm, interpolated
+* log-log between the legs: the amplitude that the closed loop settles at, full code);
+* sat_drive_mv (the fundamental at 2 uA, the saturated drive; budget 245 +- 15 mV); x_small.
+* Maximum step T/116: the figures are amplitudes, not frequencies.
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
+Cref vref 0 10p
 Ven ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Xbias vdd 0 en vbn vbp azumo_bias
@@ -29,7 +32,7 @@ Xt12 th12 ens vdd 0 sg13g2_buf_1
 Xt13 th13 ens vdd 0 sg13g2_buf_1
 Xt14 th14 ens vdd 0 sg13g2_buf_1
 
-.subckt ltzleg vdd vbn vbp vref en d th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0  params: amp=0.1u
+.subckt ltzleg vdd vbn vbp vref en d th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 params: amp=0.1u
 Iin 0 s dc 0 SIN(0 {amp} 17.22meg)
 Rsrc s sx 698k
 Cblk sx 0 1u
@@ -43,16 +46,12 @@ Xsq vdd 0 d clk en azumo_sq
 Xl0 vdd vbn vbp vref en d0 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.05u
 Xl1 vdd vbn vbp vref en d1 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.1u
 Xl2 vdd vbn vbp vref en d2 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.15u
-Xl3 vdd vbn vbp vref en d3 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.2u
-Xl4 vdd vbn vbp vref en d4 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.25u
-Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.3u
-Xl6 vdd vbn vbp vref en d6 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.4u
-Xl7 vdd vbn vbp vref en d7 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.6u
-Xl8 vdd vbn vbp vref en d8 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=1u
-Xl9 vdd vbn vbp vref en d9 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=2u
-.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) 
+Xl3 vdd vbn vbp vref en d3 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.3u
+Xl4 vdd vbn vbp vref en d4 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.6u
+Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=2u
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .control
-tran 0.1n 6u 4u 0.2n
-wrdata ltz.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) 
+tran 0.1n 8u 6u 0.5n
+wrdata ltz.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .endc
 .end

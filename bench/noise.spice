@@ -7,6 +7,7 @@
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
+Cref vref 0 10p
 Ven ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Xbias vdd 0 en vbn vbp azumo_bias
@@ -34,11 +35,11 @@ Cd d 0 1p
 Xdet vdd 0 d vref pk ref en azumo_det
 Xsq vdd 0 d clk en azumo_sq
 .control
-noise v(d) Iin dec 20 1meg 100meg
+noise v(d) Iin lin 2 17.22meg 17.23meg
 setplot noise1
-meas noise inz find inoise_spectrum at=17.22e6
-meas noise onz find onoise_spectrum at=17.22e6
-let in_pa = inz * 1e12
+let in_pa = inoise_spectrum[0] * 1e12
+let on_nv = onoise_spectrum[0] * 1e9
+echo "out_nvrthz = $&on_nv"
 echo "in_parthz = $&in_pa"
 .endc
 .end

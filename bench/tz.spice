@@ -12,6 +12,7 @@
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
+Cref vref 0 10p
 Ven ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Xbias vdd 0 en vbn vbp azumo_bias

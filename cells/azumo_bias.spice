@@ -6,10 +6,10 @@
 *   of the core) plus a CTAT share (XMP5: VGS of weak-inversion MN3 forced across rppd R2 by the
 *   MN3/MN4 loop). The share ratio cancels the drift of I*R (R any rppd) over the corners.
 * Current: core 2 x 10 uA, CTAT leg 5 + 5 uA, vbn unit 10 uA, start-up 0.2 uA: about 40 uA.
-* Simulated (build/dev/a.toml): bench/biasflat.spice (10 us supply ramp), I(vbn unit) * R for
+* Simulated (signoff/azumo.toml): bench/biasflat.spice (10 us supply ramp), I(vbn unit) * R for
 *   a 38-square rppd: 98.8 mV at tt, 100.1 mV slow_cold (+1.3%), 99.2 mV fast_hot (+0.4%);
 *   at tt and 1.08 / 1.32 V: -3.1% / +2.7%. vbp unit 10.4 / 6.6 / 14.9 uA (constant gm).
-*   Bias cell supply current 42 / 33 / 53 uA. en low (build/dev/a scratch run): vbp at vdd,
+*   Bias cell supply current 42 / 33 / 53 uA. en low (a scratch run, not kept): vbp at vdd,
 *   vbn below 1 uV, supply current below 3 uA at every corner.
 .subckt azumo_bias vdd vss en vbn vbp
 * en inverter (kit cell at the logic crossing)

@@ -10,14 +10,14 @@
 * its threshold at 1.08 V).
 * Offset: input pair WL = 24 um2, 3.9 mV*um / sqrt(24 um2) = 0.8 mV sigma; the latch pairs
 * (WL = 4 um2) add less, divided by the gain of the integration phase. Ten mismatch samples
-* (build/dev/c/cmp_off.spice, bisection): sigma 1.24 / 1.22 / 1.22 mV at tt / slow_cold /
+* (bench/cmpoff.spice, bisection): sigma 1.24 / 1.22 / 1.22 mV at tt / slow_cold /
 * fast_hot, inside 1.7 mV.
 * Current: charge only (the four precharged nodes, the gates and the kit cells).
 * Simulated (tt / slow_cold / fast_hot), inputs at 0.5 V:
-*   build/dev/c/cmp_dev.spice, no wrong decision at +-1 mV (8 of 8), decision 2.8 / 3.6 /
+*   bench/cmp.spice, no wrong decision at +-1 mV (8 of 8), decision 2.8 / 3.6 /
 *   2.6 ns from the clock edge to `above` at 1 mV overdrive (50 ns allowed), mean supply
 *   current 0.42 / 0.27 / 0.71 uA at 1 MHz (5 uA budget)
-*   build/dev/c/cmp_off.spice, offset without mismatch 0.01 mV at each corner
+*   bench/cmpoff.spice, offset without mismatch 0.01 mV at each corner
 
 .subckt azumo_cmp vdd vss inp inn clk above
 

@@ -7,7 +7,7 @@
 * the T network's lead from growing above 17.22 MHz, for the loop's phase margin.
 * Current 250 uA + 10 uA cascode bias leg. The amplifier and the network are sub-cells so that
 * bench/stab.spice can open the T loop at the gate with a Tian probe; azumo_mid joins them.
-* Simulated (build/dev/a.toml): bench/tzchain.spice (gain 17.4 dB at tt, 18.7 slow_cold,
+* Simulated (signoff/azumo.toml): bench/tzchain.spice (gain 17.4 dB at tt, 18.7 slow_cold,
 * 16.0 fast_hot; TIA+mid lead +25 / +18 / +28 deg) and bench/stab.spice (pm_mid_deg >= 55).
 .subckt azumo_mid vdd vss in out vbp
 XA vdd vss g out vbp azumo_mid_amp

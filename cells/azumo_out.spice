@@ -169,4 +169,23 @@ XMR gm sr g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * Precharge: gm tied to g while en is low.
 XINV enb en vdd vss sg13g2_inv_1
 XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ---- downward limit: replica-referenced catch at x ----
+* Below rest the cascode takes the input device's extra current from RL until it enters triode
+* near out - 0.2 V, and then out follows x down. XMK (PMOS, drain at x) is driven from out
+* through XCK: when out falls, XMK feeds x from vdd and RL's current stops growing. Its gate rests
+* at h (through XRKB) and follows out's swing about its average. h is the drain of the replica
+* XMKR (1:10 of XMK), whose gate kg sits XRK2*I_k below h: XMKR carries I_k = 5 uA (XMKS, half a
+* vbn unit), so XMK carries 10*I_k = 50 uA when out has fallen I_k*XRK2 = 0.22 V below its
+* average, at every corner (matched PMOS, and a flat current times rppd). At rest it is 0.22 V
+* below that (weak inversion: well under 1 uA, its gm a few uS beside 1/RL = 0.88 mS).
+* Sizes: gm/ID 25 at L=0.13u (tables tt): 0.27 uA/um -> W=20u for 5 uA (replica); XMK 10x.
+* L=0.13u keeps XMK's gate small (XCK of 2 pF against it loses under 0.1 dB of swing at cg).
+XMK x cg vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
+XCK out cg cap_cmim w=36.5u l=36.5u
+* 100 kohm: with XCK 2 pF the corner is 0.8 MHz, far below 17.22 MHz.
+XRKB h cg vss rppd w=0.5u l=192u
+XMKR h kg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+* 170 squares, 44 kohm typ: 0.22 V at 5 uA.
+XRK2 h kg vss rppd w=1u l=170u
+XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends azumo_out

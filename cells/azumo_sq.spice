@@ -13,9 +13,9 @@
 * Current: 51 uA at tt with a 20 mV input (inverters 1 and 2 at their switching points),
 * 31 uA at 200 mV (inverter 1 swings); 15 / 113 uA at slow_cold / fast_hot (20 mV): below the
 * 100 uA budget at tt, as the self-biased inverters follow the process.
-* Input capacitance from `in` at 17.22 MHz: 109 fF at tt (build/dev/c/cin.spice).
-* Simulated (tt / slow_cold / fast_hot): build/dev/c/sq_dev.spice, clk_out swing 100% of vdd
-* from 20 mV and from 200 mV, duty 51.3 / 50.5 / 52.0% at 200 mV; build/dev/c/stab_sq.spice,
+* Input capacitance from `in` at 17.22 MHz: 109 fF at tt (bench/cin.spice).
+* Simulated (tt / slow_cold / fast_hot): bench/sq.spice, clk_out swing 100% of vdd
+* from 20 mV and from 200 mV, duty 51.3 / 50.5 / 52.0% at 200 mV; bench/stab.spice,
 * phase margin of the feedback-resistor loop 71 / 56 / 80 deg.
 
 .subckt azumo_sq_fe vdd vss in g y fb

@@ -34,7 +34,9 @@ each case, or the pending row where that test comes later.
        253-324 mV, above the frozen maximum.
      - blocker
      - Both followers in weak inversion at equal W/L, replica at about 6x the sink current;
-       hold node discharged while en is low.
+       hold node discharged while en is low. The cell refines the ratio to 4.5x with the gate
+       at 7/9 of vref, where the residue of the crest deficit stops moving with temperature
+       (6x left 13 mV of drift over the corners).
      - bench ``trip``, row ``trip_sine`` (200 mV +- 8%, all corners); mismatch samples of the
        trip are part of the pending ``cal`` bench.
    * - R4
@@ -109,7 +111,8 @@ each case, or the pending row where that test comes later.
      - serious
      - Bisect the trip with azumo_amp driven into limiting, feeding the transistor detector,
        and record the fundamental at D as the trip; the cal bench takes that trip.
-     - bench ``triplim``, row ``trip_limited``; the ``cal`` bench that uses it is pending.
+     - bench ``triplim``, row ``trip_limited`` (184-216 mV); the ``cal`` bench that uses it is
+       pending.
    * - S3
      - The highest allowed trip (216 mV) can lie above the lowest settled code-15 amplitude:
        saturated drive is the limit for very large x, not the amplitude at x = 1.7.

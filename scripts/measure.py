@@ -9,9 +9,13 @@ Product code of the Azumo benches. A deck writes its nodes with `wrdata FILE v1 
     python3 scripts/measure.py ltz FILE I1,I2,..
                                               large-signal transimpedance of the chain, one
                                               column a input current amplitude (A, peak)
-    python3 scripts/measure.py settle FILE N TOL
+    python3 scripts/measure.py triplim FILE I1,I2,..
+                                              the same, with each leg's detector excess
+                                              (pk - ref) after the drives: the trip
+    python3 scripts/measure.py settle FILE N TOL [PERIOD OFFSET]
                                               settle_us: the latest time that any of the N
                                               columns is more than TOL volts from its end value
+                                              (sampled at OFFSET + k PERIOD, when given)
 
 and prints `name = number` lines. Every function raises MeasureError on input that it can't
 measure (too few cycles, a missing column, a line that does not parse); the command then
@@ -204,22 +208,50 @@ def loop_figures(path, vdd, last_cycles=100):
 RM_OHM = 698e3
 
 
-def ltz_figures(path, currents, cycles=34):
+def trip_from_legs(amplitudes, over):
+    """Amplitude at which `over` (detector minus reference, rising with amplitude) crosses zero,
+    interpolated linearly between the legs; fails if it never crosses or crosses twice."""
+    signs = [o > 0 for o in over]
+    if any(signs[k] and not signs[k + 1] for k in range(len(signs) - 1)):
+        raise MeasureError("the detector's excess falls again with amplitude")
+    if all(signs) or not any(signs):
+        raise MeasureError("the detector's excess does not cross zero within the legs")
+    k = signs.index(True)
+    a0, a1, o0, o1 = amplitudes[k - 1], amplitudes[k], over[k - 1], over[k]
+    return a0 + (a1 - a0) * (0 - o0) / (o1 - o0)
+
+
+def ltz_figures(path, currents, cycles=34, with_trip=False):
     """Describing function of the chain: the drive's fundamental for each input current
-    amplitude (the columns of `path`, in the order of `currents`), the settled amplitude where
-    the large-signal transimpedance falls to Rm, and the saturated drive (largest input)."""
+    amplitude (the first N columns of `path`, in the order of `currents`), the settled amplitude
+    where the large-signal transimpedance falls to Rm, and the saturated drive (largest input).
+    With with_trip, the file holds N more columns, each leg's detector output less its
+    reference (pk - ref): where that crosses zero, interpolated in the drive's fundamental, is
+    the trip with the limited wave; the settled amplitude is then not asked for."""
     currents = [float(c) for c in currents]
     if any(b <= a for a, b in zip(currents, currents[1:])) or currents[0] <= 0:
         raise MeasureError("input currents must rise and be positive")
-    t, cols = load(path, len(currents))
+    n = len(currents)
+    t, cols = load(path, 2 * n if with_trip else n)
     t1 = t[-1]
     t0 = t1 - cycles / F0_HZ
-    vd = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols]
+    vd = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols[:n]]
     tz = [v / i for v, i in zip(vd, currents)]
     figures = {}
     for k, (i, v, z) in enumerate(zip(currents, vd, tz)):
         figures[f"ltz_vd_mv_{k}"] = v * 1e3
         figures[f"ltz_dbohm_{k}"] = 20 * math.log10(z)
+    if with_trip:
+        over = [mean_over(t, x, t0, t1) for x in cols[n:]]
+        for k, o in enumerate(over):
+            figures[f"det_excess_mv_{k}"] = o * 1e3
+        figures["det_excess_max_mv"] = max(over) * 1e3
+        if all(o <= 0 for o in over):
+            # The detector never reaches its reference: no trip in the legs' range. The trip's
+            # figure is not printed, so its row fails as unmeasured; the excess says by how much.
+            return figures
+        figures["trip_limited_mv"] = trip_from_legs(vd, over) * 1e3
+        return figures
     figures["sat_drive_mv"] = vd[-1] * 1e3
     if tz[0] <= RM_OHM:
         raise MeasureError(f"the smallest input already gives {tz[0]:.4g} ohm, below Rm")
@@ -235,10 +267,20 @@ def ltz_figures(path, currents, cycles=34):
     raise MeasureError("the transimpedance stays above Rm at the largest input: no limit found")
 
 
-def settle_time(path, columns, tol):
+def settle_time(path, columns, tol, period=None, offset=0.0):
     """Latest time at which any column lies more than tol from its final value; the run must
-    end with every column settled for at least its last tenth."""
+    end with every column settled for at least its last tenth. With a period, the columns are
+    sampled at offset + k * period only (a clocked circuit's nodes, read where the clock reads
+    them, so that a disturbance that each clock edge makes and that decays before the next
+    reading is not counted)."""
     t, cols = load(path, columns)
+    if period is not None:
+        if not (0 < period < (t[-1] - t[0]) / 10):
+            raise MeasureError("the sampling period must give at least 10 samples")
+        grid = np.arange(t[0] + offset, t[-1], period)
+        grid = grid[grid >= t[0]]
+        cols = [np.interp(grid, t, x) for x in cols]
+        t = grid
     latest = t[0]
     for k, x in enumerate(cols):
         out = np.nonzero(np.abs(x - x[-1]) > tol)[0]
@@ -251,8 +293,8 @@ def settle_time(path, columns, tol):
 
 
 def main(argv):
-    shapes = {"loop": 3, "ltz": 4, "settle": 5}
-    if len(argv) < 2 or shapes.get(argv[1]) != len(argv):
+    shapes = {"loop": (3,), "ltz": (4,), "triplim": (4,), "settle": (5, 7)}
+    if len(argv) < 2 or len(argv) not in shapes.get(argv[1], ()):
         print(__doc__)
         return 2
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -265,10 +307,11 @@ def main(argv):
     try:
         if argv[1] == "loop":
             figures = loop_figures(path, vdd)
-        elif argv[1] == "ltz":
-            figures = ltz_figures(path, argv[3].split(","))
+        elif argv[1] in ("ltz", "triplim"):
+            figures = ltz_figures(path, argv[3].split(","), with_trip=argv[1] == "triplim")
         else:
-            figures = {"settle_us": settle_time(path, int(argv[3]), float(argv[4])) * 1e6}
+            clocked = [float(a) for a in argv[5:7]]
+            figures = {"settle_us": settle_time(path, int(argv[3]), float(argv[4]), *clocked) * 1e6}
     except MeasureError as err:
         print(f"measure: {err}", file=sys.stderr)
         return 1

@@ -133,10 +133,12 @@ def test_ltz_finds_where_the_transimpedance_falls_to_rm(tmp_path):
     # function); the log-log interpolation between the columns is good to 3% here.
     currents = [0.05e-6, 0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1e-6, 2e-6]
     t = np.arange(0, 60 * 400 + 1) / (F * 400)
-    cols = []
+    cols, over = [], []
     for i in currents:
         u = np.sin(2 * math.pi * F * t) * i * 1.5e6 / 0.245
         cols += [t, 0.7 + 0.245 * np.tanh(u)]
+        # A detector whose excess over its reference is (peak - 0.2 V) / 2.
+        over += [t, np.full_like(t, (0.245 * np.tanh(i * 1.5e6 / 0.245) - 0.2) / 2)]
     path = tmp_path / "ltz.txt"
     np.savetxt(path, np.column_stack(cols))
     fig = measure.ltz_figures(path, currents)
@@ -144,6 +146,17 @@ def test_ltz_finds_where_the_transimpedance_falls_to_rm(tmp_path):
     assert fig["ltz_dbohm_0"] == pytest.approx(20 * math.log10(1.5e6 * (1 - u * u / 4)), abs=0.02)
     assert fig["settled_mv"] == pytest.approx(288.6, rel=0.03)
     assert fig["sat_drive_mv"] > 0.245e3  # a saturated tanh has a fundamental of 4/pi * 0.245
+    np.savetxt(path, np.column_stack(cols + over))
+    trip = measure.ltz_figures(path, currents, with_trip=True)
+    # The peak passes 0.2 V between the legs at 0.15 and 0.2 uA; interpolated in the fundamental.
+    assert 150 < trip["trip_limited_mv"] < 230
+    assert "settled_mv" not in trip
+    # A detector that never reaches its reference gives no trip figure, and says by how much.
+    low = [np.column_stack([t, np.full_like(t, -0.01 - 0.001 * k)]) for k in range(len(currents))]
+    np.savetxt(path, np.column_stack(cols + [c for pair in low for c in pair.T]))
+    none = measure.ltz_figures(path, currents, with_trip=True)
+    assert "trip_limited_mv" not in none
+    assert none["det_excess_max_mv"] == pytest.approx(-10.0)
     with pytest.raises(measure.MeasureError):
         measure.ltz_figures(path, list(reversed(currents)))
 
@@ -173,3 +186,29 @@ def test_detrended_crossings_follow_a_drifting_level():
     assert len(edges) >= 418
     f = measure.frequency(td, xd, 100)
     assert abs((f / F - 1) * 1e6) < 2
+
+
+def test_trip_from_legs_both_orders_and_failures():
+    assert measure.trip_from_legs([0.1, 0.2, 0.3], [-2.0, -1.0, 1.0]) == pytest.approx(0.25)
+    assert measure.trip_from_legs([0.1, 0.2, 0.3], [-1.0, 1.0, 2.0]) == pytest.approx(0.15)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_legs([0.1, 0.2, 0.3], [1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_legs([0.1, 0.2, 0.3], [-1.0, 1.0, -1.0])
+
+
+def test_settle_sampled_ignores_a_decaying_kick_but_not_a_late_step(tmp_path):
+    # A node settled by 30 us, kicked by 5 mV at every 1 us clock edge, recovering in 0.3 us.
+    t = np.linspace(0, 500e-6, 200001)
+    x = 0.5 * (1 - np.exp(-t / 4e-6))
+    phase = np.mod(t, 1e-6)
+    x = x - 5e-3 * (phase < 0.3e-6)
+    path = tmp_path / "kick.txt"
+    np.savetxt(path, np.column_stack([t, x]))
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(path, 1, 2e-3)
+    assert measure.settle_time(path, 1, 2e-3, 1e-6, 0.99e-6) * 1e6 == pytest.approx(22.0, abs=1.1)
+    # A step of 10 mV at 300 us is still seen when sampled.
+    y = x + 10e-3 * (t > 300e-6)
+    np.savetxt(path, np.column_stack([t, y]))
+    assert measure.settle_time(path, 1, 2e-3, 1e-6, 0.99e-6) * 1e6 == pytest.approx(300.0, abs=1.1)

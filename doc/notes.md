@@ -24,3 +24,80 @@ Each entry: what failed, its cause, its fix. Newest last.
   until the first clock edge applied the reset. Fix: the Verilator library is built with
   `--x-initial-edge`, so a reset input that starts low resets the logic at its first
   evaluation (a smoke run shows code 15 from the first output event on).
+
+## Bias, transimpedance stage, intermediate stage
+
+- **Bias start-up leg stayed on: 2.3x the current and the wrong temperature drift.** Cause:
+  with MN1 in weak inversion its gate sat near 0.28 V and a 2u/0.5u sense device could not
+  pull against the start-up pull-up. Fix: the sense device is a 10u/1u copy of MN1 and the
+  pull-up a 0.5u/20u device.
+- **The constant-gm core's I*R was not proportional to absolute temperature (+34% at
+  fast_hot), so no ratio could flatten vbn.** Cause: MN1 in moderate inversion (1.7 uA/um)
+  left a 1/(mu R) term. Fix: MN1 20u and MN2 160u at 0.5 uA/um.
+- **The VGS/R leg drifted only +-5%.** Cause: MN3 in moderate inversion. Fix: MN3 20u in weak
+  inversion (about +-30%), balanced by roughly equal PTAT and CTAT currents; I(vbn)*R then
+  holds within +1.3% over the corners (bench biasflat).
+- **A plain common-source TIA gave A of 20-25.** Cause: intrinsic gain about 23 at L = 0.3u,
+  and the output sits at one VGS. Fix: an NMOS cascode over an L = 0.13u input device.
+- **TIA gain fell from 36 to 25 by 3 MHz.** Cause: the load PMOS's Cgd coupled the output into
+  its own gate and vbp. Fix: a 50 kohm / 4 pF filter on each stage's PMOS gate.
+- **Cascode in triode at fast_hot (A = 15).** Cause: a triode-device cascode bias put the
+  cascode's source at 0.31 V against a VGS1 of 0.37 V. Fix: a weak-inversion diode sets the
+  cascode and follows VGS1 over the corners.
+- **Mid output stuck at 0.16 V.** Cause: a 30 mV VGS difference between the TIA output and the
+  mid gate multiplied by (R1 + R2)/Rin. Fix: a DC-blocking Cc in series with Rin.
+- **Plain common-source mid: -3.5 degrees of lead and +-1.5 dB of gain over corners.** Cause:
+  loop gain 2.8, crossing at 12.6 MHz. Fix: cascoded mid.
+- **Cascoded mid with a pure R-C-R T had 11-13 degrees of margin.** Cause: the loop factor
+  kept falling above the T's zero and the gate pole was low. Fix: R3 in series with C1,
+  network impedances halved, part of the lead from the Rin-Cc high-pass.
+- **TIA margin 44 degrees once the mid was cascoded.** Cause: the mid's input became a virtual
+  ground, loading the TIA on Rin. Fix: Cf of about 10 fF across Rf (-2.5 degrees at 17.22 MHz).
+- **Tian probe formula divided by zero.** Cause: Ti = ia/(1 - ia) with ia = 1 when the gate
+  side draws no AC current. Fix: the combined form (Tv*ia + ia - 1)/(Tv*(1 - ia) + 2 - ia).
+- **The stab bench's reference chain made loop gains read 1.0, and later spoiled the
+  squarer's probe.** Cause: its 1 A drive stayed on in the probed runs through the shared
+  bias line. Fix: it has its own run, last, and its drive is switched off after it.
+- **The squarer's probe found no crossing in the merged stab bench.** Cause: its section
+  named the ground vss, which the rest of the deck calls 0, so vss floated. Fix: the section
+  ties vss to 0.
+
+## Output stage
+
+- **A plain diode replica could not hold the main current within 3% of 8x the replica.**
+  Cause: the NMOS current moves 6% per 100 mV of Vds at L = 0.5u, and the main device's drain
+  sits at another voltage than a diode's. Fix: a 1:8 copy of the whole leg with an OTA holding
+  its load node at the main stage's; the step bench now reads -0.17% at tt.
+- **The first pseudo-resistor bias collapsed at code 15.** Cause: a PMOS diode drawing 1 uA
+  from the replica gate, only 0.35 V at code 15. Fix: the pseudo-resistor's gate on the
+  replica's source node.
+- **Mirrors from vbn ran 14-24% high and followed VDD.** Cause: their drains on supply-referred
+  nodes. Fix: cascoded mirrors from a separate bias diode.
+- **Cascode triode entry does not limit the downward swing.** Cause: once the cascode is in
+  triode the output follows node x down, and at code 15 the input device is hardly
+  degenerated: 850 mV of downward swing at 300 mV in. Attempt 1: a catch device at x (drain to
+  vdd, gate 0.12 V below the cascode's) cut the output fundamental at 300 mV in only from 449
+  to 409 mV, at 1 dB of gain, and was removed. Still open (row sat_drive).
+- **Output pole at 85 MHz, short of 100 MHz.** Cause: RL rose to 1.13 kohm for +15.5 dB at code
+  15 with 480 uA. Not fixed in the first cut; the chain's phase still lands at 191-194 degrees.
+
+## Detector, comparator, squarer
+
+- **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
+  8x and the gate at 0.75 vref). Cause: the crest deficit's residue nUt ln(sqrt(2 pi a/nUt)/N)
+  moves with temperature, and the coupling passes only 0.94 of the input. Fix: N = 4.5, where
+  the residue is nearly flat in temperature, and the gate at 7/9 vref: 200.5-201.1 mV.
+- **pk sat at 190 mV 1 us after en fell.** Cause: the follower, still driven through the
+  coupling capacitor, recharged pk against the discharge switch. Fix: a switch holds the
+  follower's gate at vss while en is low: 0.05 mV.
+- **The comparator repeated its previous decision at +-1 mV.** Cause: a NAND input's
+  capacitance depends on the latch's state, loading the side of the last decision. Fix: kit
+  buffers between the StrongARM outputs and the NAND latch; it resolves +-0.25 mV.
+- **Comparator offset sigma 1.72 mV** with an input pair of 12 um2. Fix: input pair 24 um2,
+  latch devices at L = 1u: 1.22-1.24 mV over 10 samples.
+- **The squarer loaded D with 0.22 pF.** Cause: Miller effect shrinks the 500 kohm feedback to
+  about 16 kohm at the gate, so D sees the whole coupling capacitor. Fix: 0.2 pF coupling and a
+  1 Mohm feedback resistor: 109 fF, still full swing from 20 mV.
+- **Bench: the comparator's decision time read 1003 ns.** Cause: the measure counted output
+  crossings from power-up, and the latch sometimes powered up in the first decision's state.
+  Fix: the first crossing after each clock edge.
