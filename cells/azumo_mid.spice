@@ -19,8 +19,9 @@ XN in out g vss azumo_mid_net
 * not shift the self-biased gate) and, with Rin, a high-pass at 3.6 MHz that gives about
 * 12 deg of the lead at 17.22 MHz; its drift with the RC corner runs against the T network's
 XCC in ci cap_cmim w=42u l=42u
-* Rin 16.6 kohm (64 squares): the TIA's load (its A stays above 30)
-XRIN ci g vss rppd w=1u l=64u
+* Rin 15.6 kohm (60 squares): the TIA's load (its A stays above 30); 60 rather than 64 squares
+* gives the chain 0.5 dB more, for tz_full at fast_hot (120.9 dBohm at 64)
+XRIN ci g vss rppd w=1u l=60u
 * T network: R1 = R2 = 34.5 kohm (132.5 squares each), C1 0.66 pF cmim (21u x 21u) with R3
 * 3.9 kohm (15 squares) in its arm; the network's impedances are kept low so that the gate
 * node's pole stays well above the loop's crossing (about 43 MHz)

@@ -1,16 +1,15 @@
 * azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode)
 * Ports: vdd vss in out th14..th0 vbn en. th[i] = 1 when code > i (code 15 = all ones = highest gain).
 * vbn: gate of the flat-current NMOS unit (w=2u l=1u, 10 uA, I*R_rppd flat). en high = on.
-* Current (tt, stand-in bias): 0.60 mA: main leg 0.48 mA, replica 0.06 mA, mirrors, string and OTA
-* 0.06 mA (above the 0.5 mA budget: the code-15 gain needs gm of 7 mS beside RL = 1.13 kohm).
+* Current (tt, project bias): 0.60 mA: main leg 0.48 mA, replica 0.06 mA, mirrors, string, OTA
+* and catch 0.06 mA (above the 0.5 mA budget: the code-15 gain needs gm of 7 mS beside RL = 1.13 kohm).
 * Gain = RL/(1/gm + Rs(code)); Rs from 15 rppd segments tapped to vss by kit NMOS switches (the
 * switch of the highest line that is on takes the current), sized from simulated gain at the 16 codes
 * so that 1/gm + Rs steps by an equal ratio.
 * Limit: upward, cascode cut-off when the input device falls below the PMOS current at x: out rises
 * to vdd, I_RL*RL = 0.2 V above its rest (I_RL held by the replica loop at vdd - vref = 7 RL units x
-* I_x). Downward, the cascode's triode entry sits about 0.2 V below rest (its gate one RL unit below
-* vdd), but it does not stop the swing: out then follows x down. Drive is 280-300 mV at 60 mV in,
-* so the downward side is still short of the 245 mV saturated drive (outtz, tt, 1.08 and 1.32 V).
+* I_x). Downward, the catch XMK feeds x from vdd once out has fallen about 0.26 V below its average
+* (I_k*XRK2, a flat current times rppd, against a matched PMOS replica), so RL's current stops growing.
 * Gate bias: a 1:8 replica of the whole leg (input device, 8x array on the same th lines, PMOS at
 * xr, cascode, 8*RL) whose load node f is held at vref by a one-stage OTA driving the replica gate
 * g; so the replica's drain sits at the main x voltage at every code and VDD (the NMOS's Vds
@@ -19,14 +18,19 @@
 * gate gm follows g through a PMOS pseudo-resistor gate-biased at the replica's VGS (about
 * 0.25 Mohm by hand; the step bench settles to 0.3% within 10 us); a kit NMOS switch ties gm to g
 * while en is low.
-* Simulated with a stand-in bias (10 uA through an rppd from the supply), tt / slow_cold / fast_hot:
-*   gain at 17.22 MHz from 1 kohm, code 15: 15.65 / 16.66 / 14.69 dB; code 0: 4.05 / 4.35 / 3.74 dB;
-*   largest step 0.78 / 0.87 / 0.75 dB, monotonic; phase at code 15 164.6 / 162.7 / 166.4 deg (outtz);
-*   tt at 1.08 / 1.32 V: code 15 15.41 / 15.85 dB;
-*   main current against 8x the replica's, 10 us after a code 8 -> 7 step: -0.16 / -0.30 / -0.12 %,
-*   gain step 0.79 / 0.80 / 0.78 dB (step);
-*   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 208 / 229 / 90 mV (vdsat;
-*   fast_hot is the cascode at 1.32 V with the stand-in's current up 35%).
+* Simulated with the project bias (azumo_bias), tt / slow_cold / fast_hot (build/dev/d/outls.spice,
+* bench/step.spice, bench/vdsat.spice):
+*   gain at 17.22 MHz from 1 kohm, code 15: 15.17 / 16.69 / 13.86 dB; code 0: 3.84 / 4.27 / 3.39 dB;
+*   largest step 0.77 / 0.88 / 0.73 dB, monotonic; phase at code 15 164.0 / 162.0 / 165.8 deg;
+*   tt at 1.08 / 1.32 V: code 15 14.77 / 15.51 dB;
+*   fundamental of out at code 15, 300 mV in through 1 kohm: 272 / 243 / 257 mV (tt 1.08 / 1.32 V:
+*   258 / 285 mV), 243-291 mV over 100-300 mV in at all five; peaks +0.20 V / -0.37 to -0.45 V;
+*   main current against 8x the replica's, 10 us after a code 8 -> 7 step: -0.17 / -0.22 / -0.13 %,
+*   gain step 0.78 / 0.84 / 0.73 dB (step);
+*   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 216 / 183 / 120 mV (vdsat).
+* In the chain (bench/ltz, one 2 uA leg, scratch run): drive at D 239 / 177 / 230 mV. The limit there
+* also depends on the pseudo-resistor's rectification, which pulls gm's average below g under a large
+* swing (0.34 V at tt) and sets the duty of the clipped wave; slow_cold is short of 230 mV.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en
 
 * ---- main leg ----
@@ -175,8 +179,8 @@ XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * through XCK: when out falls, XMK feeds x from vdd and RL's current stops growing. Its gate rests
 * at h (through XRKB) and follows out's swing about its average. h is the drain of the replica
 * XMKR (1:10 of XMK), whose gate kg sits XRK2*I_k below h: XMKR carries I_k = 5 uA (XMKS, half a
-* vbn unit), so XMK carries 10*I_k = 50 uA when out has fallen I_k*XRK2 = 0.22 V below its
-* average, at every corner (matched PMOS, and a flat current times rppd). At rest it is 0.22 V
+* vbn unit), so XMK carries 10*I_k = 50 uA when out has fallen I_k*XRK2 = 0.26 V below its
+* average, at every corner (matched PMOS, and a flat current times rppd). At rest it is 0.26 V
 * below that (weak inversion: well under 1 uA, its gm a few uS beside 1/RL = 0.88 mS).
 * Sizes: gm/ID 25 at L=0.13u (tables tt): 0.27 uA/um -> W=20u for 5 uA (replica); XMK 10x.
 * L=0.13u keeps XMK's gate small (XCK of 2 pF against it loses under 0.1 dB of swing at cg).
@@ -185,7 +189,7 @@ XCK out cg cap_cmim w=36.5u l=36.5u
 * 100 kohm: with XCK 2 pF the corner is 0.8 MHz, far below 17.22 MHz.
 XRKB h cg vss rppd w=0.5u l=192u
 XMKR h kg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-* 170 squares, 44 kohm typ: 0.22 V at 5 uA.
-XRK2 h kg vss rppd w=1u l=170u
+* 200 squares, 52 kohm typ: 0.26 V at 5 uA.
+XRK2 h kg vss rppd w=1u l=200u
 XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends azumo_out
