@@ -70,15 +70,10 @@ module azumo_cal #(
     for (int i = 0; i < 16; i++) ones = ones + 5'(hist[i]);
   end
 
-  always_ff @(posedge clk or negedge arst_n) begin
-    if (!arst_n) begin
-      state <= IDLE;
-      code  <= 4'd15;
-      lock  <= 1'b0;
-      hist  <= '0;
-      run   <= '0;
-      timer <= '0;
-    end else if (!rst_q) begin
+  // rst_q falls at once with en or rst_n (its flip-flops are cleared asynchronously) and rises
+  // on the second clock edge after both are high: asynchronous assertion, synchronous release.
+  always_ff @(posedge clk or negedge rst_q) begin
+    if (!rst_q) begin
       state <= IDLE;
       code  <= 4'd15;
       lock  <= 1'b0;

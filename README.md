@@ -29,7 +29,50 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 
 ## Results
 
-RESULTS_TABLE
+Figures of `signoff run signoff/azumo.toml` as CI runs it (`make test`), all from the
+schematic: kit transistors with junction areas and estimated wire loads, kit rppd and cmim,
+kit standard cells at the logic crossings, the logic through d_cosim in the loop bench; no
+layout is drawn yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
+capacitors worst case), fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed
+samples at tt. The last column says whether the row is met; every open or unbuilt row stands
+on `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. R1-R13 are the design
+review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
+
+| row | limit | tt | slow_cold | fast_hot | unit | status |
+|---|---|---|---|---|---|---|
+| Transimpedance, code 15 (`tz_full`) | >= 121 | 124.9 | 128.3 | 121.4 | dBohm | met |
+| Transimpedance, code 0 (`tz_low`) | <= 116 | 113 | 115.2 | 110.6 | dBohm | met |
+| Phase, least over codes (`phase_min`) | >= 160 | 190.3 | 182.2 | 194.3 | deg | met |
+| Phase, greatest over codes (`phase_max`) | <= 200 | 193.2 | 187 | 196.3 | deg | met |
+| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.4 | 183.3 | 148 | % | met |
+| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -87.47 | -158.3 | -9.65 | ppm | met |
+| Loop: supply current (tt) (`idd`) | <= 1.5 | 1.263 |  |  | mA | met |
+| Loop: clock swing (clock_tt at tt) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
+| Input noise current (stretch, .noise estimate) (`noise`) | <= 1 | 0.9061 |  |  | pA/rtHz | met (stretch) |
+| Phase margin, TIA (`pm_tia`) | >= 45 | 54.72 | 55.38 | 55.23 | deg | met |
+| Phase margin, mid (`pm_mid`) | >= 45 | 56.43 | 58.28 | 56.17 | deg | met |
+| Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
+| Start-up settling (`startup`) | <= 200 | 20.99 | 22.99 | 20.99 | us | met |
+| Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9605 | 0.7475 | dB | **open** (pending) |
+| Least code step (R5) (`code_monotonic`) | >= 0.05 | 0.6992 | 0.7305 | 0.6466 | dB | met |
+| Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 258.7 | 188.5 | 243 | mV | **open** (pending) |
+| Settled code-15 amplitude (S3) (`settle_margin`) | >= 223 | 199.6 | 169.8 | 213.6 | mV | **open** (pending) |
+| Least Vds - Vdsat, code 0 (R7) (`headroom`) | >= 100 | 216 | 182.9 | 120.1 | mV | met |
+| Stage current vs replica after a step (R8) (`code_step_current`) | +-3 | -0.17 | -0.2167 | -0.1284 | % | met |
+| Main gate less replica gate (R8) (`gate_track`) | +-5 | -0.0037 | -0.0019 | 0.0016 | mV | met |
+| First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01613 | 0.07871 | -0.07362 | % | met |
+| Resonator series resonance (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
+| Detector trip, sine (R3) (`trip_sine`) | 184-216 | 200.5 | 201.1 | 200.7 | mV | met |
+| Comparator decision at 1 mV (`cmp_time`) | <= 50 | 2.78 | 3.603 | 2.642 | ns | met |
+| Squarer swing from 20 mV (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | met |
+| Squarer duty at 200 mV (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | met |
+| Squarer input capacitance (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
+| Detector settling after an 8% step (`det_settle`) | <= 37 | 5.922 | 7.836 | 4.356 | us | met |
+| Detector trip with the chain's own limited wave (S2) (`trip_limited`) | 184-216 | no trip | no trip | no trip | mV | **open** (pending): best excess of the hold node over its reference -11.4 / -21.6 / -4.2 mV |
+| Detector trip, sine, 10 mismatch samples (R3, R4) (`trip_mismatch`) | 184-216 | 199.1-202.8 |  |  | mV | met |
+| Comparator offset, sigma of 10 mismatch samples (R4) (`cmp_offset`) | <= 1.7 | 1.236 |  |  | mV | met |
+| Comparator wrong decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | met |
+| Frozen amplitude and lock time (`frozen`, `lock`), model agreement (`model_agree`), logic bench and reset test (`logic_bench`, `logic_reset`), logic flow (`flow_route`, `flow_slack_slow`, `flow_slack_fast`) | | | | | | **not built** (pending) |
 
 ## Commands
 

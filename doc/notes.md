@@ -78,6 +78,37 @@ Each entry: what failed, its cause, its fix. Newest last.
   degenerated: 850 mV of downward swing at 300 mV in. Attempt 1: a catch device at x (drain to
   vdd, gate 0.12 V below the cascode's) cut the output fundamental at 300 mV in only from 449
   to 409 mV, at 1 dB of gain, and was removed. Still open (row sat_drive).
+- **Downward limit, attempts 2 and 3.** A fixed-gate NMOS catch at x can't limit: x moves only
+  about 50 mV before the cascode enters triode, and a catch idle at rest needs about 0.24 V of
+  control. A PMOS catch at x with its gate driven from out directly limits at a level set by
+  the PMOS threshold (moves with corner). What stands: a PMOS catch (200u/0.13u) whose gate is
+  coupled from out through 2 pF and biased from a 1:10 replica set a flat current times rppd
+  (0.26 V) below it, so that it takes 50 uA once out falls 0.26 V below its mean. Output stage
+  alone, 300 mV in: 272 / 243 / 257 mV fundamental (tt / slow_cold / fast_hot), from 435 /
+  424 / 407 mV; chain with 2 uA in: 239 / 177 / 230 mV against 230-260 mV. Cause of what is
+  left: under large drive the gate's average slides 0.34 V (tt) to 0.38 V (slow_cold) below
+  its bias through the pseudo-resistor, and the stage clips high for two thirds of a cycle.
+  Settings of the catch's drop from 0.20 to 0.32 V all left slow_cold about 65 mV below tt; a
+  linear gate resistor in place of the pseudo-resistor lost the limit (505 mV). The next fix
+  needs a gate bias that the drive does not pull, or a bound on the input device's peak
+  current. Row sat_drive stays open.
+- **The detector never trips on the chain's own wave (second review, case 2, shown).** Bench
+  triplim: at full code with 0.1-0.3 uA in, the fundamental at D reaches 163-209 mV at tt,
+  but the upward excursion of D stops near 0.15 V (the stage clips upward at I_RL*RL, 0.2 V,
+  and the mean of D moves with the drive), so the detector's hold node stays at least 11.4 mV
+  (tt), 21.6 mV (slow_cold) and 4.2 mV (fast_hot) under its reference: no trip at any drive,
+  and calibration would never leave WAIT. (Before the downward catch: 17 mV under at tt.) Cause: the
+  detector reads the positive peak, which the output stage clips first. Not fixed in the
+  first cut; row trip_limited stays open. Ways out: the limit made symmetric about a fixed
+  mean with its upward level above the trip, or a detector of the side that limits last.
+- **The chain's full-code transimpedance was 120.86 dBohm at fast_hot (row: 121).** Cause:
+  the gain of the first two stages falls 2.3 dB from tt to fast_hot. Fix: the mid's input
+  resistor from 64 to 60 squares, +0.5 dB at every corner: 121.42 at fast_hot, and code 0
+  still 115.2 dBohm at slow_cold (row: 116).
+- **Largest code step 0.96 dB at slow_cold (0.81 at tt).** Cause: the segments were sized for
+  equal ratios of 1/gm + Rs with the typical 1/gm; cold and slow, 1/gm is smaller, the range
+  grows to 13.1 dB and the steps grow toward code 15. Not fixed; row code_step open. Way
+  out: a range of about 11 dB centred on the corners, or a smaller share of 1/gm.
 - **Output pole at 85 MHz, short of 100 MHz.** Cause: RL rose to 1.13 kohm for +15.5 dB at code
   15 with 480 uA. Not fixed in the first cut; the chain's phase still lands at 191-194 degrees.
 
@@ -101,3 +132,19 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Bench: the comparator's decision time read 1003 ns.** Cause: the measure counted output
   crossings from power-up, and the latch sometimes powered up in the first decision's state.
   Fix: the first crossing after each clock edge.
+
+## Benches
+
+- **The large-signal bench ran past signoff's 15-minute limit.** Cause: twelve copies of the
+  chain, each with a detector and a squarer, over 10 us at a 0.2 ns step. Fix: two benches of
+  six copies each at a T/116 step (ltz for the describing function, triplim for the trip with
+  the limited wave), about 6 minutes each.
+- **The start bench stopped with "timestep too small", and took 15 minutes.** Cause: the
+  resonator was in place, so the loop started oscillating from the supply ramp's kick over
+  500 us; and trapezoidal integration stalled at a long step. Fix: the start bench keeps the
+  resonator's port capacitances without the motional branch ("no motion"), uses gear
+  integration (it judges levels, not frequencies) and a 50 ns step: about 7 minutes.
+- **The start bench's detector nodes never settled to 2 mV.** Cause: the comparator's
+  kickback moves ref by about 2.5 mV after each decision and it recovers within the clock
+  period: a steady ripple, not a settling. Fix: the nodes are read 10 ns before each rising
+  clock edge, where the comparator reads them: settle 21 us at tt.
