@@ -2,7 +2,8 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VREF vref 0 0.8
-VEN en 0 {vdd}
+VENS ens 0 {vdd}
+XENB en ens vdd vss sg13g2_buf_1
 VS1 in1 0 dc 0.6 ac 1
 VS2 in2 0 dc 0.6 ac 1
 XSQ vdd vss in1 clk_out en azumo_sq

@@ -7,7 +7,8 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VREF vref 0 0.8
-VEN en 0 pwl(0 {vdd} 40u {vdd} 40.1u 0)
+VENS ens 0 pwl(0 {vdd} 40u {vdd} 40.1u 0)
+XENB en ens vdd vss sg13g2_buf_1
 BS src 0 V = 0.6 + (time < 20u ? 0.216 : 0.2)*sin(2*pi*17.22e6*time)
 RS src in 1k
 XCD in vss cap_cmim w=25.8u l=25.8u

@@ -8,7 +8,8 @@
 VDD vdd 0 {vdd}
 VDDS vdds 0 {vdd}
 VSS vss 0 0
-VEN en 0 {vdd}
+VENS ens 0 {vdd}
+XENB en ens vdd vss sg13g2_buf_1
 VS src 0 dc 0.6 sin(0.6 0.02 17.22e6)
 RS src in 1k
 XDUT vdds vss in clk_out en azumo_sq

@@ -3,25 +3,27 @@
 * Operating point of azumo_out at code 0 (all th low) with its bias; prints the least Vds - Vdsat
 * over the main stack (input device XM1, cascode XM2, and the PMOS source XMP at x). At code 0 the
 * segment switches are all off and the source path is the whole rppd chain, so no switch sits in
-* the path. Input driven through 1 kohm (the mid stage's output) from a 0 V source; out loaded with
-* 1 pF + 0.3 pF of cmim. Needs --schematic for the device probes.
+* the path; the gain lines and en come from kit buffers. Input driven through 1 kohm (the mid
+* stage's output) from a 0 V source; out loaded with
+* 1 pF + 0.3 pF of cmim. The device probes read the schematic's instance names (no layout yet).
 Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vth0 th0 0 0
-Vth1 th1 0 0
-Vth2 th2 0 0
-Vth3 th3 0 0
-Vth4 th4 0 0
-Vth5 th5 0 0
-Vth6 th6 0 0
-Vth7 th7 0 0
-Vth8 th8 0 0
-Vth9 th9 0 0
-Vth10 th10 0 0
-Vth11 th11 0 0
-Vth12 th12 0 0
-Vth13 th13 0 0
-Vth14 th14 0 0
+Vens ens 0 {vdd}
+Xben en ens vdd 0 sg13g2_buf_1
+Xth0 th0 0 vdd 0 sg13g2_buf_1
+Xth1 th1 0 vdd 0 sg13g2_buf_1
+Xth2 th2 0 vdd 0 sg13g2_buf_1
+Xth3 th3 0 vdd 0 sg13g2_buf_1
+Xth4 th4 0 vdd 0 sg13g2_buf_1
+Xth5 th5 0 vdd 0 sg13g2_buf_1
+Xth6 th6 0 vdd 0 sg13g2_buf_1
+Xth7 th7 0 vdd 0 sg13g2_buf_1
+Xth8 th8 0 vdd 0 sg13g2_buf_1
+Xth9 th9 0 vdd 0 sg13g2_buf_1
+Xth10 th10 0 vdd 0 sg13g2_buf_1
+Xth11 th11 0 vdd 0 sg13g2_buf_1
+Xth12 th12 0 vdd 0 sg13g2_buf_1
+Xth13 th13 0 vdd 0 sg13g2_buf_1
+Xth14 th14 0 vdd 0 sg13g2_buf_1
 Xb vdd 0 en vbn vbp azumo_bias
 Vin vi 0 dc 0 ac 0
 Rsrc vi in 1k
