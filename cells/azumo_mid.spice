@@ -7,8 +7,9 @@
 * the T network's lead from growing above 17.22 MHz, for the loop's phase margin.
 * Current 250 uA + 10 uA cascode bias leg. The amplifier and the network are sub-cells so that
 * bench/stab.spice can open the T loop at the gate with a Tian probe; azumo_mid joins them.
-* Simulated (signoff/azumo.toml): bench/tzchain.spice (gain 17.4 dB at tt, 18.7 slow_cold,
-* 16.0 fast_hot; TIA+mid lead +25 / +18 / +28 deg) and bench/stab.spice (pm_mid_deg >= 55).
+* Simulated (signoff/azumo.toml): bench/tzchain.spice (gain 17.95 dB at tt, 19.25 slow_cold,
+* 16.56 fast_hot; TIA+mid lead +24.8 / +17.6 / +27.7 deg) and bench/stab.spice (pm_mid_deg
+* 56.4 / 58.3 / 56.2).
 .subckt azumo_mid vdd vss in out vbp
 XA vdd vss g out vbp azumo_mid_amp
 XN in out g vss azumo_mid_net
@@ -19,8 +20,9 @@ XN in out g vss azumo_mid_net
 * not shift the self-biased gate) and, with Rin, a high-pass at 3.6 MHz that gives about
 * 12 deg of the lead at 17.22 MHz; its drift with the RC corner runs against the T network's
 XCC in ci cap_cmim w=42u l=42u
-* Rin 15.6 kohm (60 squares): the TIA's load (its A stays above 30); 60 rather than 64 squares
-* gives the chain 0.5 dB more, for tz_full at fast_hot (120.9 dBohm at 64)
+* Rin 15.6 kohm (60 squares): the TIA's load; 60 rather than 64 squares gives the chain
+* 0.5 dB more, for tz_full at fast_hot (120.9 dBohm at 64), and costs the TIA a little of its
+* open-loop gain (29.9 at fast_hot, from 30.5)
 XRIN ci g vss rppd w=1u l=60u
 * T network: R1 = R2 = 34.5 kohm (132.5 squares each), C1 0.66 pF cmim (21u x 21u) with R3
 * 3.9 kohm (15 squares) in its arm; the network's impedances are kept low so that the gate

@@ -18,7 +18,7 @@
 * gate gm follows g through a PMOS pseudo-resistor gate-biased at the replica's VGS (about
 * 0.25 Mohm by hand; the step bench settles to 0.3% within 10 us); a kit NMOS switch ties gm to g
 * while en is low.
-* Simulated with the project bias (azumo_bias), tt / slow_cold / fast_hot (build/dev/d/outls.spice,
+* Simulated with the project bias (azumo_bias), tt / slow_cold / fast_hot (bench/outls.spice,
 * bench/step.spice, bench/vdsat.spice):
 *   gain at 17.22 MHz from 1 kohm, code 15: 15.17 / 16.69 / 13.86 dB; code 0: 3.84 / 4.27 / 3.39 dB;
 *   largest step 0.77 / 0.88 / 0.73 dB, monotonic; phase at code 15 164.0 / 162.0 / 165.8 deg;
@@ -28,7 +28,9 @@
 *   main current against 8x the replica's, 10 us after a code 8 -> 7 step: -0.17 / -0.22 / -0.13 %,
 *   gain step 0.78 / 0.84 / 0.73 dB (step);
 *   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 216 / 183 / 120 mV (vdsat).
-* In the chain (bench/ltz, one 2 uA leg, scratch run): drive at D 239 / 177 / 230 mV. The limit there
+* In the chain (bench/ltz in signoff run signoff/azumo.toml): saturated drive at D with 2 uA in,
+* 258.7 / 188.5 / 243.0 mV (row 230-260; a scratch run of the 2 uA leg alone gave 239 / 177 /
+* 230 mV, since the six legs share one bias block and their mean draw moves it). The limit there
 * also depends on the pseudo-resistor's rectification, which pulls gm's average below g under a large
 * swing (0.34 V at tt) and sets the duty of the clipped wave; slow_cold is short of 230 mV.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en

@@ -6,8 +6,10 @@
 * the 1.2 pF input budget (and with a VGS high enough to leave room for two devices under
 * out = VGS), and it removes the Miller capacitance from in to out.
 * Tz = Rf*A/(1 + A + j*w*Rf*Cin).
-* Simulated (signoff/azumo.toml): bench/tzchain.spice with azumo_mid as load, A = 32.6 at tt,
-* 31.5 slow_cold, 30.5 fast_hot, Tz 91.8 / 92.5 / 91.0 dBohm; bench/stab.spice, pm_tia_deg >= 54.
+* Simulated (signoff/azumo.toml): bench/tzchain.spice with azumo_mid as load, A = 31.9 at tt,
+* 30.8 slow_cold, 29.9 fast_hot (just under the 30 of the budget at fast_hot, since the mid's
+* input resistor went from 64 to 60 squares), Tz 91.8 / 92.5 / 91.0 dBohm; bench/stab.spice,
+* pm_tia_deg 54.7 / 55.4 / 55.2.
 * The amplifier and Rf are sub-cells so that bench/stab.spice can open the loop at the gate
 * with a Tian probe; azumo_tia joins them.
 .subckt azumo_tia vdd vss in out vbp

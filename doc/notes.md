@@ -104,7 +104,9 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The chain's full-code transimpedance was 120.86 dBohm at fast_hot (row: 121).** Cause:
   the gain of the first two stages falls 2.3 dB from tt to fast_hot. Fix: the mid's input
   resistor from 64 to 60 squares, +0.5 dB at every corner: 121.42 at fast_hot, and code 0
-  still 115.2 dBohm at slow_cold (row: 116).
+  still 115.2 dBohm at slow_cold (row: 116). Its cost: the heavier load takes the TIA's
+  open-loop gain to 29.9 at fast_hot, just under the 30 of R13's budget (bench tzchain); the
+  TIA's transimpedance there is still 91.0 dBohm.
 - **Largest code step 0.96 dB at slow_cold (0.81 at tt).** Cause: the segments were sized for
   equal ratios of 1/gm + Rs with the typical 1/gm; cold and slow, 1/gm is smaller, the range
   grows to 13.1 dB and the steps grow toward code 15. Not fixed; row code_step open. Way
