@@ -29,8 +29,8 @@
 *   gain step 0.78 / 0.84 / 0.73 dB (step);
 *   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 216 / 183 / 120 mV (vdsat).
 * In the chain (bench/ltz in signoff run signoff/azumo.toml): saturated drive at D with 2 uA in,
-* 258.7 / 188.5 / 243.0 mV (row 230-260; a scratch run of the 2 uA leg alone gave 239 / 177 /
-* 230 mV, since the six legs share one bias block and their mean draw moves it). The limit there
+* 258.7 / 188.5 / 243.0 mV (row 230-260; a scratch run of the 2 uA leg alone, with no other
+* legs on the bias block, gave 239 / 177 / 230 mV; the difference was not examined). The limit there
 * also depends on the pseudo-resistor's rectification, which pulls gm's average below g under a large
 * swing (0.34 V at tt) and sets the duty of the clipped wave; slow_cold is short of 230 mV.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en
