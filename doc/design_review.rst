@@ -37,14 +37,15 @@ each case, or the pending row where that test comes later.
        hold node discharged while en is low. The cell refines the ratio to 4.5x with the gate
        at 7/9 of vref, where the residue of the crest deficit stops moving with temperature
        (6x left 13 mV of drift over the corners).
-     - bench ``trip``, row ``trip_sine`` (200 mV +- 8%, all corners); mismatch samples of the
-       trip are part of the pending ``cal`` bench.
+     - bench ``trip``, rows ``trip_sine`` (200 mV +- 8%, all corners) and ``trip_mismatch``
+       (10 samples at tt).
    * - R4
      - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
      - serious
      - sigma(offset) <= 1.7 mV; each follower WL >= 30 um2.
-     - sized in ``cells/azumo_cmp.spice`` and ``cells/azumo_det.spice``; the mismatch run is
-       the pending ``frozen`` row (``cal`` bench).
+     - bench ``cmpoff``, row ``cmp_offset`` (sigma over 10 mismatch samples at tt); bench
+       ``trip``, row ``trip_mismatch`` (every sample); the whole-loop figure is the pending
+       ``frozen`` row (``cal`` bench).
    * - R5
      - A binary degeneration array steps 12-40% a code.
      - serious
