@@ -69,7 +69,7 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Squarer input capacitance (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
 | Detector settling after an 8% step (`det_settle`) | <= 37 | 5.922 | 7.836 | 4.356 | us | met |
 | Detector trip with the chain's own limited wave (S2) (`trip_limited`) | 184-216 | no trip | no trip | no trip | mV | **open** (pending): best excess of the hold node over its reference -11.4 / -21.6 / -4.2 mV |
-| Detector trip, sine, 10 mismatch samples (R3, R4) (`trip_mismatch`) | 184-216 | 199.1-202.8 |  |  | mV | met |
+| Detector trip, sine, 10 mismatch samples (R3, R4) (`trip_mismatch`) | 184-216 | 197.4-204.4 |  |  | mV | met |
 | Comparator offset, sigma of 10 mismatch samples (R4) (`cmp_offset`) | <= 1.7 | 1.236 |  |  | mV | met |
 | Comparator wrong decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | met |
 | Frozen amplitude and lock time (`frozen`, `lock`), model agreement (`model_agree`), logic bench and reset test (`logic_bench`, `logic_reset`), logic flow (`flow_route`, `flow_slack_slow`, `flow_slack_fast`) | | | | | | **not built** (pending) |
@@ -80,7 +80,8 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole-circuit loop bench at tt, printing its figures
 
-CI (`.ci/run`) installs what it uses and runs `make test`.
+CI (`.ci/run`) installs what it uses and runs `make test`; on a clean clone with an empty HOME
+it took 14 minutes on 8 cores and ended in SIGNOFF OPEN (the run whose figures the table gives).
 
 ## Sign-off
 
