@@ -10,8 +10,8 @@
 * its threshold at 1.08 V).
 * Offset: input pair WL = 24 um2, 3.9 mV*um / sqrt(24 um2) = 0.8 mV sigma; the latch pairs
 * (WL = 4 um2) add less, divided by the gain of the integration phase. Ten mismatch samples
-* (bench/cmpoff.spice, bisection): sigma 1.24 / 1.22 / 1.22 mV at tt / slow_cold /
-* fast_hot, inside 1.7 mV.
+* at tt (bench/cmpoff.spice, bisection; signoff run, row cmp_offset): sigma 1.24 mV, inside
+* 1.7 mV; mismatch at slow_cold and fast_hot is not in the sign-off run.
 * Current: charge only (the four precharged nodes, the gates and the kit cells).
 * Simulated (tt / slow_cold / fast_hot), inputs at 0.5 V:
 *   bench/cmp.spice, no wrong decision at +-1 mV (8 of 8), decision 2.8 / 3.6 /

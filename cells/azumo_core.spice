@@ -22,4 +22,20 @@ Xsq vdd vss d clk_out en azumo_sq
 XCWd d vss cparasitic c=10f
 XCWn vbn vss cparasitic c=20f
 XCWp vbp vss cparasitic c=20f
+* The 15 gain lines run from the logic to both degeneration arrays (about 200 um each).
+XCWt14 th14 vss cparasitic c=20f
+XCWt13 th13 vss cparasitic c=20f
+XCWt12 th12 vss cparasitic c=20f
+XCWt11 th11 vss cparasitic c=20f
+XCWt10 th10 vss cparasitic c=20f
+XCWt9 th9 vss cparasitic c=20f
+XCWt8 th8 vss cparasitic c=20f
+XCWt7 th7 vss cparasitic c=20f
+XCWt6 th6 vss cparasitic c=20f
+XCWt5 th5 vss cparasitic c=20f
+XCWt4 th4 vss cparasitic c=20f
+XCWt3 th3 vss cparasitic c=20f
+XCWt2 th2 vss cparasitic c=20f
+XCWt1 th1 vss cparasitic c=20f
+XCWt0 th0 vss cparasitic c=20f
 .ends azumo_core

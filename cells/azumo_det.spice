@@ -20,7 +20,8 @@
 * 3.1 / 6.0 uA at slow_cold / fast_hot) and 2.6 uA from vref (divider); far inside 40 uA.
 * Simulated (tt / slow_cold / fast_hot):
 *   bench/trip.spice, trip amplitude 200.5 / 201.1 / 200.7 mV (+0.2 / +0.5 / +0.3%); over ten
-*   mismatch samples 199.1 to 203.2 mV at every corner, sigma 1.35 / 1.32 / 1.42 mV
+*   mismatch samples at tt (signoff run, row trip_mismatch) 197.4 to 204.4 mV; mismatch at
+*   slow_cold and fast_hot is not in the sign-off run
 *   bench/det.spice, pk ripple 0.95 / 0.64 / 1.46 mV pp; settling after an 8% step
 *   down, to 0.2 mV, 5.9 / 7.8 / 4.4 us; pk and ref at 200 mV 0.583 / 0.507 / 0.651 V; pk
 *   0.05 / 0.01 / 1.2 mV 1 us after en falls

@@ -130,6 +130,7 @@ XRBE b0 vss vss rppd w=2.5u l=3.817u   $ 410.0 ohm
 * The NMOS's Vds dependence at L=1u is about 4.5%/100 mV in the tables' model, so the two mirrors
 * that set I_p and I_x are cascoded from vbc (a diode at 4x the unit's density, about 0.65 V): their
 * Vds stays near 0.2 V at every VDD instead of following vdd.
+* XMF/XMFC: 1.15 units, 11.5 uA into the PMOS diode XMP0 (26 copies of it give the 290 uA at x).
 XMF nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMFC pp vbc nf vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMPVB vbc pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -175,6 +176,15 @@ XMR gm sr g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * Precharge: gm tied to g while en is low.
 XINV enb en vdd vss sg13g2_inv_1
 XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ---- estimated wire loads (not extracted): the stage's large devices spread over about
+* 100 um, so out, x and the array's top node s each carry about 10 fF of metal; the gate
+* lines gm, g and cg about 5 fF ----
+XCWo out vss cparasitic c=10f
+XCWx x vss cparasitic c=10f
+XCWs s vss cparasitic c=10f
+XCWgm gm vss cparasitic c=5f
+XCWg g vss cparasitic c=5f
+XCWcg cg vss cparasitic c=5f
 * ---- downward limit: replica-referenced catch at x ----
 * Below rest the cascode takes the input device's extra current from RL until it enters triode
 * near out - 0.2 V, and then out follows x down. XMK (PMOS, drain at x) is driven from out
