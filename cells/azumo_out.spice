@@ -29,7 +29,7 @@
 *   gain step 0.78 / 0.84 / 0.73 dB (step);
 *   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 216 / 183 / 120 mV (vdsat).
 * In the chain (bench/ltz in signoff run signoff/azumo.toml): saturated drive at D with 2 uA in,
-* 258.7 / 188.5 / 243.0 mV (row 230-260; a scratch run of the 2 uA leg alone, with no other
+* 259.1 / 188.5 / 243.3 mV (row 230-260; a scratch run of the 2 uA leg alone, with no other
 * legs on the bias block, gave 239 / 177 / 230 mV; the difference was not examined). The limit there
 * also depends on the pseudo-resistor's rectification, which pulls gm's average below g under a large
 * swing (0.34 V at tt) and sets the duty of the clipped wave; slow_cold is short of 230 mV.

@@ -42,10 +42,10 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 |---|---|---|---|---|---|---|
 | Transimpedance, code 15 (`tz_full`) | >= 121 | 124.9 | 128.3 | 121.4 | dBohm | met |
 | Transimpedance, code 0 (`tz_low`) | <= 116 | 113 | 115.2 | 110.6 | dBohm | met |
-| Phase, least over codes (`phase_min`) | >= 160 | 190.3 | 182.2 | 194.3 | deg | met |
-| Phase, greatest over codes (`phase_max`) | <= 200 | 193.2 | 187 | 196.3 | deg | met |
-| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.4 | 183.3 | 148 | % | met |
-| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -87.47 | -158.3 | -9.65 | ppm | met |
+| Phase, least over codes (`phase_min`) | >= 160 | 190.1 | 182 | 194.2 | deg | met |
+| Phase, greatest over codes (`phase_max`) | <= 200 | 193 | 186.8 | 196.2 | deg | met |
+| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.5 | 184.3 | 147.6 | % | met |
+| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -91.89 | -163.8 | -11.7 | ppm | met |
 | Loop: supply current (tt) (`idd`) | <= 1.5 | 1.263 |  |  | mA | met |
 | Loop: clock swing (clock_tt at tt) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
 | Input noise current (stretch, .noise estimate) (`noise`) | <= 1 | 0.9061 |  |  | pA/rtHz | met (stretch) |
@@ -53,14 +53,14 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Phase margin, mid (`pm_mid`) | >= 45 | 56.43 | 58.28 | 56.17 | deg | met |
 | Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
 | Start-up settling (`startup`) | <= 200 | 20.99 | 22.99 | 20.99 | us | met |
-| Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9605 | 0.7475 | dB | **open** (pending) |
+| Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9603 | 0.7475 | dB | **open** (pending) |
 | Least code step (R5) (`code_monotonic`) | >= 0.05 | 0.6992 | 0.7305 | 0.6466 | dB | met |
-| Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 258.7 | 188.5 | 243 | mV | **open** (pending) |
-| Settled code-15 amplitude (S3) (`settle_margin`) | >= 223 | 199.6 | 169.8 | 213.6 | mV | **open** (pending) |
+| Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 259.1 | 188.5 | 243.3 | mV | **open** (pending) |
+| Settled code-15 amplitude (S3) (`settle_margin`) | >= 223 | 199.7 | 170 | 213.7 | mV | **open** (pending) |
 | Least Vds - Vdsat, code 0 (R7) (`headroom`) | >= 100 | 216 | 182.9 | 120.1 | mV | met |
-| Stage current vs replica after a step (R8) (`code_step_current`) | +-3 | -0.17 | -0.2167 | -0.1284 | % | met |
+| Stage current vs replica after a step (R8) (`code_step_current`) | +-3 | -0.1699 | -0.2166 | -0.1283 | % | met |
 | Main gate less replica gate (R8) (`gate_track`) | +-5 | -0.0037 | -0.0019 | 0.0016 | mV | met |
-| First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01613 | 0.07871 | -0.07362 | % | met |
+| First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01512 | 0.07711 | -0.07415 | % | met |
 | Resonator series resonance (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
 | Detector trip, sine (R3) (`trip_sine`) | 184-216 | 200.5 | 201.1 | 200.7 | mV | met |
 | Comparator decision at 1 mV (`cmp_time`) | <= 50 | 2.78 | 3.603 | 2.642 | ns | met |
@@ -81,7 +81,7 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
     make sim      # the whole-circuit loop bench at tt, printing its figures
 
 CI (`.ci/run`) installs what it uses and runs `make test`; on a clean clone with an empty HOME
-it took 14 minutes on 8 cores and ended in SIGNOFF OPEN (the run whose figures the table gives).
+it took 13 minutes on 8 cores and ended in SIGNOFF OPEN (the run whose figures the table gives).
 
 ## Sign-off
 
