@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+# Layout of azumo_amp and its stages (gdstk, with the kit's PCells from KLayout's Python).
+import os
+import sys
+
+import gdstk
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+sys.path.insert(0, PDK + "/python")
+sys.path.insert(0, PDK + "/python/pycell4klayout-api/source/python")
+os.environ.setdefault("KLAYOUT_PATH", PDK)
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# GDS layers
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+METALS = [M1, M2, M3, M4, M5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+
+# routing pitches
+TRACK = 0.5      # signal track width on M4
+POWER = 1.2      # vdd and vss track width
+STUB = 0.38      # M3 stub width, also the via pads of M2 to M5
+PITCH = 1.3      # track pitch in the channel
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+# ---- kit PCells, made one at a time ----
+
+_pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key in _pcells:
+        return _pcells[key]
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("top")
+    device = layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    top.flatten(True)
+    cell = gdstk.Cell(f"{name}_{len(_pcells)}")
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text() or not (shape.is_box() or shape.is_polygon() or shape.is_path()):
+                continue
+            points = [(p.x * layout.dbu, p.y * layout.dbu) for p in shape.polygon.each_point_hull()]
+            cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+    _pcells[key] = cell
+    return cell
+
+
+def shapes_on(cell, layer):
+    # The PCells draw some shapes twice.
+    boxes = {tuple(map(tuple, p.bounding_box())) for p in cell.polygons
+             if (p.layer, p.datatype) == layer}
+    return sorted(boxes)
+
+
+# ---- a block under construction: shapes, nets on the channel, sanity checks ----
+
+class Block:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = {}     # net -> (y, width)
+        self.metal = {}      # layer -> [(net, box)] for the short check
+        self.x0 = 0.0
+        self.x1 = 0.0
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, y0, x1, y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if net and layer in (M3, M4, M5):
+            self.metal.setdefault(layer, []).append((net, (x0, y0, x1, y1)))
+
+    def place(self, cell, x, y, rotation=0):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+
+    def via(self, x, y, lower, upper, net=None):
+        # Stack of vias from metal index lower to upper (0 = M1) centred on (x, y).
+        for level in range(lower, upper):
+            half = 0.095
+            self.rect(VIAS[level], x - half, y - half, x + half, y + half)
+            pad = 0.145 if level == 0 else STUB / 2
+            self.rect(METALS[level], x - pad, y - pad, x + pad, y + pad)
+            self.rect(METALS[level + 1], x - STUB / 2, y - STUB / 2, x + STUB / 2, y + STUB / 2, net)
+
+    def stub(self, net, x, y, layer_index, upper=M3):
+        # Terminal at (x, y) on metal layer_index, taken on M3 (or M5) to its net's track.
+        track_y, _ = self.tracks[net]
+        top = METALS.index(upper)
+        if layer_index < top:
+            self.via(x, y, layer_index, top)
+        self.rect(upper, x - STUB / 2, min(y, track_y) - STUB / 2, x + STUB / 2,
+                  max(y, track_y) + STUB / 2, net)
+        self.via(x, track_y, 3, 4, net) if upper == M5 else self.via(x, track_y, 2, 3, net)
+
+    def channel(self, y0, nets):
+        # Horizontal M4 tracks, bottom up; power tracks are wider.
+        y = y0
+        for net in nets:
+            width = POWER if net in ("vdd", "vss") else TRACK
+            y += width / 2
+            self.tracks[net] = (snap(y), width)
+            y += width / 2 + PITCH - TRACK
+        return y
+
+    def draw_tracks(self, x0, x1):
+        for net, (y, width) in self.tracks.items():
+            self.rect(M4, x0, y - width / 2, x1, y + width / 2, net)
+
+    def label(self, net, x, layer=M4):
+        y, width = self.tracks[net]
+        self.rect((layer[0], 2), x - 0.5, y - width / 2, x + 0.5, y + width / 2)
+        self.cell.add(gdstk.Label(net, (snap(x), y), layer=layer[0], texttype=25))
+
+    def check_shorts(self):
+        for layer, items in self.metal.items():
+            for i, (net_a, a) in enumerate(items):
+                for net_b, b in items[i + 1:]:
+                    if net_a != net_b and a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]:
+                        raise SystemExit(f"{self.cell.name}: {net_a} and {net_b} touch on {layer} at {a} {b}")
+
+
+# ---- devices with their own terminals ----
+
+def mos(block, kind, x, y, w, l, ng, gate, drain, source, tap=False):
+    """A kit nmos or pmos with a contacted poly bar over it, a source bar under it (on a
+    substrate or well tie when tap is set) and a drain bar on M2. Each terminal goes on M3
+    to its track. Returns the x extent."""
+    cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
+    block.place(cell, x, y)
+    strips = shapes_on(cell, M1)
+    polys = [b for b in shapes_on(cell, GATPOLY)]
+    height = max(b[1][1] for b in shapes_on(cell, ACTIV))
+    right = max(b[1][0] for b in shapes_on(cell, ACTIV))
+
+    # gate bar
+    gx0, gx1 = polys[0][0][0], polys[-1][1][0]
+    if gx1 - gx0 < 0.3:
+        centre = (gx0 + gx1) / 2
+        gx0, gx1 = centre - 0.15, centre + 0.15
+    block.rect(GATPOLY, x + gx0, y + height + 0.18, x + gx1, y + height + 0.52)
+    count = max(1, int((gx1 - gx0 - 0.14 + 0.22) / 0.38))
+    first = (gx0 + gx1) / 2 - (count - 1) * 0.19
+    for k in range(count):
+        cx = first + 0.38 * k
+        block.rect(CONT, x + cx - 0.08, y + height + 0.29, x + cx + 0.08, y + height + 0.45)
+    block.rect(M1, x - 0.9, y + height + 0.29, x + first + 0.38 * (count - 1) + 0.13,
+               y + height + 0.45)
+    block.stub(gate, x - 0.6, y + height + 0.37, 0)
+
+    # source bar, under the source strips
+    sources = strips[0::2]
+    for s in sources:
+        block.rect(M1, x + s[0][0], y - 0.7, x + s[1][0], y)
+    sx1 = sources[-1][1][0]
+    block.rect(M1, x - 1.8, y - 1.0, x + sx1, y - 0.7)
+    if tap:
+        tx0 = -1.2
+        block.rect(ACTIV, x + tx0, y - 1.0, x + sx1, y - 0.7)
+        n = int((sx1 - tx0 - 0.14 + 0.22) / 0.38)
+        start = (sx1 + tx0) / 2 - (n - 1) * 0.19
+        for k in range(n):
+            cx = start + 0.38 * k
+            block.rect(CONT, x + cx - 0.08, y - 0.93, x + cx + 0.08, y - 0.77)
+        if kind == "nmos":
+            block.rect(PSD, x + tx0 - 0.03, y - 1.03, x + sx1 + 0.03, y - 0.67)
+    block.stub(source, x - 1.5, y - 0.85, 0)
+
+    # drain bar on M2
+    drains = strips[1::2]
+    yc = y + height / 2
+    for d in drains:
+        dx = x + (d[0][0] + d[1][0]) / 2
+        block.via(dx, yc, 0, 1)
+    dx0 = x + (drains[0][0][0] + drains[0][1][0]) / 2 - 0.19
+    block.rect(M2, dx0, yc - 0.19, x + right + 0.8, yc + 0.19)
+    block.stub(drain, x + right + 0.6, yc, 1)
+
+    if kind == "pmos":
+        well = shapes_on(cell, NWELL)[0]
+        block.rect(NWELL, x + min(well[0][0], -1.5), y - 1.3, x + max(well[1][0], sx1 + 0.3),
+                   y + height + 0.9)
+    return x - 1.9, x + right + 1.0
+
+
+def rppd_array(block, x, y, w, length, count, a, b, dummy="vss"):
+    """count equal rppd segments of width w side by side, joined by M1 at alternate ends,
+    with a dummy segment on each side whose ends sit on net dummy. Ends a and b go on M5 to
+    their tracks below. Returns the x extent."""
+    pitch = w + 1.2
+    segment = pcell("rppd", w=f"{w}u", l=f"{length}u")
+    xs = [x + pitch * (k + 1) for k in range(count)]
+    top = y + length
+
+    # dummies
+    for dx in (x, x + pitch * (count + 1)):
+        block.place(segment, dx, y)
+        block.via(dx + w / 2, top + 0.28, 0, 4)
+        block.stub(dummy, dx + w / 2, y - 0.28, 0, M5)
+        block.rect(M5, dx + w / 2 - STUB / 2, y - 0.28, dx + w / 2 + STUB / 2, top + 0.28 + STUB / 2,
+                   dummy)
+
+    # segments, joined top and bottom in turn
+    for k, sx in enumerate(xs):
+        block.place(segment, sx, y)
+        if k + 1 < count:
+            nx = xs[k + 1]
+            if k % 2 == 0:
+                block.rect(M1, sx + 0.02, top + 0.13, nx + w - 0.02, top + 0.43)
+            else:
+                block.rect(M1, sx + 0.02, y - 0.43, nx + w - 0.02, y - 0.13)
+    block.stub(a, xs[0] + w / 2, y - 0.28, 0, M5)
+    last = xs[-1]
+    if count % 2 == 0:
+        block.stub(b, last + w / 2, y - 0.28, 0, M5)
+    else:
+        # the far end is at the top: M1 over to the side, then M3 down
+        block.rect(M1, last + 0.02, top + 0.13, last + w + 0.75, top + 0.43)
+        block.stub(b, last + w + 0.6, top + 0.28, 0, M5)
+    return x, x + pitch * (count + 1) + w + 0.8
+
+
+def cmim(block, x, y, size, top_net, bottom_net):
+    """Square kit cmim with its lower left MIM corner at (x, y). The bottom plate (M5) and the
+    top plate (TopMetal1, through TopVia1 to an M5 island) are strapped down to their tracks."""
+    block.place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    bottom_y, _ = block.tracks[bottom_net]
+    top_y, _ = block.tracks[top_net]
+    block.rect(M5, x - 0.6, bottom_y - STUB / 2, x + 0.4, y, bottom_net)
+    block.via(x - 0.1, bottom_y, 3, 4, bottom_net)
+    tx = x + size - 0.86
+    block.rect(TM1, tx - 0.82, top_y - 0.82, tx + 0.82, y + 1.0)
+    block.rect(TV1, tx - 0.21, top_y - 0.21, tx + 0.21, top_y + 0.21)
+    block.rect(M5, tx - 0.31, top_y - 0.31, tx + 0.31, top_y + 0.31, top_net)
+    block.via(tx, top_y, 3, 4, top_net)
+    return x - 0.6, x + size + 0.6
+
+
+def write(cell, path):
+    library = gdstk.Library("azumo", unit=1e-6, precision=5e-9)
+    library.add(cell, *cell.dependencies(True))
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library.write_gds(path)
+
+
+# ---- azumo_tia ----
+
+def tia():
+    block = Block("azumo_tia")
+    # devices: (kind, w, l, ng, gate, drain, source, tap)
+    cascode = ("nmos", 72, 0.3, 8, "vc", "out", "x", False)
+    bias_diode = ("nmos", 20, 1, 2, "m", "m", "vss", True)
+    bias_top = ("nmos", 2, 0.3, 1, "vc", "vc", "m", False)
+    bias_source = ("pmos", 4, 1, 1, "pg", "vc", "vdd", True)
+    load_half = ("pmos", 70, 1, 14, "pg", "out", "vdd", True)
+    input_half = ("nmos", 30, 0.13, 3, "in", "x", "vss", True)
+    # the input device and its load in common centroid: load, input, input, load
+    row = [cascode, bias_diode, bias_top, bias_source, load_half, input_half, input_half, load_half]
+    rf_length, rf_count = 15.35, 10        # 153.5 squares at w=1u
+    rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
+    cf_size, cb_size = 2.6, 52
+
+    block.channel(13.0, ["vss", "x", "m", "vc", "pg", "in", "out", "vbp", "vdd"])
+    x = 2.0
+    for kind, w, l, ng, gate, drain, source, tap in row:
+        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap)
+        x = right + 0.6 + (x - left)
+    width_a = x
+
+    y = max(t[0] for t in block.tracks.values()) + 3.0
+    x = 2.0
+    x = rppd_array(block, x, y, 1, rf_length, rf_count, "in", "out")[1] + 1.0
+    x = cmim(block, x + 0.6, y, cf_size, "in", "out")[1] + 2.0
+    x = rppd_array(block, x, y, 0.5, rb_length, rb_count, "vbp", "pg")[1] + 1.0
+    x = cmim(block, x + 0.6, y, cb_size, "pg", "vdd")[1] + 1.0
+
+    block.draw_tracks(0, max(x, width_a))
+    for net in ("vdd", "vss", "in", "out", "vbp"):
+        block.label(net, 1.0)
+    block.check_shorts()
+    return block.cell
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    write(tia(), f"{out}/azumo_tia.gds")
