@@ -70,9 +70,9 @@ class Block:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.tracks = {}     # net -> (y, width)
+        self.taps = {}       # net -> x of every stub on its track
         self.metal = {}      # layer -> [(net, box)] for the short check
-        self.x0 = 0.0
-        self.x1 = 0.0
+        self.width = 0.0
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         x0, y0, x1, y1 = snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))
@@ -101,25 +101,28 @@ class Block:
         self.rect(upper, x - STUB / 2, min(y, track_y) - STUB / 2, x + STUB / 2,
                   max(y, track_y) + STUB / 2, net)
         self.via(x, track_y, 3, 4, net) if upper == M5 else self.via(x, track_y, 2, 3, net)
+        self.taps.setdefault(net, []).append(x)
 
     def channel(self, y0, nets):
-        # Horizontal M4 tracks, bottom up; power tracks are wider.
+        # Horizontal M4 tracks, bottom up, None for a slot left free; power tracks are wider.
         y = y0
         for net in nets:
             width = POWER if net in ("vdd", "vss") else TRACK
             y += width / 2
-            self.tracks[net] = (snap(y), width)
+            if net:
+                self.tracks[net] = (snap(y), width)
             y += width / 2 + PITCH - TRACK
         return y
 
-    def draw_tracks(self, x0, x1):
-        for net, (y, width) in self.tracks.items():
-            self.rect(M4, x0, y - width / 2, x1, y + width / 2, net)
-
-    def label(self, net, x, layer=M4):
-        y, width = self.tracks[net]
-        self.rect((layer[0], 2), x - 0.5, y - width / 2, x + 0.5, y + width / 2)
-        self.cell.add(gdstk.Label(net, (snap(x), y), layer=layer[0], texttype=25))
+    def draw_tracks(self, width, through=()):
+        # Tracks in through run edge to edge, to meet the next block's; the others span their stubs.
+        self.width = snap(width)
+        for net, (y, track) in self.tracks.items():
+            if net in through:
+                x0, x1 = 0, self.width
+            else:
+                x0, x1 = min(self.taps[net]) - 0.6, max(self.taps[net]) + 0.6
+            self.rect(M4, x0, y - track / 2, x1, y + track / 2, net)
 
     def check_shorts(self):
         for layer, items in self.metal.items():
@@ -232,16 +235,20 @@ def rppd_array(block, x, y, w, length, count, a, b, dummy="vss"):
 def cmim(block, x, y, size, top_net, bottom_net):
     """Square kit cmim with its lower left MIM corner at (x, y). The bottom plate (M5) and the
     top plate (TopMetal1, through TopVia1 to an M5 island) are strapped down to their tracks."""
-    block.place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    cap = pcell("cmim", w=f"{size}u", l=f"{size}u")
+    block.place(cap, x, y)
+    plate = shapes_on(cap, TM1)[0]
     bottom_y, _ = block.tracks[bottom_net]
     top_y, _ = block.tracks[top_net]
     block.rect(M5, x - 0.6, bottom_y - STUB / 2, x + 0.4, y, bottom_net)
     block.via(x - 0.1, bottom_y, 3, 4, bottom_net)
-    tx = x + size - 0.86
-    block.rect(TM1, tx - 0.82, top_y - 0.82, tx + 0.82, y + 1.0)
+    tx = x + plate[1][0] - 0.82
+    block.rect(TM1, tx - 0.82, top_y - 0.82, tx + 0.82, y + plate[0][1] + 1.0)
     block.rect(TV1, tx - 0.21, top_y - 0.21, tx + 0.21, top_y + 0.21)
     block.rect(M5, tx - 0.31, top_y - 0.31, tx + 0.31, top_y + 0.31, top_net)
     block.via(tx, top_y, 3, 4, top_net)
+    block.taps.setdefault(bottom_net, []).append(x - 0.1)
+    block.taps.setdefault(top_net, []).append(tx)
     return x - 0.6, x + size + 0.6
 
 
@@ -252,10 +259,39 @@ def write(cell, path):
     library.write_gds(path)
 
 
+def label(cell, block, net, name=None, dx=0.0):
+    # Port label on the block's M4 track, in the cell that holds the block at dx.
+    y, width = block.tracks[net]
+    x = dx + (min(block.taps[net]) if net in block.taps else 0.6)
+    cell.add(gdstk.rectangle((snap(x - 0.3), y - width / 2), (snap(x + 0.3), y + width / 2),
+                             layer=M4[0], datatype=2))
+    cell.add(gdstk.Label(name or net, (snap(x), y), layer=M4[0], texttype=25))
+
+
+def standalone(block, name, ports):
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(block.cell))
+    for net in ports:
+        label(cell, block, net)
+    return cell
+
+
+def row_of_mos(block, x, row):
+    for kind, w, l, ng, gate, drain, source, tap in row:
+        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap)
+        x = right + 0.6 + (x - left)
+    return x
+
+
+# Channel slots shared by the stages, so that the tracks meet where the blocks abut:
+# vss, vdd, vbp, the TIA's output (mid's input), the mid's output (output stage's input).
+CHANNEL_Y = 13.0
+
+
 # ---- azumo_tia ----
 
 def tia():
-    block = Block("azumo_tia")
+    block = Block("azumo_tia_core")
     # devices: (kind, w, l, ng, gate, drain, source, tap)
     cascode = ("nmos", 72, 0.3, 8, "vc", "out", "x", False)
     bias_diode = ("nmos", 20, 1, 2, "m", "m", "vss", True)
@@ -263,33 +299,68 @@ def tia():
     bias_source = ("pmos", 4, 1, 1, "pg", "vc", "vdd", True)
     load_half = ("pmos", 70, 1, 14, "pg", "out", "vdd", True)
     input_half = ("nmos", 30, 0.13, 3, "in", "x", "vss", True)
-    # the input device and its load in common centroid: load, input, input, load
-    row = [cascode, bias_diode, bias_top, bias_source, load_half, input_half, input_half, load_half]
     rf_length, rf_count = 15.35, 10        # 153.5 squares at w=1u
     rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
     cf_size, cb_size = 2.6, 52
 
-    block.channel(13.0, ["vss", "x", "m", "vc", "pg", "in", "out", "vbp", "vdd"])
-    x = 2.0
-    for kind, w, l, ng, gate, drain, source, tap in row:
-        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap)
-        x = right + 0.6 + (x - left)
-    width_a = x
+    top = block.channel(CHANNEL_Y, ["vss", "vdd", "vbp", "out", None, "x", "m", "vc", "pg", "in"])
 
-    y = max(t[0] for t in block.tracks.values()) + 3.0
-    x = 2.0
-    x = rppd_array(block, x, y, 1, rf_length, rf_count, "in", "out")[1] + 1.0
+    # the input device and its load in common centroid: load, input, input, load
+    width = row_of_mos(block, 2.0, [cascode, bias_diode, bias_top, bias_source,
+                                    load_half, input_half, input_half, load_half])
+
+    y = top + 3.0
+    x = rppd_array(block, 2.0, y, 1, rf_length, rf_count, "in", "out")[1] + 1.0
     x = cmim(block, x + 0.6, y, cf_size, "in", "out")[1] + 2.0
     x = rppd_array(block, x, y, 0.5, rb_length, rb_count, "vbp", "pg")[1] + 1.0
     x = cmim(block, x + 0.6, y, cb_size, "pg", "vdd")[1] + 1.0
 
-    block.draw_tracks(0, max(x, width_a))
-    for net in ("vdd", "vss", "in", "out", "vbp"):
-        block.label(net, 1.0)
+    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp", "out"))
     block.check_shorts()
-    return block.cell
+    return block
+
+
+# ---- azumo_mid ----
+
+def mid():
+    block = Block("azumo_mid_core")
+    cascode = ("nmos", 52, 0.3, 4, "vc", "out", "x", False)
+    bias_diode = ("nmos", 20, 1, 2, "m", "m", "vss", True)
+    bias_top = ("nmos", 2, 0.3, 1, "vc", "vc", "m", False)
+    bias_source = ("pmos", 4, 1, 1, "pg", "vc", "vdd", True)
+    load = ("pmos", 100, 1, 25, "pg", "out", "vdd", True)
+    input_device = ("nmos", 33, 0.13, 3, "g", "x", "vss", True)
+    rin_length, rin_count = 15, 4          # 60 squares at w=1u
+    rt_length, rt_count = 13.25, 10        # R1 and R2, 132.5 squares each at w=1u
+    r3_length = 15                         # 15 squares at w=1u
+    rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
+    cc_size, c1_size, cb_size = 42, 21, 52
+
+    top = block.channel(CHANNEL_Y, ["vss", "vdd", "vbp", "in", "out", "x", "m", "vc", "pg",
+                                    "g", "ci", "t", "t3"])
+    width = row_of_mos(block, 2.0, [input_device, cascode, bias_diode, bias_top, bias_source,
+                                    load])
+
+    y = top + 3.0
+    x = cmim(block, 2.6, y, cc_size, "in", "ci")[1] + 2.0
+    x = rppd_array(block, x, y, 1, rin_length, rin_count, "ci", "g")[1] + 1.0
+    x = rppd_array(block, x, y, 1, rt_length, rt_count, "out", "t")[1] + 1.0
+    x = rppd_array(block, x, y, 1, rt_length, rt_count, "t", "g")[1] + 1.0
+    x = cmim(block, x + 0.6, y, c1_size, "t", "t3")[1] + 2.0
+    x = rppd_array(block, x, y, 1, r3_length, 1, "t3", "vss")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rb_length, rb_count, "vbp", "pg")[1] + 1.0
+    x = cmim(block, x + 0.6, y, cb_size, "pg", "vdd")[1] + 1.0
+
+    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp", "in", "out"))
+    block.check_shorts()
+    return block
 
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-    write(tia(), f"{out}/azumo_tia.gds")
+    stage_tia = tia()
+    write(standalone(stage_tia, "azumo_tia", ["vdd", "vss", "in", "out", "vbp"]),
+          f"{out}/azumo_tia.gds")
+    stage_mid = mid()
+    write(standalone(stage_mid, "azumo_mid", ["vdd", "vss", "in", "out", "vbp"]),
+          f"{out}/azumo_mid.gds")
