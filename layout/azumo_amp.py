@@ -104,13 +104,15 @@ class Block:
         self.taps.setdefault(net, []).append(x)
 
     def channel(self, y0, nets):
-        # Horizontal M4 tracks, bottom up, None for a slot left free; power tracks are wider.
+        # Horizontal M4 tracks, bottom up. A slot holds a net, None, or a tuple of nets whose
+        # tracks are short and lie end to end; power tracks are wider.
         y = y0
-        for net in nets:
-            width = POWER if net in ("vdd", "vss") else TRACK
+        for slot in nets:
+            width = POWER if slot in ("vdd", "vss") else TRACK
             y += width / 2
-            if net:
-                self.tracks[net] = (snap(y), width)
+            for net in (slot if isinstance(slot, tuple) else (slot,)):
+                if net:
+                    self.tracks[net] = (snap(y), width)
             y += width / 2 + PITCH - TRACK
         return y
 
@@ -121,7 +123,8 @@ class Block:
             if net in through:
                 x0, x1 = 0, self.width
             else:
-                x0, x1 = min(self.taps[net]) - 0.6, max(self.taps[net]) + 0.6
+                x0 = max(min(self.taps[net]) - 0.6, 0.2)
+                x1 = min(max(self.taps[net]) + 0.6, self.width - 0.2)
             self.rect(M4, x0, y - track / 2, x1, y + track / 2, net)
 
     def check_shorts(self):
@@ -134,14 +137,15 @@ class Block:
 
 # ---- devices with their own terminals ----
 
-def mos(block, kind, x, y, w, l, ng, gate, drain, source, tap=False):
+def mos(block, kind, x, y, w, l, ng, gate, drain, source, tap=False, tie=False):
     """A kit nmos or pmos with a contacted poly bar over it, a source bar under it (on a
     substrate or well tie when tap is set) and a drain bar on M2. Each terminal goes on M3
-    to its track. Returns the x extent."""
+    to its track. tie adds a substrate tie to vss under an nmos whose source is not vss.
+    Returns the x extent."""
     cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
     block.place(cell, x, y)
     strips = shapes_on(cell, M1)
-    polys = [b for b in shapes_on(cell, GATPOLY)]
+    polys = shapes_on(cell, GATPOLY)
     height = max(b[1][1] for b in shapes_on(cell, ACTIV))
     right = max(b[1][0] for b in shapes_on(cell, ACTIV))
 
@@ -167,16 +171,12 @@ def mos(block, kind, x, y, w, l, ng, gate, drain, source, tap=False):
     sx1 = sources[-1][1][0]
     block.rect(M1, x - 1.8, y - 1.0, x + sx1, y - 0.7)
     if tap:
-        tx0 = -1.2
-        block.rect(ACTIV, x + tx0, y - 1.0, x + sx1, y - 0.7)
-        n = int((sx1 - tx0 - 0.14 + 0.22) / 0.38)
-        start = (sx1 + tx0) / 2 - (n - 1) * 0.19
-        for k in range(n):
-            cx = start + 0.38 * k
-            block.rect(CONT, x + cx - 0.08, y - 0.93, x + cx + 0.08, y - 0.77)
-        if kind == "nmos":
-            block.rect(PSD, x + tx0 - 0.03, y - 1.03, x + sx1 + 0.03, y - 0.67)
+        diffusion_tie(block, kind, x - 1.2, x + sx1, y - 0.85)
     block.stub(source, x - 1.5, y - 0.85, 0)
+    if tie:
+        diffusion_tie(block, kind, x - 1.9, x + right + 1.45, y - 1.75)
+        block.rect(M1, x - 1.9, y - 1.9, x + right + 1.45, y - 1.6)
+        block.stub("vss", x + right + 1.3, y - 1.75, 0)
 
     # drain bar on M2
     drains = strips[1::2]
@@ -195,55 +195,82 @@ def mos(block, kind, x, y, w, l, ng, gate, drain, source, tap=False):
     return x - 1.9, x + right + 1.0
 
 
-def rppd_array(block, x, y, w, length, count, a, b, dummy="vss"):
-    """count equal rppd segments of width w side by side, joined by M1 at alternate ends,
-    with a dummy segment on each side whose ends sit on net dummy. Ends a and b go on M5 to
-    their tracks below. Returns the x extent."""
+def diffusion_tie(block, kind, x0, x1, yc):
+    # Row of contacts on a 0.3 um strip of diffusion: a substrate tie (nmos) or a well tie (pmos).
+    block.rect(ACTIV, x0, yc - 0.15, x1, yc + 0.15)
+    n = int((x1 - x0 - 0.14 + 0.22) / 0.38)
+    start = (x0 + x1) / 2 - (n - 1) * 0.19
+    for k in range(n):
+        cx = start + 0.38 * k
+        block.rect(CONT, cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+    if kind == "nmos":
+        block.rect(PSD, x0 - 0.03, yc - 0.18, x1 + 0.03, yc + 0.18)
+
+
+def rppd_chains(block, x, y, w, length, chains, dummy="vss"):
+    """Equal rppd segments of width w side by side. Each chain is a list of nets, one more
+    than its segments; its segments are joined by M1 at alternate ends, and each named net
+    goes on M5 to its track below. A dummy segment on each side has both ends on net dummy.
+    Returns the x extent."""
     pitch = w + 1.2
     segment = pcell("rppd", w=f"{w}u", l=f"{length}u")
-    xs = [x + pitch * (k + 1) for k in range(count)]
     top = y + length
+    count = sum(len(chain) - 1 for chain in chains)
+    xs = [x + pitch * (k + 1) for k in range(count)]
 
     # dummies
     for dx in (x, x + pitch * (count + 1)):
         block.place(segment, dx, y)
         block.via(dx + w / 2, top + 0.28, 0, 4)
         block.stub(dummy, dx + w / 2, y - 0.28, 0, M5)
-        block.rect(M5, dx + w / 2 - STUB / 2, y - 0.28, dx + w / 2 + STUB / 2, top + 0.28 + STUB / 2,
-                   dummy)
+        block.rect(M5, dx + w / 2 - STUB / 2, y - 0.28, dx + w / 2 + STUB / 2,
+                   top + 0.28 + STUB / 2, dummy)
 
-    # segments, joined top and bottom in turn
-    for k, sx in enumerate(xs):
-        block.place(segment, sx, y)
-        if k + 1 < count:
-            nx = xs[k + 1]
-            if k % 2 == 0:
-                block.rect(M1, sx + 0.02, top + 0.13, nx + w - 0.02, top + 0.43)
+    # chains, joined top and bottom in turn
+    k = 0
+    for chain in chains:
+        first = xs[k]
+        for j, net in enumerate(chain[1:]):
+            sx = xs[k + j]
+            block.place(segment, sx, y)
+            at_top = j % 2 == 0
+            pad_y = top + 0.28 if at_top else y - 0.28
+            if j + 2 < len(chain):
+                nx = xs[k + j + 1]
+                block.rect(M1, sx + 0.02, pad_y - 0.15, nx + w - 0.02, pad_y + 0.15)
+                if net:
+                    block.stub(net, sx + w + 0.6, pad_y, 0, M5)
+            elif at_top:
+                # the far end is at the top: M1 over to the side, then M5 down
+                block.rect(M1, sx + 0.02, pad_y - 0.15, sx + w + 0.75, pad_y + 0.15)
+                block.stub(net, sx + w + 0.6, pad_y, 0, M5)
             else:
-                block.rect(M1, sx + 0.02, y - 0.43, nx + w - 0.02, y - 0.13)
-    block.stub(a, xs[0] + w / 2, y - 0.28, 0, M5)
-    last = xs[-1]
-    if count % 2 == 0:
-        block.stub(b, last + w / 2, y - 0.28, 0, M5)
-    else:
-        # the far end is at the top: M1 over to the side, then M3 down
-        block.rect(M1, last + 0.02, top + 0.13, last + w + 0.75, top + 0.43)
-        block.stub(b, last + w + 0.6, top + 0.28, 0, M5)
+                block.stub(net, sx + w / 2, pad_y, 0, M5)
+        block.stub(chain[0], first + w / 2, y - 0.28, 0, M5)
+        k += len(chain) - 1
     return x, x + pitch * (count + 1) + w + 0.8
+
+
+def rppd_array(block, x, y, w, length, count, a, b, dummy="vss"):
+    return rppd_chains(block, x, y, w, length, [[a] + [None] * (count - 1) + [b]], dummy)
 
 
 def cmim(block, x, y, size, top_net, bottom_net):
     """Square kit cmim with its lower left MIM corner at (x, y). The bottom plate (M5) and the
-    top plate (TopMetal1, through TopVia1 to an M5 island) are strapped down to their tracks."""
+    top plate (TopMetal1, through TopVia1 to an M5 island) are strapped to their tracks,
+    down or up as they lie."""
     cap = pcell("cmim", w=f"{size}u", l=f"{size}u")
     block.place(cap, x, y)
     plate = shapes_on(cap, TM1)[0]
     bottom_y, _ = block.tracks[bottom_net]
     top_y, _ = block.tracks[top_net]
-    block.rect(M5, x - 0.6, bottom_y - STUB / 2, x + 0.4, y, bottom_net)
+    below = bottom_y < y
+    edge = y if below else y + size
+    block.rect(M5, x - 0.6, bottom_y + (-1 if below else 1) * STUB / 2, x + 0.4, edge, bottom_net)
     block.via(x - 0.1, bottom_y, 3, 4, bottom_net)
     tx = x + plate[1][0] - 0.82
-    block.rect(TM1, tx - 0.82, top_y - 0.82, tx + 0.82, y + plate[0][1] + 1.0)
+    plate_edge = y + plate[0][1] + 1.0 if below else y + plate[1][1] - 1.0
+    block.rect(TM1, tx - 0.82, top_y + (-0.82 if below else 0.82), tx + 0.82, plate_edge)
     block.rect(TV1, tx - 0.21, top_y - 0.21, tx + 0.21, top_y + 0.21)
     block.rect(M5, tx - 0.31, top_y - 0.31, tx + 0.31, top_y + 0.31, top_net)
     block.via(tx, top_y, 3, 4, top_net)
@@ -356,6 +383,182 @@ def mid():
     return block
 
 
+# ---- azumo_out ----
+
+STDCELLS = os.environ.get("PDK_ROOT", "/opt/pdk") + \
+    "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def inverter(block, x, y, a, z):
+    """The kit's sg13g2_inv_1 at (x, y), its rails carried out sideways on M1 to their stubs."""
+    cell = [c for c in gdstk.read_gds(STDCELLS).cells if c.name == "sg13g2_inv_1"][0]
+    block.place(cell, x, y)
+    block.rect(M1, x - 2.2, y - 0.22, x, y + 0.22)
+    block.stub("vss", x - 1.7, y, 0)
+    block.rect(M1, x + 1.44, y + 3.56, x + 3.64, y + 4.0)
+    block.stub("vdd", x + 3.2, y + 3.78, 0)
+    # the pins are narrow: bare vias, no M1 pads
+    block.rect(VIA1, x + 0.3725, y + 1.59, x + 0.5625, y + 1.78)
+    block.rect(M2, x + 0.2775, y + 1.495, x + 0.6575, y + 1.875)
+    block.stub(a, x + 0.4675, y + 1.685, 1)
+    block.rect(VIA1, x + 0.875, y + 2.605, x + 1.065, y + 2.795)
+    block.rect(M2, x + 0.78, y + 2.51, x + 2.39, y + 2.89)
+    block.stub(z, x + 2.2, y + 2.7, 1)
+    return x - 2.4, x + 3.9
+
+
+def resistor(block, x, y, w, length, bottom, top):
+    """One rppd, bottom end on M5 down from its centre, top end from its right side."""
+    block.place(pcell("rppd", w=f"{w}u", l=f"{length}u"), x, y)
+    block.stub(bottom, x + w / 2, y - 0.28, 0, M5)
+    pad_y = y + length + 0.28
+    block.rect(M1, x + 0.02, pad_y - 0.15, x + w + 0.75, pad_y + 0.15)
+    block.stub(top, x + w + 0.6, pad_y, 0, M5)
+    return x + w + 1.4
+
+
+def out_stage():
+    block = Block("azumo_out_core")
+    # main and replica degeneration: (main length, replica length), 14 taps from code 15 down
+    # and the end segment; main w=20u, replica w=2.5u at 8x the resistance
+    segments = [(0.758, 0.760), (0.856, 0.858), (0.962, 0.964), (1.077, 1.079),
+                (1.204, 1.206), (1.342, 1.345), (1.492, 1.495), (1.657, 1.660),
+                (1.836, 1.840), (2.032, 2.036), (2.245, 2.250), (2.476, 2.481),
+                (2.730, 2.736), (3.001, 3.008), (3.809, 3.817)]
+    main_w, replica_w = 20, 2.5
+    switch_main = (40, 0.13, 8)
+    switch_replica = (5, 0.13, 1)
+    rl_length = 8.56                        # RL, and the replica's and the string's units
+    rkb_length, rkb_count = 16, 12          # 192 squares at w=0.5u
+    rk2_length, rk2_count = 20, 10          # 200 squares at w=1u
+    caps = [(73, "in", "gm"), (36.5, "g", "vss"), (36.5, "out", "cg"), (26, "vcg", "vdd"),
+            (26, "vref", "vdd")]
+    # (kind, w, l, ng, gate, drain, source, tap, tie)
+    devices = [
+        # flat-current mirrors
+        ("nmos", 0.5, 1, 1, "vbc", "vbc", "vss", True, False),
+        ("nmos", 2.3, 1, 1, "vbn", "nf", "vss", True, False),
+        ("nmos", 2.3, 1, 1, "vbc", "pp", "nf", False, False),
+        ("pmos", 10, 0.5, 1, "pp", "pp", "vdd", True, False),
+        ("pmos", 10, 0.5, 1, "pp", "vbc", "vdd", True, False),
+        ("nmos", 5, 1, 2, "vbn", "ns", "vss", True, False),
+        ("nmos", 5, 1, 2, "vbc", "vref", "ns", False, False),
+        # replica loop amplifier
+        ("nmos", 2, 1, 1, "vbn", "tail", "vss", True, False),
+        ("nmos", 5, 1, 1, "f", "d1", "tail", False, False),
+        ("nmos", 5, 1, 1, "vref", "d2", "tail", False, False),
+        ("nmos", 1, 1, 1, "vbn", "g", "vss", True, False),
+        ("pmos", 20, 0.5, 2, "d1", "d1", "vdd", True, False),
+        ("pmos", 20, 0.5, 2, "d2", "d2", "vdd", True, False),
+        ("pmos", 20, 0.5, 2, "d1", "g", "vdd", True, False),
+        # gate path: precharge switch and pseudo-resistor (its own well on g)
+        ("nmos", 1, 0.13, 1, "enb", "gm", "g", False, True),
+        ("pmos", 4, 1, 1, "sr", "gm", "g", True, False),
+        "inverter",
+        # downward catch
+        ("nmos", 1, 1, 1, "vbn", "kg", "vss", True, False),
+        ("pmos", 20, 0.13, 2, "kg", "h", "vdd", True, False),
+        ("pmos", 200, 0.13, 20, "cg", "x", "vdd", True, False),
+        # replica leg, then the main leg
+        ("nmos", 18, 0.5, 2, "g", "xr", "sr", False, True),
+        ("nmos", 9, 0.13, 3, "vcg", "f", "xr", False, True),
+        ("pmos", 32.5, 0.5, 5, "pp", "xr", "vdd", True, False),
+        ("pmos", 260, 0.5, 26, "pp", "x", "vdd", True, False),
+        ("nmos", 72, 0.13, 24, "vcg", "out", "x", False, True),
+        ("nmos", 144, 0.5, 16, "gm", "x", "s", False, True),
+    ]
+
+    odd = lambda prefix: tuple(f"{prefix}{k}" for k in range(13, -1, -2))    # noqa: E731
+    even = lambda prefix: tuple(f"{prefix}{k}" for k in range(12, -1, -2))   # noqa: E731
+    top = block.channel(CHANNEL_Y, [
+        "vss", "vdd", None, None, "in", "gm", "x", "s", "sr", "out", "vcg", "pp", "xr", "g", "f",
+        "nf", "vbc", "vbn", "vref", "ns", "tail", "d1", "d2", "h", "cg", "kg", "enb", "en",
+        odd("a"), even("a"), odd("b"), even("b"),
+        tuple(f"th{k}" for k in range(14, -1, -2)), tuple(f"th{k}" for k in range(13, -1, -2))])
+
+    # row A: devices
+    x = 2.0
+    for device in devices:
+        if device == "inverter":
+            left, right = inverter(block, x + 2.4, 0, "en", "enb")
+            x = right + 0.6 + 2.4
+            continue
+        kind, w, l, ng, gate, drain, source, tap, tie = device
+        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap, tie)
+        x = right + 0.6 + (x - left) + (0.7 if tie else 0)
+    row_a = x
+
+    # row C: capacitors under the devices, strapped up; row B starts to their right, so that
+    # its M5 stubs never meet the capacitors' straps
+    x = 2.6
+    for size, top_net, bottom_net in caps:
+        x = cmim(block, x, -5.0 - size, size, top_net, bottom_net)[1] + 3.0
+    row_c = x
+
+    # row B: the degeneration arrays interleaved with dummies, then the resistor strings
+    y = top + 3.0
+    x = max(row_c, row_a + 14.0) + 2.0
+    array_x = x
+    block.place(pcell("rppd", w=f"{replica_w}u", l="2u"), x, y)
+    block.via(x + replica_w / 2, y - 0.28, 0, 4)
+    block.via(x + replica_w / 2, y + 2.28, 0, 4)
+    block.rect(M5, x + replica_w / 2 - STUB / 2, y - 0.28, x + replica_w / 2 + STUB / 2, y + 2.28, "vss")
+    block.stub("vss", x + replica_w / 2, y - 0.28, 0, M5)
+    x += replica_w + 1.4
+    main_x = []
+    for k, (main_length, replica_length) in enumerate(segments):
+        tap = 13 - k
+        main_nets = ("s" if tap == 13 else f"a{tap + 1}", f"a{tap}" if tap >= 0 else "vss")
+        replica_nets = ("sr" if tap == 13 else f"b{tap + 1}", f"b{tap}" if tap >= 0 else "vss")
+        main_x.append(x)
+        x = resistor(block, x, y, main_w, main_length, *main_nets)
+        x = resistor(block, x, y, replica_w, replica_length, *replica_nets)
+    block.place(pcell("rppd", w=f"{main_w}u", l="2u"), x, y)
+    block.via(x + main_w / 2, y - 0.28, 0, 4)
+    block.via(x + main_w / 2, y + 2.28, 0, 4)
+    block.rect(M5, x + main_w / 2 - STUB / 2, y - 0.28, x + main_w / 2 + STUB / 2, y + 2.28, "vss")
+    block.stub("vss", x + main_w / 2, y - 0.28, 0, M5)
+    x += main_w + 3.0
+
+    x = rppd_chains(block, x, y, 2, rl_length, [
+        ["vdd", "out"],
+        ["vdd"] + [None] * 7 + ["f"],
+        ["vdd", "vcg"] + [None] * 5 + ["vref"]])[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "h", "cg")[1] + 1.0
+    width = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 2.0
+
+    # row A under the arrays: the gain switches, each pair under its tap
+    for k in range(15):
+        tap = 14 - k
+        sx = array_x - 14.0 if tap == 14 else main_x[k - 1] + 14
+        main_drain = "s" if tap == 14 else f"a{tap}"
+        replica_drain = "sr" if tap == 14 else f"b{tap}"
+        left, right = mos(block, "nmos", sx, 0, *switch_main, f"th{tap}", main_drain, "vss", True)
+        mos(block, "nmos", right + 2.5, 0, *switch_replica, f"th{tap}", replica_drain, "vss", True)
+
+    block.draw_tracks(width, through=("vss", "vdd", "in"))
+    block.check_shorts()
+    return block
+
+
+# ---- azumo_amp: the stages side by side, their shared tracks meeting at the joins ----
+
+def amp(stages):
+    cell = gdstk.Cell("azumo_amp")
+    x = 0.0
+    offsets = []
+    for stage in stages:
+        cell.add(gdstk.Reference(stage.cell, (x, 0)))
+        offsets.append(x)
+        x += stage.width
+    first, _, last = stages
+    for net in ("vdd", "vss", "in", "vbp"):
+        label(cell, first, net)
+    for net in ["out", "vbn", "en"] + [f"th{k}" for k in range(15)]:
+        label(cell, last, net, dx=offsets[2])
+    return cell
+
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     stage_tia = tia()
@@ -364,3 +567,7 @@ if __name__ == "__main__":
     stage_mid = mid()
     write(standalone(stage_mid, "azumo_mid", ["vdd", "vss", "in", "out", "vbp"]),
           f"{out}/azumo_mid.gds")
+    stage_out = out_stage()
+    write(standalone(stage_out, "azumo_out", ["vdd", "vss", "in", "out", "vbn", "en"] +
+                     [f"th{k}" for k in range(15)]), f"{out}/azumo_out.gds")
+    write(amp([stage_tia, stage_mid, stage_out]), f"{out}/azumo_amp.gds")
