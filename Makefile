@@ -1,19 +1,21 @@
 # Azumo: build what the benches need, test, and sign off.
 #
-#   make        gm/ID tables (build/gmid) and the calibration logic's Verilator library for
-#               d_cosim (build/vl/azumo_cal_cosim.so)
+#   make        gm/ID tables (build/gmid), the calibration logic's Verilator library for
+#               d_cosim (build/vl/azumo_cal_cosim.so) and the drawn core (build/layout)
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
+#   make plot   doc/azumo_amp_layout.png from the drawn core
 
 NGSPICE    ?= ngspice
 VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
 PYTHON     ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL        := rtl/azumo_cal.sv rtl/azumo_cal_cosim.v
+STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 
-.PHONY: all gmid vl test sim clean
+.PHONY: all gmid vl layout plot test sim clean
 
-all: gmid vl
+all: gmid vl layout
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -30,6 +32,20 @@ build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 	    --x-initial-edge \
 	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
+
+layout: build/layout/azumo_amp.gds
+
+# LVS refuses the estimated wire loads (cparasitic) of the schematics, which the layout
+# replaces, so the drawn view is checked against a copy of the cells without them.
+build/layout/azumo_amp.gds: layout/azumo_amp.py $(STAGES:%=cells/%.spice)
+	mkdir -p build/layout/schematic
+	for cell in $(STAGES); do \
+	    sed '/cparasitic/d' cells/$$cell.spice > build/layout/schematic/$$cell.spice; \
+	done
+	$(PYTHON) layout/azumo_amp.py build/layout
+
+plot: build/layout/azumo_amp.gds
+	$(PYTHON) layout/plot.py build/layout/azumo_amp.gds doc/azumo_amp_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests
