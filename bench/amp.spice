@@ -3,6 +3,9 @@
 * azumo_amp (extracted) at code 15 with its bias block, S fed by 1 A AC through the resonator's
 * 698 kohm (AC-coupled, as the resonator passes no DC), S and D each loaded with the
 * resonator's 1 pF port. No detector or squarer on D. Gain lines and enable from kit buffers.
+* The bias block is its schematic, included here because it is not a cell of this configuration.
+
+.include ../cells/azumo_bias.spice
 
 Vdd vdd 0 {vdd}
 Ven ens 0 {vdd}
