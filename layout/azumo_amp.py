@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Layout of azumo_amp and its stages (gdstk, with the kit's PCells from KLayout's Python).
+import math
 import os
 import sys
 
@@ -407,14 +408,14 @@ def inverter(block, x, y, a, z):
     return x - 2.4, x + 3.9
 
 
-def resistor(block, x, y, w, length, bottom, top):
-    """One rppd, bottom end on M5 down from its centre, top end from its right side."""
-    block.place(pcell("rppd", w=f"{w}u", l=f"{length}u"), x, y)
-    block.stub(bottom, x + w / 2, y - 0.28, 0, M5)
-    pad_y = y + length + 0.28
-    block.rect(M1, x + 0.02, pad_y - 0.15, x + w + 0.75, pad_y + 0.15)
-    block.stub(top, x + w + 0.6, pad_y, 0, M5)
-    return x + w + 1.4
+def resistor_across(block, x, y, w, length, left, right):
+    """One rppd turned to run along x from its left head at x, w tall from y; each end goes on
+    M5 down from near the bottom of its contact. Returns the x after it and a 1 um gap."""
+    origin = x + length + 0.61
+    block.place(pcell("rppd", w=f"{w}u", l=f"{length}u"), origin, y, rotation=math.pi / 2)
+    block.stub(left, origin - length - 0.28, y + 0.3, 0, M5)
+    block.stub(right, origin + 0.28, y + 0.3, 0, M5)
+    return origin + 0.61 + 1.0
 
 
 def out_stage():
@@ -426,11 +427,13 @@ def out_stage():
                 (1.836, 1.840), (2.032, 2.036), (2.245, 2.250), (2.476, 2.481),
                 (2.730, 2.736), (3.001, 3.008), (3.809, 3.817)]
     main_w, replica_w = 20, 2.5
+    pair_pitch = 12.5
     switch_main = (40, 0.13, 8)
     switch_replica = (5, 0.13, 1)
     rl_length = 8.56                        # RL, and the replica's and the string's units
     rkb_length, rkb_count = 16, 12          # 192 squares at w=0.5u
     rk2_length, rk2_count = 20, 10          # 200 squares at w=1u
+    strings_x = 4.0
     caps = [(73, "in", "gm"), (36.5, "g", "vss"), (36.5, "out", "cg"), (26, "vcg", "vdd"),
             (26, "vref", "vdd")]
     # (kind, w, l, ng, gate, drain, source, tap, tie)
@@ -488,49 +491,45 @@ def out_stage():
         x = right + 0.6 + (x - left) + (0.7 if tie else 0)
     row_a = x
 
-    # row C: capacitors under the devices, strapped up; row B starts to their right, so that
-    # its M5 stubs never meet the capacitors' straps
+    # row C: capacitors under the devices, strapped up
     x = 2.6
     for size, top_net, bottom_net in caps:
         x = cmim(block, x, -5.0 - size, size, top_net, bottom_net)[1] + 3.0
     row_c = x
 
-    # row B: the degeneration arrays interleaved with dummies, then the resistor strings
+    # row B: the degeneration arrays interleaved with dummies over the switches
     y = top + 3.0
-    x = max(row_c, row_a + 14.0) + 2.0
+    x = row_a + 12.5 + 2.0
+    # one cell of pair_pitch for each tap: main segment, replica segment, and under them
+    # the pair of switches of the tap that joins them to the next pair
     array_x = x
-    block.place(pcell("rppd", w=f"{replica_w}u", l="2u"), x, y)
-    block.via(x + replica_w / 2, y - 0.28, 0, 4)
-    block.via(x + replica_w / 2, y + 2.28, 0, 4)
-    block.rect(M5, x + replica_w / 2 - STUB / 2, y - 0.28, x + replica_w / 2 + STUB / 2, y + 2.28, "vss")
-    block.stub("vss", x + replica_w / 2, y - 0.28, 0, M5)
-    x += replica_w + 1.4
-    main_x = []
+    x = resistor_across(block, x, y, replica_w, 2, "vss", "vss")
+    pairs = []
     for k, (main_length, replica_length) in enumerate(segments):
         tap = 13 - k
+        pairs.append(x)
         main_nets = ("s" if tap == 13 else f"a{tap + 1}", f"a{tap}" if tap >= 0 else "vss")
         replica_nets = ("sr" if tap == 13 else f"b{tap + 1}", f"b{tap}" if tap >= 0 else "vss")
-        main_x.append(x)
-        x = resistor(block, x, y, main_w, main_length, *main_nets)
-        x = resistor(block, x, y, replica_w, replica_length, *replica_nets)
-    block.place(pcell("rppd", w=f"{main_w}u", l="2u"), x, y)
-    block.via(x + main_w / 2, y - 0.28, 0, 4)
-    block.via(x + main_w / 2, y + 2.28, 0, 4)
-    block.rect(M5, x + main_w / 2 - STUB / 2, y - 0.28, x + main_w / 2 + STUB / 2, y + 2.28, "vss")
-    block.stub("vss", x + main_w / 2, y - 0.28, 0, M5)
-    x += main_w + 3.0
+        after = resistor_across(block, x, y, main_w, main_length, *main_nets)
+        resistor_across(block, after, y, replica_w, replica_length, *replica_nets)
+        x += pair_pitch
+    x = resistor_across(block, x, y, main_w, 2, "vss", "vss") + 2.0
 
-    x = rppd_chains(block, x, y, 2, rl_length, [
+    width = max(x, row_c)
+
+    # the resistor strings over the devices, clear of the capacitors' straps
+    x = rppd_chains(block, strings_x, y, 2, rl_length, [
         ["vdd", "out"],
         ["vdd"] + [None] * 7 + ["f"],
         ["vdd", "vcg"] + [None] * 5 + ["vref"]])[1] + 1.0
     x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "h", "cg")[1] + 1.0
-    width = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 2.0
+    x = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 1.0
+    assert x < array_x, "the resistor strings run into the degeneration arrays"
 
     # row A under the arrays: the gain switches, each pair under its tap
     for k in range(15):
         tap = 14 - k
-        sx = array_x - 14.0 if tap == 14 else main_x[k - 1] + 14
+        sx = array_x - pair_pitch + 2.0 if tap == 14 else pairs[k - 1] + 2.0
         main_drain = "s" if tap == 14 else f"a{tap}"
         replica_drain = "sr" if tap == 14 else f"b{tap}"
         left, right = mos(block, "nmos", sx, 0, *switch_main, f"th{tap}", main_drain, "vss", True)
