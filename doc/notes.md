@@ -150,3 +150,39 @@ Each entry: what failed, its cause, its fix. Newest last.
   kickback moves ref by about 2.5 mV after each decision and it recovers within the clock
   period: a steady ripple, not a settling. Fix: the nodes are read 10 ns before each rising
   clock edge, where the comparator reads them: settle 21 us at tt.
+
+## Layout
+
+- **LVS found vdd and the TIA's output shorted.** Cause: the kit's pmos PCell draws its first
+  source and drain strips twice, so splitting the sorted first-metal strips into sources and
+  drains by turns took a drain for a source and tied it to the source bar. Fix: the script
+  drops repeated shapes before it counts strips.
+- **DRC failed Act.d, pSD.g and LU.a at the single-finger PMOS of the TIA's cascode bias.**
+  Cause: the well tie under the source bar only ran under the source strips, 0.23 um of
+  diffusion on a one-finger device. Fix: every tie strip starts 1.2 um left of the device.
+- **DRC failed TM1.a at the intermediate stage's capacitors.** Cause: the top-plate strap was
+  placed for a TopMetal1 plate 0.04 um outside the MIM, as at 2.6 um and 52 um, but the PCell
+  insets the plate by a size-dependent amount (0.42 um at 21 um), leaving a narrow step. Fix:
+  the strap takes the plate's edge from the PCell's own shape.
+- **The script's short check stopped the TIA: pg and vss met on Metal3.** Cause: the resistor
+  and capacitor stubs came down on Metal3 from the row above the channel while the devices'
+  stubs went up on Metal3 from below, at the same x. Fix: the row above uses Metal5, the
+  devices Metal3, so the two can't meet whatever their positions.
+- **The short check stopped the output stage twice.** The row above the channel met the
+  straps of the capacitors under the devices on Metal5 (gm against vss), and the first gain
+  switch was placed on the input device's substrate tie stub (th14 against vss). Fix: the
+  resistor row starts right of the capacitors, and the switches 14 um past the last device.
+- **LVS of the output stage refused the schematic.** Cause: the estimated wire loads
+  (cparasitic) are ideal elements to LVS, and the layout replaces them. Fix: `make layout`
+  writes the four stage files without them to build/layout/schematic, which the drawn view
+  is checked against; the simulated schematic keeps them until azumo_amp is signed off on its
+  layout.
+- **The first sign-off run of the drawn core judged amp_tz_full on the schematic.** Cause: the
+  bias block was listed as a cell with no layout, so the row was held back as not drawn.
+  Fix: the amp bench includes the bias schematic itself, and the configuration lists
+  azumo_amp alone.
+- **Bench tz on the extracted chain did not finish its operating point in 15 minutes (tt).**
+  It was run from a scratch configuration with azumo_amp's layout key set. Cause: sixteen
+  copies of the extracted chain (about 1,650 wiring capacitors each) under ngspice's default
+  sparse solver; a single copy (bench amp) converges in under 10 s at codes 15 and 0. Fix, not
+  applied to bench tz in this tree: with `.options klu` the same deck runs in about a minute.
