@@ -117,15 +117,17 @@ class Block:
             y += width / 2 + PITCH - TRACK
         return y
 
-    def draw_tracks(self, width, through=()):
-        # Tracks in through run edge to edge, to meet the next block's; the others span their stubs.
+    def draw_tracks(self, width, through=(), left=(), right=()):
+        # Tracks in through run edge to edge; those in left or right run from their stubs to
+        # that edge, to meet the next block's; the others span their stubs.
         self.width = snap(width)
         for net, (y, track) in self.tracks.items():
-            if net in through:
-                x0, x1 = 0, self.width
-            else:
-                x0 = max(min(self.taps[net]) - 0.6, 0.2)
-                x1 = min(max(self.taps[net]) + 0.6, self.width - 0.2)
+            x0 = max(min(self.taps[net]) - 0.6, 0.2) if net in self.taps else 0
+            x1 = min(max(self.taps[net]) + 0.6, self.width - 0.2) if net in self.taps else 0
+            if net in through or net in left:
+                x0 = 0
+            if net in through or net in right:
+                x1 = self.width
             self.rect(M4, x0, y - track / 2, x1, y + track / 2, net)
 
     def check_shorts(self):
@@ -256,10 +258,10 @@ def rppd_array(block, x, y, w, length, count, a, b, dummy="vss"):
     return rppd_chains(block, x, y, w, length, [[a] + [None] * (count - 1) + [b]], dummy)
 
 
-def cmim(block, x, y, size, top_net, bottom_net):
+def cmim(block, x, y, size, top_net, bottom_net, top_left=False):
     """Square kit cmim with its lower left MIM corner at (x, y). The bottom plate (M5) and the
     top plate (TopMetal1, through TopVia1 to an M5 island) are strapped to their tracks,
-    down or up as they lie."""
+    down or up as they lie; the top plate's strap is on the right unless top_left is set."""
     cap = pcell("cmim", w=f"{size}u", l=f"{size}u")
     block.place(cap, x, y)
     plate = shapes_on(cap, TM1)[0]
@@ -267,15 +269,16 @@ def cmim(block, x, y, size, top_net, bottom_net):
     top_y, _ = block.tracks[top_net]
     below = bottom_y < y
     edge = y if below else y + size
-    block.rect(M5, x - 0.6, bottom_y + (-1 if below else 1) * STUB / 2, x + 0.4, edge, bottom_net)
-    block.via(x - 0.1, bottom_y, 3, 4, bottom_net)
-    tx = x + plate[1][0] - 0.82
+    bx = x + size + 0.1 if top_left else x - 0.1
+    block.rect(M5, bx - 0.5, bottom_y + (-1 if below else 1) * STUB / 2, bx + 0.5, edge, bottom_net)
+    block.via(bx, bottom_y, 3, 4, bottom_net)
+    tx = x + plate[0][0] + 0.82 if top_left else x + plate[1][0] - 0.82
     plate_edge = y + plate[0][1] + 1.0 if below else y + plate[1][1] - 1.0
     block.rect(TM1, tx - 0.82, top_y + (-0.82 if below else 0.82), tx + 0.82, plate_edge)
     block.rect(TV1, tx - 0.21, top_y - 0.21, tx + 0.21, top_y + 0.21)
     block.rect(M5, tx - 0.31, top_y - 0.31, tx + 0.31, top_y + 0.31, top_net)
     block.via(tx, top_y, 3, 4, top_net)
-    block.taps.setdefault(bottom_net, []).append(x - 0.1)
+    block.taps.setdefault(bottom_net, []).append(bx)
     block.taps.setdefault(top_net, []).append(tx)
     return x - 0.6, x + size + 0.6
 
@@ -327,7 +330,9 @@ def tia():
     bias_source = ("pmos", 4, 1, 1, "pg", "vc", "vdd", True)
     load_half = ("pmos", 70, 1, 14, "pg", "out", "vdd", True)
     input_half = ("nmos", 30, 0.13, 3, "in", "x", "vss", True)
-    rf_length, rf_count = 15.35, 10        # 153.5 squares at w=1u
+    # Each segment adds two contact heads (35 ohm each at w=1u) that the schematic's single
+    # resistor doesn't have, so the strings are cut into as few segments as the row allows.
+    rf_length, rf_count = 38.375, 4        # 153.5 squares at w=1u
     rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
     cf_size, cb_size = 2.6, 52
 
@@ -343,7 +348,7 @@ def tia():
     x = rppd_array(block, x, y, 0.5, rb_length, rb_count, "vbp", "pg")[1] + 1.0
     x = cmim(block, x + 0.6, y, cb_size, "pg", "vdd")[1] + 1.0
 
-    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp", "out"))
+    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp"), right=("out",))
     block.check_shorts()
     return block
 
@@ -358,8 +363,8 @@ def mid():
     bias_source = ("pmos", 4, 1, 1, "pg", "vc", "vdd", True)
     load = ("pmos", 100, 1, 25, "pg", "out", "vdd", True)
     input_device = ("nmos", 33, 0.13, 3, "g", "x", "vss", True)
-    rin_length, rin_count = 15, 4          # 60 squares at w=1u
-    rt_length, rt_count = 13.25, 10        # R1 and R2, 132.5 squares each at w=1u
+    rin_length, rin_count = 30, 2          # 60 squares at w=1u
+    rt_length, rt_count = 33.125, 4        # R1 and R2, 132.5 squares each at w=1u
     r3_length = 15                         # 15 squares at w=1u
     rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
     cc_size, c1_size, cb_size = 42, 21, 52
@@ -379,7 +384,8 @@ def mid():
     x = rppd_array(block, x, y, 0.5, rb_length, rb_count, "vbp", "pg")[1] + 1.0
     x = cmim(block, x + 0.6, y, cb_size, "pg", "vdd")[1] + 1.0
 
-    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp", "in", "out"))
+    block.draw_tracks(max(x, width), through=("vss", "vdd", "vbp"), left=("in",),
+                      right=("out",))
     block.check_shorts()
     return block
 
@@ -434,10 +440,34 @@ def out_stage():
     rkb_length, rkb_count = 16, 12          # 192 squares at w=0.5u
     rk2_length, rk2_count = 20, 10          # 200 squares at w=1u
     strings_x = 4.0
-    caps = [(73, "in", "gm"), (36.5, "g", "vss"), (36.5, "out", "cg"), (26, "vcg", "vdd"),
+    caps = [(73, "in", "gm", True), (36.5, "g", "vss"), (36.5, "out", "cg"), (26, "vcg", "vdd"),
             (26, "vref", "vdd")]
     # (kind, w, l, ng, gate, drain, source, tap, tie)
     devices = [
+        # main leg, next to the intermediate stage and the coupling capacitor
+        ("nmos", 144, 0.5, 16, "gm", "x", "s", False, True),
+        ("nmos", 72, 0.13, 24, "vcg", "out", "x", False, True),
+        ("pmos", 260, 0.5, 26, "pp", "x", "vdd", True, False),
+        ("pmos", 200, 0.13, 20, "cg", "x", "vdd", True, False),
+        # gate path: precharge switch and pseudo-resistor (its own well on g)
+        ("nmos", 1, 0.13, 1, "enb", "gm", "g", False, True),
+        ("pmos", 4, 1, 1, "sr", "gm", "g", True, False),
+        "inverter",
+        # replica leg
+        ("pmos", 32.5, 0.5, 3, "pp", "xr", "vdd", True, False),
+        ("nmos", 9, 0.13, 3, "vcg", "f", "xr", False, True),
+        ("nmos", 18, 0.5, 2, "g", "xr", "sr", False, True),
+        # downward catch's replica
+        ("pmos", 20, 0.13, 2, "kg", "h", "vdd", True, False),
+        ("nmos", 1, 1, 1, "vbn", "kg", "vss", True, False),
+        # replica loop amplifier
+        ("pmos", 20, 0.5, 2, "d1", "d1", "vdd", True, False),
+        ("pmos", 20, 0.5, 2, "d2", "d2", "vdd", True, False),
+        ("pmos", 20, 0.5, 2, "d1", "g", "vdd", True, False),
+        ("nmos", 1, 1, 1, "vbn", "g", "vss", True, False),
+        ("nmos", 2, 1, 1, "vbn", "tail", "vss", True, False),
+        ("nmos", 5, 1, 1, "f", "d1", "tail", False, False),
+        ("nmos", 5, 1, 1, "vref", "d2", "tail", False, False),
         # flat-current mirrors
         ("nmos", 0.5, 1, 1, "vbc", "vbc", "vss", True, False),
         ("nmos", 2.3, 1, 1, "vbn", "nf", "vss", True, False),
@@ -446,29 +476,6 @@ def out_stage():
         ("pmos", 10, 0.5, 1, "pp", "vbc", "vdd", True, False),
         ("nmos", 5, 1, 2, "vbn", "ns", "vss", True, False),
         ("nmos", 5, 1, 2, "vbc", "vref", "ns", False, False),
-        # replica loop amplifier
-        ("nmos", 2, 1, 1, "vbn", "tail", "vss", True, False),
-        ("nmos", 5, 1, 1, "f", "d1", "tail", False, False),
-        ("nmos", 5, 1, 1, "vref", "d2", "tail", False, False),
-        ("nmos", 1, 1, 1, "vbn", "g", "vss", True, False),
-        ("pmos", 20, 0.5, 2, "d1", "d1", "vdd", True, False),
-        ("pmos", 20, 0.5, 2, "d2", "d2", "vdd", True, False),
-        ("pmos", 20, 0.5, 2, "d1", "g", "vdd", True, False),
-        # gate path: precharge switch and pseudo-resistor (its own well on g)
-        ("nmos", 1, 0.13, 1, "enb", "gm", "g", False, True),
-        ("pmos", 4, 1, 1, "sr", "gm", "g", True, False),
-        "inverter",
-        # downward catch
-        ("nmos", 1, 1, 1, "vbn", "kg", "vss", True, False),
-        ("pmos", 20, 0.13, 2, "kg", "h", "vdd", True, False),
-        ("pmos", 200, 0.13, 20, "cg", "x", "vdd", True, False),
-        # replica leg, then the main leg
-        ("nmos", 18, 0.5, 2, "g", "xr", "sr", False, True),
-        ("nmos", 9, 0.13, 3, "vcg", "f", "xr", False, True),
-        ("pmos", 32.5, 0.5, 5, "pp", "xr", "vdd", True, False),
-        ("pmos", 260, 0.5, 26, "pp", "x", "vdd", True, False),
-        ("nmos", 72, 0.13, 24, "vcg", "out", "x", False, True),
-        ("nmos", 144, 0.5, 16, "gm", "x", "s", False, True),
     ]
 
     odd = lambda prefix: tuple(f"{prefix}{k}" for k in range(13, -1, -2))    # noqa: E731
@@ -493,8 +500,8 @@ def out_stage():
 
     # row C: capacitors under the devices, strapped up
     x = 2.6
-    for size, top_net, bottom_net in caps:
-        x = cmim(block, x, -5.0 - size, size, top_net, bottom_net)[1] + 3.0
+    for size, top_net, bottom_net, *flip in caps:
+        x = cmim(block, x, -5.0 - size, size, top_net, bottom_net, *flip)[1] + 3.0
     row_c = x
 
     # row B: the degeneration arrays interleaved with dummies over the switches
@@ -535,7 +542,7 @@ def out_stage():
         left, right = mos(block, "nmos", sx, 0, *switch_main, f"th{tap}", main_drain, "vss", True)
         mos(block, "nmos", right + 2.5, 0, *switch_replica, f"th{tap}", replica_drain, "vss", True)
 
-    block.draw_tracks(width, through=("vss", "vdd", "in"))
+    block.draw_tracks(width, through=("vss", "vdd"), left=("in",))
     block.check_shorts()
     return block
 

@@ -48,10 +48,14 @@ under it, so every device is within the 20 um of the latch-up rules.
 - RL, the replica's eight RL units and the reference string's seven are one row of equal
   segments with dummies.
 
-The drawn fingers differ from the schematic in a few devices (TIA load 28 x 5 um against
-35 x 4 um, TIA input 6 x 10 um against 5 x 12 um, replica PMOS 5 x 6.5 um against
-3 x 10.8 um). LVS compares total width and length, and a schematic run with the TIA load at
-28 fingers moved tz_full by 0.01 dB (bench tz, tt).
+The drawn fingers differ from the schematic in two devices (TIA load 28 x 5 um against
+35 x 4 um, TIA input 6 x 10 um against 5 x 12 um), so that each splits in equal halves. LVS
+compares total width and length, and a schematic run with the TIA load at 28 fingers moved
+tz_full by 0.01 dB (bench tz, tt).
+
+Each resistor segment has two contact heads of 35 ohm at w=1u that a single schematic
+resistor doesn't have. The strings are therefore cut into few long segments (Rf 4, R1 and
+R2 4 each, Rin 2), which leaves Rf and the T network about 0.5% above their schematic values.
 
 ## Checking
 
@@ -64,13 +68,31 @@ enable inverter's input, and LVS catches it.
 
 | block | size (um) | area (um2) |
 |---|---|---|
-| azumo_tia | 103.2 x 84.3 | 8,700 |
-| azumo_mid | 214.8 x 88.2 | 18,945 |
-| azumo_out | 415.8 x 160.8 | 66,871 |
-| azumo_amp | 733.8 x 165.5 | 121,451 |
+| azumo_tia | 90.0 x 84.3 | 7,587 |
+| azumo_mid | 184.0 x 88.2 | 16,229 |
+| azumo_out | 414.1 x 160.8 | 66,588 |
+| azumo_amp | 688.1 x 165.5 | 113,877 |
 
 | figure (extracted, bench amp) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 126.08 | 129.74 | 122.42 | >= 121 |
+| tz_full_dbohm | 125.58 | 129.16 | 121.97 | >= 121 |
 
-At the crossing fast_hot with 1.08 V the same bench gives 121.62 dBohm.
+At the crossings the same bench gives 121.17 dBohm (fast_hot at 1.08 V) and 130.12 dBohm
+(slow_cold at 1.32 V).
+
+The chain's other rows stay in `signoff/azumo.toml`, which still simulates azumo_amp's
+schematic. Bench tz run on the extracted chain (from a scratch configuration with the layout
+key set, and `.options klu` added, since the default solver did not finish the operating
+point of its sixteen copies in 15 minutes) gives:
+
+| figure (extracted, bench tz) | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| tz_full_dbohm | 125.30 | 128.90 | 121.72 | >= 121 |
+| tz_low_dbohm | 113.49 | 115.86 | 110.89 | <= 116 |
+| phase_min_deg | 188.65 | 179.37 | 193.28 | >= 160 |
+| phase_max_deg | 191.84 | 184.72 | 195.46 | <= 200 |
+| max_step_db | 0.81 | 0.96 | 0.74 | <= 0.8 |
+
+The largest wiring loads are on the output stage's gate gm (89 fF, mostly the coupling
+capacitor's bottom plate and strap), its cascode source x (85 fF), and the two inter-stage
+nets n1 and n2 (54 fF and 53 fF), against the 5 fF to 10 fF that the schematic estimates.

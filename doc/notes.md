@@ -186,3 +186,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   copies of the extracted chain (about 1,650 wiring capacitors each) under ngspice's default
   sparse solver; a single copy (bench amp) converges in under 10 s at codes 15 and 0. Fix, not
   applied to bench tz in this tree: with `.options klu` the same deck runs in about a minute.
+- **The extracted chain had 0.7 dB more transimpedance than the schematic at every code,
+  which put tz_low at 116.23 dBohm at slow_cold (bench tz, row <= 116).** Cause: Rf, R1 and
+  R2 were cut into ten segments each, and every segment adds two 35 ohm contact heads (Rf
+  then 1.6% high); a schematic with Rf in the same ten segments reproduced half of the TIA's
+  extra 0.35 dB (bench tzchain, tt). Fix: Rf, R1 and R2 in four segments, Rin in two: tz_low
+  115.86 dBohm at slow_cold.
+- **The extracted chain lagged the schematic by 5 degrees at code 15, slow_cold (177.5 against
+  182.4, bench tz).** Cause: the mid's output ran the whole width of the mid and then along
+  the output stage to its coupling capacitor, and the gate gm ran 250 um back to the input
+  device (98 fF and 105 fF of wiring). Fix: the main leg sits at the output stage's left end
+  beside the coupling capacitor, whose top-plate strap is on its left, and the inter-stage
+  tracks run only from their stubs to the shared edge: 179.4 degrees, 53 fF and 89 fF.
