@@ -171,7 +171,9 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The short check stopped the output stage twice.** The row above the channel met the
   straps of the capacitors under the devices on Metal5 (gm against vss), and the first gain
   switch was placed on the input device's substrate tie stub (th14 against vss). Fix: the
-  resistor row starts right of the capacitors, and the switches 14 um past the last device.
+  resistor row started right of the capacitors, and the switches 14 um past the last device.
+  Once the arrays were turned across, the resistor strings went back over the devices at a
+  position that the check passes.
 - **LVS of the output stage refused the schematic.** Cause: the estimated wire loads
   (cparasitic) are ideal elements to LVS, and the layout replaces them. Fix: `make layout`
   writes the four stage files without them to build/layout/schematic, which the drawn view
