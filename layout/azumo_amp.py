@@ -134,7 +134,10 @@ class Block:
         for layer, items in self.metal.items():
             for i, (net_a, a) in enumerate(items):
                 for net_b, b in items[i + 1:]:
-                    if net_a != net_b and a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]:
+                    # closer than the 0.21 um spacing counts as touching
+                    gap = 0.21
+                    if net_a != net_b and a[0] < b[2] + gap and b[0] < a[2] + gap \
+                            and a[1] < b[3] + gap and b[1] < a[3] + gap:
                         raise SystemExit(f"{self.cell.name}: {net_a} and {net_b} touch on {layer} at {a} {b}")
 
 

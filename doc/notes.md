@@ -200,3 +200,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   device (98 fF and 105 fF of wiring). Fix: the main leg sits at the output stage's left end
   beside the coupling capacitor, whose top-plate strap is on its left, and the inter-stage
   tracks run only from their stubs to the shared edge: 179.4 degrees, 53 fF and 89 fF.
+- **DRC failed M5.b between a resistor stub and a capacitor's top-plate island, where the
+  script's short check had passed.** Cause: the check only caught overlapping nets, and the
+  two shapes were 0.02 um apart. Fix: the check counts anything closer than 0.21 um as
+  touching, so spacing faults on Metal3 to Metal5 stop the script too.
