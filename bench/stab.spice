@@ -1,6 +1,7 @@
 * stab: phase margin of each feedback loop of Azumo: TIA, mid and squarer (Tian / Middlebrook double injection)
 .include ../cells/azumo_tia.spice
 .include ../cells/azumo_mid.spice
+.include ../cells/azumo_out.spice
 * Each loop is opened at an amplifier gate by a probe: a 0 V source Vp (voltage injection) and
 * a current source Ip into the gate side (current injection), two AC runs per loop:
 *   Tv = -v(ret)/v(gate) (voltage run); ia = i(Vp), the share of the injected 1 A that flows
@@ -10,32 +11,87 @@
 *   the second form stays finite when the gate side draws no current).
 * T is the return ratio of a negative-feedback loop (positive real at low frequency);
 * phase margin = 180 - |phase(T)| where |T| falls through 1 for the last time.
-* TIA loop: gate of azumo_tia_amp <- Rf and the sense port (698 kohm || 1 pF resonator port),
-*   loaded by azumo_mid. Mid loop: gate of azumo_mid_amp <- its T network, loaded by the
-*   output stage's input (0.3 pF cmim + 100 fF estimated wire). Bias from azumo_bias, en = vdd.
+* Two chains, each azumo_tia -> azumo_mid -> azumo_out with the resonator's sense port at S and
+* its 1 pF drive port, the detector and the squarer at D. Chain 1 runs at code 15 and carries
+* the TIA probe and one mid probe, chain 2 runs at code 0 and carries the other mid probe;
+* pm_mid_deg is the worse of the two. Each chain has its own azumo_bias (en = vdd), so an
+* injection does not reach the other chain through a shared bias line.
 Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
+Vens ens 0 {vdd}
+Xben en ens vdd 0 sg13g2_buf_1
 Xb vdd 0 vdd vbn vbp azumo_bias
+
+* gain lines from kit buffers, all at one code
+.subckt codelines vdd th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 params: level=0
+Vc c 0 {level}
+Xb0 th0 c vdd 0 sg13g2_buf_1
+Xb1 th1 c vdd 0 sg13g2_buf_1
+Xb2 th2 c vdd 0 sg13g2_buf_1
+Xb3 th3 c vdd 0 sg13g2_buf_1
+Xb4 th4 c vdd 0 sg13g2_buf_1
+Xb5 th5 c vdd 0 sg13g2_buf_1
+Xb6 th6 c vdd 0 sg13g2_buf_1
+Xb7 th7 c vdd 0 sg13g2_buf_1
+Xb8 th8 c vdd 0 sg13g2_buf_1
+Xb9 th9 c vdd 0 sg13g2_buf_1
+Xb10 th10 c vdd 0 sg13g2_buf_1
+Xb11 th11 c vdd 0 sg13g2_buf_1
+Xb12 th12 c vdd 0 sg13g2_buf_1
+Xb13 th13 c vdd 0 sg13g2_buf_1
+Xb14 th14 c vdd 0 sg13g2_buf_1
+.ends codelines
+
+* chain 1, code 15
+Xb15 vdd 0 en vbn15 vbp15 azumo_bias
+Xc15 vdd h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 codelines level={vdd}
 * sense port: 1 pF to ground and the resonator's 698 kohm at resonance (DC-blocked by 1 uF,
 * as the motional branch is at DC)
 Cs s 0 1p
 Rs s sr 698k
 Cblk sr 0 1u
 * TIA (amplifier + Rf), opened at the gate
-XTA vdd 0 tg tout vbp azumo_tia_amp
+XTA vdd 0 tg tout vbp15 azumo_tia_amp
 XTF s tout 0 azumo_tia_rf
 Vpt tg s dc 0 ac 0
 Ipt 0 tg dc 0 ac 0
 * mid (amplifier + T network), opened at the gate
-XMA vdd 0 mg mout vbp azumo_mid_amp
+XMA vdd 0 mg mout vbp15 azumo_mid_amp
 XMN tout mout mn 0 azumo_mid_net
 Vpm mg mn dc 0 ac 0
 Ipm 0 mg dc 0 ac 0
-* output stage input: 0.3 pF cmim + 100 fF estimated wire
-XCL mout 0 cap_cmim w=14.1u l=14.1u
-XCW mout 0 cparasitic c=100f
-* the same chain closed (azumo_tia, azumo_mid), driven from its own sense port: its
-* transimpedance at 17.22 MHz is printed beside the margins (own run, probes off: the shared
-* vbp line would carry its drive into the probed loops)
+XCW11 tout 0 cparasitic c=5f
+XCW12 mout 0 cparasitic c=5f
+XO vdd 0 mout d h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vbn15 en azumo_out
+Cd d 0 1p
+XCWD d 0 cparasitic c=10f
+XD vdd 0 d vref pk ref en azumo_det
+XQ vdd 0 d clk en azumo_sq
+
+* chain 2, code 0
+Xb00 vdd 0 en vbn00 vbp00 azumo_bias
+Xc00 vdd l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 codelines level=0
+Cs0 s0 0 1p
+Rs0 s0 sr0 698k
+Cblk0 sr0 0 1u
+XT0 vdd 0 s0 tout0 vbp00 azumo_tia
+XMA0 vdd 0 mg0 mout0 vbp00 azumo_mid_amp
+XMN0 tout0 mout0 mn0 0 azumo_mid_net
+Vpm0 mg0 mn0 dc 0 ac 0
+Ipm0 0 mg0 dc 0 ac 0
+XCW01 tout0 0 cparasitic c=5f
+XCW02 mout0 0 cparasitic c=5f
+XO0 vdd 0 mout0 d0 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 vbn00 en azumo_out
+Cd0 d0 0 1p
+XCWD0 d0 0 cparasitic c=10f
+XD0 vdd 0 d0 vref pk0 ref0 en azumo_det
+XQ0 vdd 0 d0 clk0 en azumo_sq
+
+* the TIA and mid closed (azumo_tia, azumo_mid) on the 0.3 pF stand-in of the first cut, driven
+* from their own sense port: the transimpedance at 17.22 MHz is printed beside the margins
+* (own run, probes off)
 Ir 0 s2 dc 0 ac 0
 Cs2 s2 0 1p
 Rs2 s2 sr2 698k
@@ -44,7 +100,7 @@ XT2 vdd 0 s2 tout2 vbp azumo_tia
 XM2 vdd 0 tout2 mout2 vbp azumo_mid
 XCL2 mout2 0 cap_cmim w=14.1u l=14.1u
 XCW2 mout2 0 cparasitic c=100f
-.save v(s) v(tg) v(mg) v(mn) i(Vpt) i(Vpm) v(mout2)
+.save v(s) v(tg) v(mg) v(mn) i(Vpt) i(Vpm) v(mg0) v(mn0) i(Vpm0) v(mout2) v(mout) v(mout0) v(d) v(d0)
 .control
 op
 * TIA: voltage run, then current run
@@ -61,33 +117,58 @@ alter @Vpm[acmag] = 0
 alter @Ipm[acmag] = 1
 ac dec 50 1e5 3e9
 alter @Ipm[acmag] = 0
+* mid at code 0: voltage run, then current run
+alter @Vpm0[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Vpm0[acmag] = 0
+alter @Ipm0[acmag] = 1
+ac dec 50 1e5 3e9
+alter @Ipm0[acmag] = 0
 let tvt = -ac1.v(s)/ac1.v(tg)
 let iat = ac2.i(Vpt)
 let tt = (tvt*iat + iat - 1)/(tvt*(1 - iat) + 2 - iat)
 let tvm = -ac3.v(mn)/ac3.v(mg)
 let iam = ac4.i(Vpm)
 let tm = (tvm*iam + iam - 1)/(tvm*(1 - iam) + 2 - iam)
+let tvm0 = -ac5.v(mn0)/ac5.v(mg0)
+let iam0 = ac6.i(Vpm0)
+let tm0 = (tvm0*iam0 + iam0 - 1)/(tvm0*(1 - iam0) + 2 - iam0)
 let tt_mag = mag(tt)
 let tt_ph = 180/pi*cph(tt)
 let tm_mag = mag(tm)
 let tm_ph = 180/pi*cph(tm)
-settype notype tt_mag tt_ph tm_mag tm_ph
+let tm0_mag = mag(tm0)
+let tm0_ph = 180/pi*cph(tm0)
+settype notype tt_mag tt_ph tm_mag tm_ph tm0_mag tm0_ph
 * low-frequency loop gains, for the record
 meas ac t_tia_lf find tt_mag at=1e6
 meas ac t_mid_lf find tm_mag at=1e6
+meas ac t_mid0_lf find tm0_mag at=1e6
 meas ac fc_tia when tt_mag=1 fall=LAST
 meas ac ph_tia find tt_ph at=fc_tia
 meas ac fc_mid when tm_mag=1 fall=LAST
 meas ac ph_mid find tm_ph at=fc_mid
+meas ac fc_mid0 when tm0_mag=1 fall=LAST
+meas ac ph_mid0 find tm0_ph at=fc_mid0
 let pmt = 180 - abs(ph_tia)
-let pmm = 180 - abs(ph_mid)
+let pmm15 = 180 - abs(ph_mid)
+let pmm0 = 180 - abs(ph_mid0)
+let pmm = pmm15
+if pmm0 lt pmm
+  let pmm = pmm0
+end
 let fct = fc_tia/1e6
 let fcm = fc_mid/1e6
+let fcm0 = fc_mid0/1e6
 echo "t_tia_1mhz = $&t_tia_lf"
 echo "fc_tia_mhz = $&fct"
 echo "pm_tia_deg = $&pmt"
-echo "t_mid_1mhz = $&t_mid_lf"
-echo "fc_mid_mhz = $&fcm"
+echo "t_mid15_1mhz = $&t_mid_lf"
+echo "fc_mid15_mhz = $&fcm"
+echo "pm_mid15_deg = $&pmm15"
+echo "t_mid0_1mhz = $&t_mid0_lf"
+echo "fc_mid0_mhz = $&fcm0"
+echo "pm_mid0_deg = $&pmm0"
 echo "pm_mid_deg = $&pmm"
 * closed chain, last
 alter @Ir[acmag] = 1

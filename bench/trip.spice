@@ -4,7 +4,7 @@
 * Each step runs 12 us (pk settles with tau = 2 us from below, within 0.05 mV by 10 us) and
 * compares the mean of v(pk) - v(ref) over the last microsecond (17 cycles, so the 0.9 mV
 * ripple averages out). Ten steps over 100-300 mV resolve 0.2 mV.
-* Prints trip_mv and trip_err_pct (against 200 mV).
+* Prints trip_mv and trip_err_pct (against 180 mV).
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -16,9 +16,9 @@ RS src in 1k
 * the D port's own capacitance
 XCD in vss cap_cmim w=25.8u l=25.8u
 XDUT vdd vss in vref pk ref en azumo_det
-* comparator input pair gates (W=24u L=1u each), tail node at vss
-XLP vss pk vss vss sg13_lv_nmos w=24u l=1u ng=4 ad=5.46p as=5.46p pd=31.82u ps=31.82u
-XLN vss ref vss vss sg13_lv_nmos w=24u l=1u ng=4 ad=5.46p as=5.46p pd=31.82u ps=31.82u
+* comparator input pair gates (W=48u L=2u each), tail node at vss
+XLP vss pk vss vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
+XLN vss ref vss vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
 .save v(pk) v(ref)
 
 .control
@@ -42,7 +42,7 @@ while k lt 10
   let k = k + 1
 end
 let tripmv = 1000*(lo + hi)/2
-let triperr = 100*(tripmv - 200)/200
+let triperr = 100*(tripmv - 180)/180
 echo "trip_mv = $&tripmv"
 echo "trip_err_pct = $&triperr"
 .endc

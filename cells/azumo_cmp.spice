@@ -24,17 +24,16 @@
 * tail: 1u/1u, about 60 uA at VGS = vdd: a slow common-mode fall of x1, x2, o1, o2 leaves the
 * integration phase time to build the difference (a 4u/0.13u tail gave a deep common-mode dip)
 XM0 t clk vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* input pair: gm/ID 12 at L=1u (tables tt): 3.5 uA/um at VGS 0.35 V; the tail limits the
-* pair to about 30 uA each at the start of the decision. WL = 24 um2 for the offset
-* (0.8 mV sigma by Pelgrom; a first cut at WL = 12 um2 showed 1.72 mV over 10 mismatch samples)
-XM1 x1 inp t vss sg13_lv_nmos w=24u l=1u ng=4 ad=5.46p as=5.46p pd=31.82u ps=31.82u
-XM2 x2 inn t vss sg13_lv_nmos w=24u l=1u ng=4 ad=5.46p as=5.46p pd=31.82u ps=31.82u
-* latch NMOS: 4u/1u (WL 4 um2, 2 mV sigma, divided by the integration gain)
-XM3 o1 o2 x1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM4 o2 o1 x2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* latch PMOS: 4u/1u, restores the winning side to vdd
-XM5 o1 o2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM6 o2 o1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* input pair: 96 um2 each for the offset (0.40 mV sigma a device by Pelgrom, 0.56 mV for the
+* pair). At L = 2u the tail's 60 uA leaves the pair near weak inversion, so the integration
+* phase has gain to spare over the latch's own offset.
+XM1 x1 inp t vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
+XM2 x2 inn t vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
+* latch NMOS and PMOS, 8 um2 each
+XM3 o1 o2 x1 vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.12p as=2.72p pd=9.06u ps=17.36u
+XM4 o2 o1 x2 vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.12p as=2.72p pd=9.06u ps=17.36u
+XM5 o1 o2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.72p pd=9.06u ps=17.36u
+XM6 o2 o1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=2.12p as=2.72p pd=9.06u ps=17.36u
 * precharge to vdd while clk is low: 1u/0.13u PMOS, each node within 20 ns
 XS1 o1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XS2 o2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

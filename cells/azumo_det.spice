@@ -29,57 +29,50 @@
 .subckt azumo_det vdd vss in vref pk ref en
 
 * ---- input coupling and gate bias ----
-* 1.95 pF against the follower's gate and the divider: 0.936 of the swing reaches the gate
-* (fitted from the trip runs).
-XCC in g cap_cmim w=36u l=36u
-* Divider of nine equal 35.5 kohm units (two up, seven down): g = 7/9*vref = 0.622 V,
-* 55 kohm Thevenin; with 2.0 pF at g the high-pass corner is 1.4 MHz, 12x below 17.22 MHz.
-* 2.5 uA from vref. Equal units keep the ratio to their mismatch (0.6 V * 0.1% = 0.6 mV).
-XRD1 vref gu vss rppd w=0.5u l=68u
-XRD2 gu g vss rppd w=0.5u l=68u
-XRD3 g gd3 vss rppd w=0.5u l=68u
-XRD4 gd3 gd4 vss rppd w=0.5u l=68u
-XRD5 gd4 gd5 vss rppd w=0.5u l=68u
-XRD6 gd5 gd6 vss rppd w=0.5u l=68u
-XRD7 gd6 gd7 vss rppd w=0.5u l=68u
-XRD8 gd7 gd8 vss rppd w=0.5u l=68u
-XRD9 gd8 vss vss rppd w=0.5u l=68u
+XCC in g cap_cmim w=50u l=50u
+* Divider of fourteen equal 25.3 kohm units (three up, eleven down): g = 11/14*vref, a gap of
+* 171 mV. 60 kohm Thevenin, so with the coupling cap the high-pass corner sits near 0.8 MHz.
+* The units are 97 um2 each because the divider's ratio error goes straight into the trip.
+XRD1 vref gu1 vss rppd w=1u l=97u
+XRD2 gu1 gu2 vss rppd w=1u l=97u
+XRD3 gu2 g vss rppd w=1u l=97u
+XRD4 g gd4 vss rppd w=1u l=97u
+XRD5 gd4 gd5 vss rppd w=1u l=97u
+XRD6 gd5 gd6 vss rppd w=1u l=97u
+XRD7 gd6 gd7 vss rppd w=1u l=97u
+XRD8 gd7 gd8 vss rppd w=1u l=97u
+XRD9 gd8 gd9 vss rppd w=1u l=97u
+XRD10 gd9 gd10 vss rppd w=1u l=97u
+XRD11 gd10 gd11 vss rppd w=1u l=97u
+XRD12 gd11 gd12 vss rppd w=1u l=97u
+XRD13 gd12 gd13 vss rppd w=1u l=97u
+XRD14 gd13 vss vss rppd w=1u l=97u
 
-* ---- followers: equal W/L, WL = 36 um2 each (mismatch: 3.9 mV*um / 6 um = 0.65 mV) ----
-* gm/ID 30 at L=2u (tables tt): 0.0375 uA/um at the replica's 0.68 uA -> W=18u; the
-* detector runs at 8 nA/um between crests and about 6x that at the crest (weak inversion).
-XM1 vdd g pk vss sg13_lv_nmos w=18u l=2u ng=2 ad=4.77p as=4.77p pd=28.06u ps=28.06u
-XM2 vdd vref ref vss sg13_lv_nmos w=18u l=2u ng=2 ad=4.77p as=4.77p pd=28.06u ps=28.06u
+* ---- followers, equal W/L ----
+XM1 vdd g pk vss sg13_lv_nmos w=32u l=2u ng=4 ad=8.48p as=9.68p pd=34.12u ps=50.42u
+XM2 vdd vref ref vss sg13_lv_nmos w=32u l=2u ng=4 ad=8.48p as=9.68p pd=34.12u ps=50.42u
 
 * ---- hold capacitors ----
-* 10 pF at pk: ripple Isink*T/C = 150 nA * 58 ns / 10 pF = 0.9 mV pp; settling
-* tau = C*nUt/Isink = 2 us. The same 10 pF at ref keeps the comparator's kickback symmetric.
+* 10 pF on pk keeps the ripple near 1 mV pp. The same 10 pF on ref keeps the comparator's
+* kickback symmetric.
 XCH pk vss cap_cmim w=82u l=82u
 XCR ref vss cap_cmim w=82u l=82u
 
-* ---- sinks: mirror of unit W=2u L=2u at 75 nA (gm/ID 30 at L=2u, tables tt: 0.0375 uA/um) ----
-* reference 40 units (3 uA), detector sink 2 units (150 nA), replica sink 9 units (675 nA):
-* N = 4.5. Sink WL = 8 um2: 1.4 mV sigma, 4% of current, 1.3 mV of pk through nUt*ln(N).
-XM3 pk nb vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=1.06p as=1.06p pd=7.06u ps=7.06u
-XM4 ref nb vss vss sg13_lv_nmos w=18u l=2u ng=9 ad=3.72p as=3.72p pd=23.72u ps=23.72u
-XM5 nb nb vss vss sg13_lv_nmos w=80u l=2u ng=40 ad=15.5p as=15.5p pd=97.5u ps=97.5u
-* Reference current (vdd - VGS)/R = (1.2 - 0.2) V / 327 kohm = 3 uA (rppd, 1258 squares).
+* ---- sinks ----
+XM3 pk nb vss vss sg13_lv_nmos w=10u l=5u ng=2 ad=1.33p as=1.7p pd=10.53u ps=20.68u
+XM4 ref nb vss vss sg13_lv_nmos w=45u l=5u ng=5 ad=4.77p as=5.85p pd=29.1u ps=40.7u
+XM5 nb nb vss vss sg13_lv_nmos w=200u l=5u ng=20 ad=53p as=56.4p pd=210.6u ps=226.8u
 XRB ne nb vss rppd w=0.5u l=629u
-* estimated wire load of the mirror gate line
+* wire load of the mirror gate line
 XCWB nb vss cparasitic c=5f
 
 * ---- enable ----
-* en low: reference switched off (sinks off), the follower's gate clamped and the hold node
-* discharged.
 X1 enb en vdd vss sg13g2_inv_1
-* switch: 2u/0.13u PMOS, 1.3 kohm on, in series with 327 kohm
 XM6 ne enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* discharge: 0.5u/0.5u NMOS, about 4 kohm on (10 pF in under 0.5 us), pA off beside 150 nA
+* discharge: 10 pF in under 0.5 us
 XM7 pk enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* gate clamp: 2u/0.13u NMOS holds g near vss while en is low, so that the follower, still
-* driven through the coupling capacitor, cannot recharge pk against XM7 (without it pk sat
-* at 190 mV 1 us after en fell). Off-state leakage, about 1 nA hot, moves g by 0.1 mV
-* through the divider's 55 kohm.
+* The gate is clamped to vss while en is low. Without the clamp the follower, still driven
+* through the coupling cap, recharges pk against XM7 (pk sat at 190 mV 1 us after en fell).
 XM8 g enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .ends azumo_det
