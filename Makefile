@@ -4,6 +4,8 @@
 #               d_cosim (build/vl/azumo_cal_cosim.so)
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
+#   make crossings   each block's shortest bench at the crossings between the sign-off corners
+#               (crossings/azumo_crossings.toml, not run by CI); CROSSING_BENCHES adds benches
 
 NGSPICE    ?= ngspice
 VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
@@ -11,7 +13,10 @@ PYTHON     ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL        := rtl/azumo_cal.sv rtl/azumo_cal_cosim.v
 
-.PHONY: all gmid vl test sim clean
+CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
+CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
+
+.PHONY: all gmid vl test sim crossings clean
 
 all: gmid vl
 
@@ -40,6 +45,11 @@ test: all
 
 sim: all
 	signoff sim signoff/azumo.toml loop --corner tt
+
+# Mismatch samples are left out (--samples 0); at most two simulations run at once.
+crossings: all
+	signoff sim crossings/azumo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j 2
 
 clean:
 	rm -rf build

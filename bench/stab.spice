@@ -14,14 +14,15 @@
 * Two chains, each azumo_tia -> azumo_mid -> azumo_out with the resonator's sense port at S and
 * its 1 pF drive port, the detector and the squarer at D. Chain 1 runs at code 15 and carries
 * the TIA probe and one mid probe, chain 2 runs at code 0 and carries the other mid probe;
-* pm_mid_deg is the worse of the two. Each chain has its own azumo_bias (en = vdd), so an
-* injection does not reach the other chain through a shared bias line.
+* pm_mid_deg is the worse of the two. Each chain has its own azumo_bias, so an injection does
+* not reach the other chain through a shared bias line.
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
 Cref vref 0 10p
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
+* bias of the reference chain below
 Xb vdd 0 vdd vbn vbp azumo_bias
 
 * gain lines from kit buffers, all at one code

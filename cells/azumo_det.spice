@@ -1,30 +1,38 @@
 * azumo_det: AC-coupled NMOS source-follower peak detector with a replica reference
 *
 * Ports: vdd vss in vref pk ref en
-*   in    the drive node D (17.22 MHz sine), coupled through a cmim
-*   vref  0.8 V reference; the detector gate is biased at 7/9*vref by an rppd divider
+*   in    the drive node D, coupled through a cmim
+*   vref  0.8 V reference; the detector gate is biased at 11/14*vref by an rppd divider
 *   pk    held peak (hold cmim, small sink); discharged to vss while en is low
 *   ref   replica follower from vref at N = 4.5 times the detector's sink current
 *   en    active high, full-swing logic level
-* Trip: pk = ref when the amplitude a at `in` satisfies
-*   k*a = (vref - Vg) + nUt*ln(sqrt(2*pi*k*a/(nUt))/N),   k = 0.936 (input attenuation)
-* Both followers sit in weak inversion at equal W/L: a follower that conducts only at the
-* crest sits nUt*ln(I0(a/nUt)) - a below its DC value, and a replica at N times the sink
-* current takes nUt*ln(N) off the reference. N = sqrt(2*pi*a/(nUt)) (about 6) cancels the
-* deficit at one temperature but leaves nUt*ln(..) moving 12 mV from -40 to 85 C (a first
-* cut at N = 8 with Vg = 0.75*vref tripped at 208.7 / 202.6 / 196.2 mV slow_cold / tt /
-* fast_hot). The term is flat in temperature where its derivative in nUt vanishes,
-* N = sqrt(2*pi*k*a/(nUt))/sqrt(e) = 3.3 to 4.2; at N = 4.5 it stays within +7.5 to +10.6 mV, taken
-* off the divider's gap instead: Vg = 7/9*vref (gap 178 mV) gives 200 mV.
+* The trip is 180 mV of sine amplitude at `in`, the crest of the chain's limited wave when its
+* fundamental is 200 mV. pk = ref when the amplitude a satisfies
+*   k*a = (vref - Vg) + nUt*ln(sqrt(2*pi*k*a/(nUt))/N)
+* with k = 0.957, the share of the swing that reaches the gate (3.75 pF against the gate and
+* the divider; AC at tt). Both followers sit in weak inversion at equal W/L: a follower that
+* conducts only at the crest sits nUt*ln(I0(a/nUt)) - a below its DC value, and the replica at N
+* times the sink current takes nUt*ln(N) off the reference. The log term is flat in
+* temperature where its derivative in nUt vanishes, N = sqrt(2*pi*k*a/(nUt))/sqrt(e) = 3.1 to
+* 3.8 at 180 mV (nUt 42 to 27 mV). At N = 4.5 the formula puts the term at +9 mV cold and +4 mV
+* hot, but the trip runs show it nearly flat and smaller (about +1 to +2 mV), so the gap was
+* set from them: a gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt, 3/14*vref (171 mV) at
+* 179.8 mV.
+* Mismatch: followers 64 um2 each (0.49 mV sigma a device), sinks at L = 5u (detector sink
+* 50 um2, 0.55 mV; replica sink 225 um2) and divider units of 97 um2 (0.16 mV on g).
 * Current: 4.4 uA from vdd at tt (3 uA reference, 0.15 uA sink, 0.68 uA replica sink;
-* 3.1 / 6.0 uA at slow_cold / fast_hot) and 2.6 uA from vref (divider); far inside 40 uA.
-* Simulated (tt / slow_cold / fast_hot):
-*   bench/trip.spice, trip amplitude 200.5 / 201.1 / 200.7 mV (+0.2 / +0.5 / +0.3%); over ten
-*   mismatch samples at tt (signoff run, row trip_mismatch) 197.4 to 204.4 mV; mismatch at
-*   slow_cold and fast_hot is not in the sign-off run
-*   bench/det.spice, pk ripple 0.95 / 0.64 / 1.46 mV pp; settling after an 8% step
-*   down, to 0.2 mV, 5.9 / 7.8 / 4.4 us; pk and ref at 200 mV 0.583 / 0.507 / 0.651 V; pk
-*   0.05 / 0.01 / 1.2 mV 1 us after en falls
+* 3.2 / 6.0 uA at slow_cold / fast_hot) and 2.1-2.5 uA from vref (divider), far inside 40 uA.
+* Simulated (tt / slow_cold / fast_hot), comparator input gates on pk and ref:
+*   bench/trip.spice, trip amplitude 180.0 / 180.4 / 182.1 mV; over ten mismatch samples
+*   179.0-181.7 / 179.4-181.9 / 181.0-183.5 mV (sigma 0.85 / 0.84 / 0.86 mV)
+*   bench/det.spice (194.4 mV stepped down 8% to 180 mV), pk ripple 0.81 / 0.64 / 1.21 mV pp;
+*   settling to 0.2 mV 8.2 / 12.0 / 5.1 us; pk 0.60 / 0.52 / 0.67 V at 180 mV; pk 0.10 / 0.03 /
+*   1.9 mV 1 us after en falls
+* The trip at fast_hot rose by 1.1 mV when the comparator's input pair (the load on pk and ref
+* in bench/trip.spice) grew to 96 um2. The pair's gate leakage, about 11 nA a side at 0.67 V
+* at fast_hot (op), adds 7% to the 150 nA sink on pk but only 1.6% to the replica's.
+* Clocked by the real comparator, the decision sees pk 0.5 / 0.7 / 1.4 mV above ref at these
+* trips (its sampled kickback), so the trip as the comparator reads it is 0.7 to 2 mV lower.
 
 .subckt azumo_det vdd vss in vref pk ref en
 
@@ -49,6 +57,8 @@ XRD13 gd12 gd13 vss rppd w=1u l=97u
 XRD14 gd13 vss vss rppd w=1u l=97u
 
 * ---- followers, equal W/L ----
+* 64 um2 each for the offset. At 0.15 and 0.68 uA they run at 5 and 21 nA/um, deep in weak
+* inversion (gm/ID near 30 at L = 2u, tables tt).
 XM1 vdd g pk vss sg13_lv_nmos w=32u l=2u ng=4 ad=8.48p as=9.68p pd=34.12u ps=50.42u
 XM2 vdd vref ref vss sg13_lv_nmos w=32u l=2u ng=4 ad=8.48p as=9.68p pd=34.12u ps=50.42u
 
@@ -59,9 +69,12 @@ XCH pk vss cap_cmim w=82u l=82u
 XCR ref vss cap_cmim w=82u l=82u
 
 * ---- sinks ----
+* Mirror ratios 2 : 9 : 40 of the reference: 150 nA detector sink, 675 nA replica sink (N = 4.5).
+* L = 5u for the area of the two sinks that set N.
 XM3 pk nb vss vss sg13_lv_nmos w=10u l=5u ng=2 ad=1.33p as=1.7p pd=10.53u ps=20.68u
 XM4 ref nb vss vss sg13_lv_nmos w=45u l=5u ng=5 ad=4.77p as=5.85p pd=29.1u ps=40.7u
 XM5 nb nb vss vss sg13_lv_nmos w=200u l=5u ng=20 ad=53p as=56.4p pd=210.6u ps=226.8u
+* reference (vdd - VGS)/R = 3 uA, 1258 squares
 XRB ne nb vss rppd w=0.5u l=629u
 * wire load of the mirror gate line
 XCWB nb vss cparasitic c=5f

@@ -34,8 +34,13 @@ schematic: kit transistors with junction areas and estimated wire loads, kit rpp
 kit standard cells at the logic crossings, the logic through d_cosim in the loop bench; no
 layout is drawn yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
 capacitors worst case), fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed
-samples at tt. The last column says whether the row is met; every open or unbuilt row stands
-on `signoff/pending` with its reason, so the verdict is SIGNOFF OPEN. R1-R13 are the design
+samples at every corner. The rows pm_tia, pm_mid, pm_sq, trip_sine, trip_mismatch, cmp_offset,
+cmp_time and det_settle were rerun bench by bench with `signoff sim` after the stab bench, the
+detector and the comparator changed, and so were the loop rows at tt; the other figures are
+from the last whole run. The loop's own numerical error (about 13 ppm of frequency at tt) and
+the blocks at the crossings between the corners are in `doc/crossings.md`. The last column
+says whether the row is met; every open or unbuilt row stands on `signoff/pending` with its
+reason, so the verdict is SIGNOFF OPEN. R1-R13 are the design
 review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 
 | row | limit | tt | slow_cold | fast_hot | unit | status |
@@ -44,13 +49,13 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Transimpedance, code 0 (`tz_low`) | <= 116 | 113 | 115.2 | 110.6 | dBohm | met |
 | Phase, least over codes (`phase_min`) | >= 160 | 190.1 | 182 | 194.2 | deg | met |
 | Phase, greatest over codes (`phase_max`) | <= 200 | 193 | 186.8 | 196.2 | deg | met |
-| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.5 | 184.3 | 147.6 | % | met |
-| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -91.89 | -163.8 | -11.7 | ppm | met |
-| Loop: supply current (tt) (`idd`) | <= 1.5 | 1.263 |  |  | mA | met |
+| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.8 | 184.3 | 147.6 | % | met |
+| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -101.7 | -163.8 | -11.7 | ppm | met |
+| Loop: supply current (tt) (`idd`) | <= 1.5 | 1.264 |  |  | mA | met |
 | Loop: clock swing (clock_tt at tt) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
 | Input noise current (stretch, .noise estimate) (`noise`) | <= 1 | 0.9061 |  |  | pA/rtHz | met (stretch) |
-| Phase margin, TIA (`pm_tia`) | >= 45 | 54.72 | 55.38 | 55.23 | deg | met |
-| Phase margin, mid (`pm_mid`) | >= 45 | 56.43 | 58.28 | 56.17 | deg | met |
+| Phase margin, TIA (`pm_tia`) | >= 45 | 54.2 | 54.86 | 54.54 | deg | met |
+| Phase margin, mid, worse of codes 0 and 15 with azumo_out as its load (R16) (`pm_mid`) | >= 45 | 56.83 | 58.94 | 56.38 | deg | met |
 | Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
 | Start-up settling (`startup`) | <= 200 | 20.99 | 22.99 | 20.99 | us | met |
 | Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9603 | 0.7475 | dB | **open** (pending) |
@@ -62,15 +67,15 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Main gate less replica gate (R8) (`gate_track`) | +-5 | -0.0037 | -0.0019 | 0.0016 | mV | met |
 | First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01512 | 0.07711 | -0.07415 | % | met |
 | Resonator series resonance (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
-| Detector trip, sine (R3) (`trip_sine`) | 184-216 | 200.5 | 201.1 | 200.7 | mV | met |
-| Comparator decision at 1 mV (`cmp_time`) | <= 50 | 2.78 | 3.603 | 2.642 | ns | met |
+| Detector trip, sine (R3, R19) (`trip_sine`) | 174.6-185.4 | 180 | 180.4 | 182.1 | mV | met |
+| Comparator decision at 1 mV (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | met |
 | Squarer swing from 20 mV (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | met |
 | Squarer duty at 200 mV (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | met |
 | Squarer input capacitance (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
-| Detector settling after an 8% step (`det_settle`) | <= 37 | 5.922 | 7.836 | 4.356 | us | met |
+| Detector settling after an 8% step (`det_settle`) | <= 37 | 8.242 | 12.01 | 5.052 | us | met |
 | Detector trip with the chain's own limited wave (S2) (`trip_limited`) | 184-216 | no trip | no trip | no trip | mV | **open** (pending): best excess of the hold node over its reference -11.4 / -21.6 / -4.2 mV |
-| Detector trip, sine, 10 mismatch samples (R3, R4) (`trip_mismatch`) | 184-216 | 197.4-204.4 |  |  | mV | met |
-| Comparator offset, sigma of 10 mismatch samples (R4) (`cmp_offset`) | <= 1.7 | 1.236 |  |  | mV | met |
+| Detector trip, sine, 10 mismatch samples (R3, R4, R19) (`trip_mismatch`) | 174.6-185.4 | 179.0-181.7 | 179.4-181.9 | 181.0-183.5 | mV | met |
+| Comparator offset, sigma of 10 mismatch samples (R4, R19) (`cmp_offset`) | <= 1 | 0.5977 | 0.6027 | 0.5999 | mV | met |
 | Comparator wrong decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | met |
 | Frozen amplitude and lock time (`frozen`, `lock`), model agreement (`model_agree`), logic bench and reset test (`logic_bench`, `logic_reset`), logic flow (`flow_route`, `flow_slack_slow`, `flow_slack_fast`) | | | | | | **not built** (pending) |
 
@@ -79,6 +84,7 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
     make          # gm/ID tables (build/gmid) and the logic's Verilator library for d_cosim
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole-circuit loop bench at tt, printing its figures
+    make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
 
 CI (`.ci/run`) installs what it uses and runs `make test`; on a clean clone with an empty HOME
 it took 13 minutes on 8 cores and ended in SIGNOFF OPEN (the run whose figures the table gives).

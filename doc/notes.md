@@ -61,6 +61,12 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The squarer's probe found no crossing in the merged stab bench.** Cause: its section
   named the ground vss, which the rest of the deck calls 0, so vss floated. Fix: the section
   ties vss to 0.
+- **I(vbn) x R is flat only at the three sign-off corners.** At the crossings (ff at 1.08 V and
+  85 C; ss and ff at 1.2 V and 27 C with crossed passives) bench biasflat reads -5.6%, +5.7% and
+  -5.2% against tt. Cause: the CTAT share, a weak-inversion VGS over rppd, follows the process
+  corner (+-5% at room temperature), and the current moves about 3% per 120 mV of supply. At
+  the sign-off corners process and temperature happen to cancel. Not fixed yet; listed in
+  signoff/pending (bias_flat_crossings), details in doc/crossings.md.
 
 ## Output stage
 
@@ -128,9 +134,38 @@ Each entry: what failed, its cause, its fix. Newest last.
   buffers between the StrongARM outputs and the NAND latch; it resolves +-0.25 mV.
 - **Comparator offset sigma 1.72 mV** with an input pair of 12 um2. Fix: input pair 24 um2,
   latch devices at L = 1u: 1.22-1.24 mV over 10 samples.
+- **Comparator offset sigma 1.24 mV against the 1.0 mV row.** Cause: the 24 um2 input pair
+  alone gives 1.13 mV for the pair (the kit's 3.9 mV*um is a device's sigma, and the header
+  had counted it once). Fix: input pair 96 um2 at L = 2u and latch devices of 8 um2: sigma
+  0.62 / 0.63 / 0.62 mV over 10 samples at tt / slow_cold / fast_hot (0.60 at each after the
+  sampling below); the decision time grew from 2.8 to 4.8 ns at tt.
 - **The squarer loaded D with 0.22 pF.** Cause: Miller effect shrinks the 500 kohm feedback to
   about 16 kohm at the gate, so D sees the whole coupling capacitor. Fix: 0.2 pF coupling and a
   1 Mohm feedback resistor: 109 fF, still full swing from 20 mV.
+- **The detector's first divider for a 180 mV trip tripped at 167.9 mV (tt).** The
+  followers had grown to 64 um2 and the sinks to L = 5u for the offset, and the gap was set
+  to 2/10 of vref (160 mV) from the formula's log term of about +7 mV. Cause: with these
+  devices the trip runs put that term near +1 mV, and flatter in temperature than the formula
+  says. Fix: the gap at 3/14 of vref (171 mV, fourteen equal units).
+- **The trip then sat 1.5 to 2.9 mV high (181.5 / 181.7 / 182.9 mV).** Cause: the larger
+  follower gate takes a larger share of the swing from the 3.0 pF coupling cap. Fix: 3.75 pF
+  (k = 0.957), which gives 179.8 / 180.2 / 181.0 mV at tt / slow_cold / fast_hot.
+- **With the 96 um2 pair the comparator moved the detector's trip by about 8% in a clocked run.**
+  A scratch run of azumo_det and azumo_cmp together at the sine trip (tt, 180 mV) put pk
+  10.5 mV above ref at each decision instant (3.0 mV with the 24 um2 pair); the trip bench,
+  with static gates as the load, cannot see it. Cause: the pair draws about 0.3 pC from each
+  gate when it turns on and returns it at precharge, and pk recovers from the upward kick only
+  through its 150 nA sink, while ref's follower is on all the time. Fix: the gates are sampled
+  onto their own 2 pF by transmission gates that open before the delayed clock starts the
+  decision and close after the precharge. pk less ref at the decision is now 0.5 / 0.7 /
+  1.4 mV at tt / slow_cold / fast_hot. A first cut with 2u NMOS switches read a 2.3 mV offset
+  at slow_cold without mismatch, because the switch hardly conducts at 0.55 V there and the
+  2 pF did not settle; the transmission gates (8u each) read 0.01 mV.
+- **The trip at fast_hot rose from 181.0 to 182.1 mV when the comparator's input pair grew to
+  96 um2.** Cause: the pair's gate leakage, about 11 nA a side at 0.67 V at fast_hot (op),
+  adds 7% to the 150 nA sink on pk and only 1.6% to the replica's 675 nA. Not changed: the
+  trip stays inside 180 mV +-3% with mismatch. A larger sink, or a pair with less leakage,
+  would remove it.
 - **Bench: the comparator's decision time read 1003 ns.** Cause: the measure counted output
   crossings from power-up, and the latch sometimes powered up in the first decision's state.
   Fix: the first crossing after each clock edge.

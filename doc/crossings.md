@@ -1,0 +1,112 @@
+# Crossings of the corners
+
+The three sign-off corners pair slow transistors with low supply, cold and worst-case
+passives, and fast transistors with high supply, heat and best-case passives. The
+specification's ranges allow other pairings, so each block's shortest bench was run once at
+four of them, outside CI. The output stage (azumo_out and its benches tz, ltz, triplim, outls,
+step and vdsat) is left out here and will be rerun with its new design.
+
+| corner | transistors | VDD | temperature | rppd and cmim |
+|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | -40 C | worst case (the sign-off corner) |
+| fast_hot_low | ff | 1.08 V | 85 C | best case |
+| ss_passives_best | ss | 1.2 V | 27 C | best case |
+| ff_passives_worst | ff | 1.2 V | 27 C | worst case |
+
+The corners are defined in `crossings/azumo_crossings.toml`, which includes
+`signoff/azumo.toml` and adds them, so every row is judged there too. It lives outside
+`signoff/`, so CI does not run it. The table below was made by
+
+    make crossings
+
+which runs
+
+    signoff sim crossings/azumo_crossings.toml biasflat tzchain stab trip det cmp cmpoff sq cin \
+        --corner slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst --samples 0 -j 2
+
+and the tt and fast_hot columns, for comparison, by the same benches on
+`signoff/azumo.toml` with `--corner tt,fast_hot`. More benches are added with
+`make crossings CROSSING_BENCHES="tz ltz ..."`, and more corners with `CROSSING_CORNERS`.
+Mismatch is left out (offsets are nominal).
+
+## Results
+
+| bench | figure | limit | unit | tt | fast_hot | slow_cold | fast_hot_low | ss_passives_best | ff_passives_worst |
+|---|---|---|---|---|---|---|---|---|---|
+| biasflat | I(vbn) x R | flat (no row) | mV | 98.77 | 99.16 | 100.1 | 93.22 | 104.4 | 93.61 |
+| biasflat | vbp unit current |  | uA | 10.38 | 14.9 | 6.639 | 13.69 | 11.14 | 9.691 |
+| tzchain | TIA transimpedance |  | dBohm | 91.81 | 91.03 | 92.47 | 91 | 90.92 | 92.63 |
+| tzchain | TIA open-loop gain |  |  | 31.87 | 29.88 | 30.77 | 27.59 | 32.18 | 32.53 |
+| tzchain | mid gain |  | dB | 17.95 | 16.56 | 19.25 | 16.48 | 16.59 | 19.27 |
+| tzchain | TIA + mid transimpedance |  | dBohm | 109.8 | 107.6 | 111.7 | 107.5 | 107.5 | 111.9 |
+| tzchain | TIA + mid phase |  | deg | 24.77 | 27.71 | 17.62 | 25.72 | 29.88 | 19.12 |
+| stab | pm_tia | >= 45 | deg | 54.2 | 54.54 | 54.86 | 55.58 | 53.02 | 55.2 |
+| stab | pm_mid, code 15 | >= 45 | deg | 56.83 | 56.38 | 58.94 | 58.2 | 54.78 | 58.44 |
+| stab | pm_mid, code 0 | >= 45 | deg | 61.6 | 60.55 | 65.58 | 62.57 | 59.34 | 63.25 |
+| stab | pm_sq | >= 45 | deg | 71.34 | 79.7 | 56.13 | 73.52 | 62.51 | 78.68 |
+| trip | trip_sine | 174.6-185.4 | mV | 180 | 182.1 | 180.4 | 182.5 | 179.6 | 181.5 |
+| det | det_settle | <= 37 | us | 8.242 | 5.052 | 12.01 | 5.864 | 7.372 | 8.938 |
+| det | pk ripple |  | mV pp | 0.8119 | 1.211 | 0.6368 | 1.098 | 0.8871 | 0.7567 |
+| cmp | cmp_time | <= 50 | ns | 5.349 | 6.206 | 6.243 | 6.432 | 6.228 | 4.91 |
+| cmp | cmp_errors | 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
+| cmp | comparator current | <= 5 | uA | 0.9432 | 1.5 | 0.6666 | 1.158 | 0.8105 | 1.106 |
+| cmpoff | offset without mismatch |  | mV | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | -0.01 |
+| sq | sq_small | >= 90 | % | 100.6 | 100.4 | 100.8 | 100.5 | 100.8 | 100.5 |
+| sq | sq_duty | 45-55 | % | 51.25 | 51.98 | 50.59 | 51.59 | 51.11 | 51.44 |
+| cin | sq_load | <= 200 | fF | 109.3 | 114.9 | 59.39 | 106 | 97.25 | 116.8 |
+| cin | detector input capacitance |  | fF | 164.5 | 170.3 | 160.6 | 170.9 | 165.5 | 164.1 |
+
+Offsets without mismatch sit at the bisection's 20 uV resolution.
+
+## Findings
+
+Every row that these benches carry holds at every crossing. The smallest margins are the
+TIA and mid phase margins at ss_passives_best (53.0 and 54.8 degrees) and the detector's
+sine trip at fast_hot_low (182.5 mV, 2.9 mV under the top of the 180 mV +-3% window before
+mismatch, whose spread over ten samples is about +-1.5 mV).
+
+The bias block's I(vbn) x R is not flat at the crossings. It holds within 1.3% over the three
+sign-off corners, but it moves -5.6% at fast_hot_low and +5.7% / -5.2% at ss_passives_best /
+ff_passives_worst. Scratch runs of biasflat at single crossings (not kept) split the causes:
+
+| corner | I(vbn) x R |
+|---|---|
+| ss, 1.2 V, 27 C, typical passives | 103.6 mV (+4.9%) |
+| ff, 1.2 V, 27 C, typical passives | 94.2 mV (-4.6%) |
+| tt, 1.08 V, 27 C | 95.8 mV (-3.1%) |
+| ff, 1.2 V, 85 C | 95.4 mV (-3.4%) |
+
+So the transistor corner alone moves it by about +-5% at room temperature, and the supply adds
+about 3% per 120 mV (the cell's header gives -3.1% / +2.7% at tt). The process term is what we
+expect of the CTAT share, a weak-inversion VGS over an rppd, whose threshold follows the
+corner. At the sign-off corners the process and temperature drifts happen to cancel. Anything set by vbn's current times rppd moves with it,
+and the output stage's limit level (Vs, budget +-2%) is the one that matters. No row of the
+benches above misses, so the block was not changed here; the item stands in
+`signoff/pending` (bias_flat_crossings) and must be rechecked with the new output stage's
+sat_drive at these crossings.
+
+The TIA and mid lose gain at fast_hot_low and ss_passives_best, but no more than at
+fast_hot: their transimpedance is 107.5 dBohm at both, against 107.6 at fast_hot. The TIA's
+open-loop gain falls to 27.6 at fast_hot_low (29.9 at fast_hot, 30 in the budget) while its
+transimpedance stays at 91.0 dBohm. Whether the whole chain keeps Tz(15) >= 121 dBohm there
+depends on the output stage and is left to its rerun (`make crossings CROSSING_BENCHES=tz`).
+
+## The loop bench's own numerical error
+
+The loop bench (tt) was run once as it stands (maximum step 116.1 ps, T/500) and once from a
+scratch copy with every step halved (58.05 ps). Both runs used the same netlist, with the
+comparator as it stood before its input sampling was added (the comparator only loads pk and
+ref, which the loop's figures do not read):
+
+| run | growth_pct | freq_err_ppm | idd_ma | d_amp_end_mv |
+|---|---|---|---|---|
+| maximum step 116.1 ps | 277.8 | -101.7 | 1.2641 | 197.67 |
+| maximum step 58.05 ps | 277.6 | -91.5 | 1.2640 | 197.56 |
+| difference | -0.2 | +10.2 | 0 | -0.11 |
+
+Trapezoidal integration lowers the frequency by (wh)^2/12, 13 ppm at T/500 and 3.3 ppm at
+T/1000, so the expected difference is about 10 ppm, as measured. The normal run therefore reads
+the frequency about 13 ppm low, and its growth is good to a few tenths of a percent. Commands:
+`signoff sim signoff/azumo.toml loop --corner tt`, and the same with a configuration that adds
+the scratch deck as a bench. The normal run took 15 minutes and the halved one 27 minutes on
+one core each, side by side.
