@@ -5,8 +5,9 @@ The plan was reviewed before any design work by hand analysis of concrete cases 
 range, stability and start-up at the worst corner; the logic's sequences; the CPU time of the
 longest run). Each finding below was worked through with the plan's own numbers; the
 architecture carries its fix. A second reading of the plan and the specification added
-cases S1 to S3. The last column names the bench and row of ``signoff/azumo.toml`` that covers
-each case, or the pending row where that test comes later.
+cases S1 to S3, and the review after the first circuit added R16 and R19 among others. The
+last column names the bench and row of ``signoff/azumo.toml`` that covers each case, or the
+pending row where that test comes later.
 
 .. list-table::
    :header-rows: 1
@@ -37,14 +38,15 @@ each case, or the pending row where that test comes later.
        hold node discharged while en is low. The cell refines the ratio to 4.5x with the gate
        at 7/9 of vref, where the residue of the crest deficit stops moving with temperature
        (6x left 13 mV of drift over the corners).
-     - bench ``trip``, rows ``trip_sine`` (200 mV +- 8%, all corners) and ``trip_mismatch``
-       (10 samples at tt).
+     - bench ``trip``, rows ``trip_sine`` (180 mV +- 3% since R19, all corners) and
+       ``trip_mismatch`` (10 samples at every corner).
    * - R4
      - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
      - serious
      - sigma(offset) <= 1.7 mV; each follower WL >= 30 um2.
-     - bench ``cmpoff``, row ``cmp_offset`` (sigma over 10 mismatch samples at tt); bench
-       ``trip``, row ``trip_mismatch`` (every sample); the whole-loop figure is the pending
+     - bench ``cmpoff``, row ``cmp_offset`` (sigma over 10 mismatch samples at every corner,
+       1.0 mV since R19); bench ``trip``, row ``trip_mismatch`` (every sample); the whole-loop
+       figure is the pending
        ``frozen`` row (``cal`` bench).
    * - R5
      - A binary degeneration array steps 12-40% a code.
@@ -122,3 +124,18 @@ each case, or the pending row where that test comes later.
        cal bench prints that margin at the 3-sigma trip.
      - bench ``ltz``, row ``settle_margin`` (>= 223 mV); the margin print of ``cal`` is
        pending.
+   * - R16
+     - The mid stage's stability was judged with a 0.3 pF stand-in load, while the output
+       stage's input is an 8 pF coupling cap into its gate and pseudo-resistor.
+     - serious
+     - The stab bench loads the mid with azumo_out itself (its own bias and kit-buffered gain
+       lines) at codes 0 and 15, each with its own probe.
+     - bench ``stab``, row ``pm_mid`` (the worse of the two codes, every corner).
+   * - R19
+     - On the limited wave the crest moves 0.4-0.7 times as much as the fundamental, so
+       offsets at the comparator's input count 1.5-2.4 times more.
+     - serious
+     - Sine trip re-centred at 180 mV (+-3%), followers of 64 um2, comparator pair of 96 um2
+       with its gates sampled so that its kickback stays off the hold nodes.
+     - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (174.6-185.4 mV, every
+       corner); bench ``cmpoff``, row ``cmp_offset`` (sigma <= 1.0 mV, every corner).
