@@ -5,6 +5,8 @@
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
 #   make plot   doc/azumo_amp_layout.png from the drawn core
+#   make crossings   each block's shortest bench at the crossings between the sign-off corners
+#               (crossings/azumo_crossings.toml, not run by CI); CROSSING_BENCHES adds benches
 
 NGSPICE    ?= ngspice
 VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
@@ -13,7 +15,10 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL        := rtl/azumo_cal.sv rtl/azumo_cal_cosim.v
 STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 
-.PHONY: all gmid vl layout plot test sim clean
+CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
+CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
+
+.PHONY: all gmid vl layout plot test sim crossings clean
 
 all: gmid vl layout
 
@@ -56,6 +61,11 @@ test: all
 
 sim: all
 	signoff sim signoff/azumo.toml loop --corner tt
+
+# Mismatch samples are left out (--samples 0); at most two simulations run at once.
+crossings: all
+	signoff sim crossings/azumo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j 2
 
 clean:
 	rm -rf build
