@@ -5,8 +5,8 @@
 * feedthrough) without its motional branch, so that nothing oscillates. After
 * 500 us, scripts/measure.py takes the last time that each of the twelve listed nodes was more
 * than 2 mV from its final value, each read 10 ns before every rising edge of clk_cal (where
-* the comparator reads pk and ref: its kickback moves ref by about 2.5 mV after each decision
-* and is gone before the next): settle_us is the latest of them (row: <= 200 us). The nodes:
+* the comparator reads pk and ref: its kickback moves ref by about 4 mV pp at tt, the same in
+* every cycle): settle_us is the latest of them (row: <= 200 us). The nodes:
 * both bias lines, the sense port, the TIA's output, the mid's coupling node and output, the
 * output stage's main gate, the drive port, the detector's hold, reference and follower gate,
 * and the squarer's input. gate_err_mv is the main gate less the replica gate at the end (R8:

@@ -36,7 +36,7 @@ layout is drawn yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, re
 capacitors worst case), fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed
 samples at every corner. The rows pm_tia, pm_mid, pm_sq, trip_sine, trip_mismatch, cmp_offset,
 cmp_time and det_settle were rerun bench by bench with `signoff sim` after the stab bench, the
-detector and the comparator changed, and so were the loop rows at tt; the other figures are
+detector and the comparator changed, and so were the loop and start-up rows at tt; the other figures are
 from the last whole run. The loop's own numerical error (about 13 ppm of frequency at tt) and
 the blocks at the crossings between the corners are in `doc/crossings.md`. The last column
 says whether the row is met; every open or unbuilt row stands on `signoff/pending` with its
@@ -49,7 +49,7 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Transimpedance, code 0 (`tz_low`) | <= 116 | 113 | 115.2 | 110.6 | dBohm | met |
 | Phase, least over codes (`phase_min`) | >= 160 | 190.1 | 182 | 194.2 | deg | met |
 | Phase, greatest over codes (`phase_max`) | <= 200 | 193 | 186.8 | 196.2 | deg | met |
-| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.8 | 184.3 | 147.6 | % | met |
+| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.7 | 184.3 | 147.6 | % | met |
 | Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -101.7 | -163.8 | -11.7 | ppm | met |
 | Loop: supply current (tt) (`idd`) | <= 1.5 | 1.264 |  |  | mA | met |
 | Loop: clock swing (clock_tt at tt) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
@@ -57,7 +57,7 @@ review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
 | Phase margin, TIA (`pm_tia`) | >= 45 | 54.2 | 54.86 | 54.54 | deg | met |
 | Phase margin, mid, worse of codes 0 and 15 with azumo_out as its load (R16) (`pm_mid`) | >= 45 | 56.83 | 58.94 | 56.38 | deg | met |
 | Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
-| Start-up settling (`startup`) | <= 200 | 20.99 | 22.99 | 20.99 | us | met |
+| Start-up settling (`startup`) | <= 200 | 15.99 | 22.99 | 20.99 | us | met |
 | Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9603 | 0.7475 | dB | **open** (pending) |
 | Least code step (R5) (`code_monotonic`) | >= 0.05 | 0.6992 | 0.7305 | 0.6466 | dB | met |
 | Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 259.1 | 188.5 | 243.3 | mV | **open** (pending) |

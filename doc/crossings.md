@@ -108,5 +108,6 @@ Trapezoidal integration lowers the frequency by (wh)^2/12, 13 ppm at T/500 and 3
 T/1000, so the expected difference is about 10 ppm, as measured. The normal run therefore reads
 the frequency about 13 ppm low, and its growth is good to a few tenths of a percent. Commands:
 `signoff sim signoff/azumo.toml loop --corner tt`, and the same with a configuration that adds
-the scratch deck as a bench. The normal run took 15 minutes and the halved one 27 minutes on
+the scratch deck as a bench. With the final cells (comparator with input sampling) the normal
+run reads 277.7% and -101.7 ppm, the same as above. The normal run took 15 minutes and the halved one 27 minutes on
 one core each, side by side.
