@@ -15,9 +15,9 @@
 * times the sink current takes nUt*ln(N) off the reference. The log term is flat in
 * temperature where its derivative in nUt vanishes, N = sqrt(2*pi*k*a/(nUt))/sqrt(e) = 3.1 to
 * 3.8 at 180 mV (nUt 42 to 27 mV). At N = 4.5 the formula puts the term at +9 mV cold and +4 mV
-* hot, but the trip runs show it nearly flat and smaller (about +1 to +2 mV), so the gap was
-* set from them: a gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt, 3/14*vref (171 mV) at
-* 179.8 mV.
+* hot, but the trip runs put k*a - gap at only +1 to +3 mV, so the gap was set from them: a
+* gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt with 3.0 pF of coupling, and 3/14*vref
+* (171 mV) with 3.75 pF trips at 180.0 mV.
 * Mismatch: followers 64 um2 each (0.49 mV sigma a device), sinks at L = 5u (detector sink
 * 50 um2, 0.55 mV; replica sink 225 um2) and divider units of 97 um2 (0.16 mV on g).
 * Current: 4.4 uA from vdd at tt (3 uA reference, 0.15 uA sink, 0.68 uA replica sink;
