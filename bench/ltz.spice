@@ -7,7 +7,10 @@
 * the chain's describing function. Figures: the drive and transimpedance at each amplitude;
 * settled_mv (where the large-signal transimpedance falls to Rm = 698 kohm, interpolated
 * log-log between the legs: the amplitude that the closed loop settles at, full code);
-* sat_drive_mv (the fundamental at 2 uA, the saturated drive; budget 245 +- 15 mV); x_small.
+* sat_drive_mv (the fundamental at 2 uA, the saturated drive; budget 245 +- 15 mV); x_small;
+* mean_shift_mv (D's mean less its operating point, at the settled point); fund_ratio_min (the
+* least ratio of adjacent legs' fundamentals, under 1 for a fold-over); crest_max_mv (the
+* largest excursion of D from its mean in any leg).
 * Maximum step T/116: the figures are amplitudes, not frequencies.
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
@@ -51,6 +54,8 @@ Xl4 vdd vbn vbp vref en d4 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 
 Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=2u
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .control
+op
+wrdata ltzrest.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 tran 0.1n 8u 6u 0.5n
 wrdata ltz.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .endc

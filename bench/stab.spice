@@ -139,4 +139,81 @@ alter VSQI acmag=1
 alter ISQI acmag=0
 .endc
 * ---- end of the squarer section ----
+* ---- output stage replica loop section ----
+* The replica loop of azumo_out (its OTA holding the replica's load node f at vref through the
+* replica gate g) is opened at the OTA's input by the same double injection as above, once with
+* every gain line low (code 0) and once with every line high (code 15), since the switched
+* replica array sets the loop gain. Each copy is a whole output stage (azumo_out_core with the
+* main leg and the bias strings, azumo_out_rep with the replica and the OTA), driven from a
+* 1 kohm source and loaded by 1 pF; the lines come from kit buffers.
+.include ../cells/azumo_out.spice
+VRPE rpen 0 {vdd}
+XRPEB rpe rpen vdd 0 sg13g2_buf_1
+XRPLO rplo 0 vdd 0 sg13g2_buf_1
+XRPHI rphi rpen vdd 0 sg13g2_buf_1
+RRPS0 0 rpin0 1k
+XRPC0 vdd 0 rpin0 rpout0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo vbn rpe rpg0 rpsr0 rppp0 rpcg0 rpref0 azumo_out_core
+CRPL0 rpout0 0 1p
+XRPR0 vdd 0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo vbn rppp0 rpcg0 rpref0 rpg0 rpsr0 rpf0 rpfi0 azumo_out_rep
+VRPP0 rpfi0 rpf0 dc 0 ac 0
+IRPP0 0 rpfi0 dc 0 ac 0
+RRPS15 0 rpin15 1k
+XRPC15 vdd 0 rpin15 rpout15 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi vbn rpe rpg15 rpsr15 rppp15 rpcg15 rpref15 azumo_out_core
+CRPL15 rpout15 0 1p
+XRPR15 vdd 0 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi vbn rppp15 rpcg15 rpref15 rpg15 rpsr15 rpf15 rpfi15 azumo_out_rep
+VRPP15 rpfi15 rpf15 dc 0 ac 0
+IRPP15 0 rpfi15 dc 0 ac 0
+.save v(rpf0) v(rpfi0) i(vrpp0) v(rpf15) v(rpfi15) i(vrpp15)
+.control
+op
+alter VRPP0 acmag=1
+ac dec 50 1e4 3e9
+set rp1 = $curplot
+alter VRPP0 acmag=0
+alter IRPP0 acmag=1
+ac dec 50 1e4 3e9
+set rp2 = $curplot
+alter IRPP0 acmag=0
+alter VRPP15 acmag=1
+ac dec 50 1e4 3e9
+set rp3 = $curplot
+alter VRPP15 acmag=0
+alter IRPP15 acmag=1
+ac dec 50 1e4 3e9
+set rp4 = $curplot
+alter IRPP15 acmag=0
+let tv0 = -{$rp1}.v(rpf0)/{$rp1}.v(rpfi0)
+let ia0 = {$rp2}.i(vrpp0)
+let tr0 = (tv0*ia0 + ia0 - 1)/(tv0*(1 - ia0) + 2 - ia0)
+let tv15 = -{$rp3}.v(rpf15)/{$rp3}.v(rpfi15)
+let ia15 = {$rp4}.i(vrpp15)
+let tr15 = (tv15*ia15 + ia15 - 1)/(tv15*(1 - ia15) + 2 - ia15)
+let tr0_mag = mag(tr0)
+let tr0_ph = 180/pi*cph(tr0)
+let tr15_mag = mag(tr15)
+let tr15_ph = 180/pi*cph(tr15)
+settype notype tr0_mag tr0_ph tr15_mag tr15_ph
+meas ac t_rep0_lf find tr0_mag at=1e5
+meas ac fc_rep0 when tr0_mag=1 fall=LAST
+meas ac ph_rep0 find tr0_ph at=fc_rep0
+meas ac t_rep15_lf find tr15_mag at=1e5
+meas ac fc_rep15 when tr15_mag=1 fall=LAST
+meas ac ph_rep15 find tr15_ph at=fc_rep15
+let pmr0 = 180 - abs(ph_rep0)
+let pmr15 = 180 - abs(ph_rep15)
+let pmr = pmr0
+if pmr15 < pmr
+  let pmr = pmr15
+end
+let fcr0 = fc_rep0/1e6
+let fcr15 = fc_rep15/1e6
+echo "t_rep0_100khz = $&t_rep0_lf"
+echo "fc_rep0_mhz = $&fcr0"
+echo "pm_rep0_deg = $&pmr0"
+echo "t_rep15_100khz = $&t_rep15_lf"
+echo "fc_rep15_mhz = $&fcr15"
+echo "pm_rep15_deg = $&pmr15"
+echo "pm_rep_deg = $&pmr"
+.endc
+* ---- end of the output stage replica loop section ----
 .end

@@ -32,11 +32,11 @@ Rsrc vi in 1k
 Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en azumo_out
 XCL1 out 0 cap_cmim w=25.8u l=25.8u
 XCL2 out 0 cap_cmim w=14.1u l=14.1u
-.save v(out) v(th7) @n.xdut.xm1.nsg13_lv_nmos[ids] @n.xdut.xm1r.nsg13_lv_nmos[ids]
+.save v(out) v(th7) @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xrep.xm1r.nsg13_lv_nmos[ids]
 .control
 tran 0.1n 12u 0 0.25n
-let i1 = @n.xdut.xm1.nsg13_lv_nmos[ids]
-let i1r = @n.xdut.xm1r.nsg13_lv_nmos[ids]
+let i1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+let i1r = @n.xdut.xrep.xm1r.nsg13_lv_nmos[ids]
 meas tran i_main_before avg i1 from=0.9998u to=1.9871u
 meas tran i_rep_before avg i1r from=0.9998u to=1.9871u
 meas tran i_main_after avg i1 from=11.0129u to=12u

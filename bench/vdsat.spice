@@ -32,9 +32,9 @@ XCL1 out 0 cap_cmim w=25.8u l=25.8u
 XCL2 out 0 cap_cmim w=14.1u l=14.1u
 .control
 op
-let m_in = 1000*(abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xm1.nsg13_lv_nmos[vdss])
-let m_cas = 1000*(abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xm2.nsg13_lv_nmos[vdss])
-let m_p = 1000*(abs(@n.xdut.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xmp.nsg13_lv_pmos[vdss])
+let m_in = 1000*(abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+let m_cas = 1000*(abs(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])
+let m_p = 1000*(abs(@n.xdut.xcore.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmp.nsg13_lv_pmos[vdss])
 let m_min = m_in
 if m_cas < m_min
   let m_min = m_cas

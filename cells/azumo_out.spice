@@ -1,56 +1,23 @@
-* azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode)
-* Ports: vdd vss in out th14..th0 vbn en. th[i] = 1 when code > i (code 15 = all ones = highest gain).
-* vbn: gate of the flat-current NMOS unit (w=2u l=1u, 10 uA, I*R_rppd flat). en high = on.
-* Current (tt, project bias): 0.60 mA: main leg 0.48 mA, replica 0.06 mA, mirrors, string, OTA
-* and catch 0.06 mA (above the 0.5 mA budget: the code-15 gain needs gm of 7 mS beside RL = 1.13 kohm).
-* Gain = RL/(1/gm + Rs(code)); Rs from 15 rppd segments tapped to vss by kit NMOS switches (the
-* switch of the highest line that is on takes the current), sized from simulated gain at the 16 codes
-* so that 1/gm + Rs steps by an equal ratio.
-* Limit: upward, cascode cut-off when the input device falls below the PMOS current at x: out rises
-* to vdd, I_RL*RL = 0.2 V above its rest (I_RL held by the replica loop at vdd - vref = 7 RL units x
-* I_x). Downward, the catch XMK feeds x from vdd once out has fallen about 0.26 V below its average
-* (I_k*XRK2, a flat current times rppd, against a matched PMOS replica), so RL's current stops growing.
-* Gate bias: a 1:8 replica of the whole leg (input device, 8x array on the same th lines, PMOS at
-* xr, cascode, 8*RL) whose load node f is held at vref by a one-stage OTA driving the replica gate
-* g; so the replica's drain sits at the main x voltage at every code and VDD (the NMOS's Vds
-* dependence is 6%/100 mV at L=0.5u in the kit model; with x 0.1-0.4 V above a plain diode
-* replica's drain that is 6-25% by hand). The main
-* gate gm follows g through a PMOS pseudo-resistor gate-biased at the replica's VGS (about
-* 0.25 Mohm by hand; the step bench settles to 0.3% within 10 us); a kit NMOS switch ties gm to g
-* while en is low.
-* Simulated with the project bias (azumo_bias), tt / slow_cold / fast_hot (bench/outls.spice,
-* bench/step.spice, bench/vdsat.spice):
-*   gain at 17.22 MHz from 1 kohm, code 15: 15.17 / 16.69 / 13.86 dB; code 0: 3.84 / 4.27 / 3.39 dB;
-*   largest step 0.77 / 0.88 / 0.73 dB, monotonic; phase at code 15 164.0 / 162.0 / 165.8 deg;
-*   tt at 1.08 / 1.32 V: code 15 14.77 / 15.51 dB;
-*   fundamental of out at code 15, 300 mV in through 1 kohm: 272 / 243 / 257 mV (tt 1.08 / 1.32 V:
-*   258 / 285 mV), 243-291 mV over 100-300 mV in at all five; peaks +0.20 V / -0.37 to -0.45 V;
-*   main current against 8x the replica's, 10 us after a code 8 -> 7 step: -0.17 / -0.22 / -0.13 %,
-*   gain step 0.78 / 0.84 / 0.73 dB (step);
-*   least Vds - Vdsat at code 0 (input device, cascode, PMOS source): 216 / 183 / 120 mV (vdsat).
-* In the chain (bench/ltz in signoff run signoff/azumo.toml): saturated drive at D with 2 uA in,
-* 259.1 / 188.5 / 243.3 mV (row 230-260; a scratch run of the 2 uA leg alone, with no other
-* legs on the bias block, gave 239 / 177 / 230 mV; the difference was not examined). The limit there
-* also depends on the pseudo-resistor's rectification, which pulls gm's average below g under a large
-* swing (0.34 V at tt) and sets the duty of the clipped wave; slow_cold is short of 230 mV.
+* azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode with a soft symmetric limit)
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en
+Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en g sr pp vcg vref azumo_out_core
+Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pp vcg vref g sr f f azumo_out_rep
+.ends azumo_out
 
-* ---- main leg ----
-* Coupling: 8 pF cmim against about 0.6 pF of gate: 0.93 of the input reaches gm.
+.subckt azumo_out_core vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en g sr pp vcg vref
+
+* main leg
+* 8 pF coupling against about 0.6 pF of gate: 0.93 of the input reaches gm
 XCC in gm cap_cmim w=73u l=73u
-* Input device: gm/ID 15 at L=0.5u (tables tt): about 3.3 uA/um -> W=144u for 480 uA, 1/gm about 140 ohm.
+* gm/ID 15 at L=0.5u (tables tt), 3.3 uA/um: 144u for 480 uA, 1/gm about 140 ohm
 XM1 x gm s vss sg13_lv_nmos w=144u l=0.5u ng=16 ad=24.48p as=27.54p pd=149.4u ps=168.1u
-* Cascode: gm/ID 17 at L=0.13u (tables tt): about 2.7 uA/um -> W=72u for 190 uA; the low VGS
-* puts its triode entry near out - 0.2 V with the gate one RL unit below vdd.
+* gm/ID 17 at L=0.13u (tables tt), about 2.7 uA/um
 XM2 out vcg x vss sg13_lv_nmos w=72u l=0.13u ng=24 ad=12.24p as=13.26p pd=80.16u ps=86.84u
-* RL: 1.13 kohm rppd (w=2u). Gate-to-out -3 dB at 85 MHz (AC, tt): short of 100 MHz; 1.3 pF of
-* port and loads with RL alone is 108 MHz, the drains at out and x take the rest.
+* RL 1.13 kohm
 XRL vdd out vss rppd w=2u l=8.560u
-* PMOS source at x: 290 uA of the 480 uA, so RL carries 190 uA (I_RL*RL = 0.2 V of upward room).
-* gm/ID 14 at L=0.5u (tables tt): 1.07 uA/um -> W=260u (26 fingers of the 10u diode pp, 11.5 uA).
-XMP x pp vdd vdd sg13_lv_pmos w=260u l=0.5u ng=26 ad=44.2p as=47.6p pd=268.8u ps=289.5u
-* Degeneration array (main): segments w=20u; switches w=40u L=0.13u (Ron about 16 ohm, counted in
-* the taps). Code k>0: the current leaves through th(k-1)'s switch; code 0: through the whole chain.
+* 230 uA of the 480 uA enters x here, so RL carries 250 uA: 0.286 V of cut-off room
+XMP x pp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
+* degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 XRA13 s a13 vss rppd w=20u l=0.758u   $ 11.6 ohm
 XSA13 a13 th13 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
@@ -82,10 +49,101 @@ XRA0 a1 a0 vss rppd w=20u l=3.001u   $ 40.8 ohm
 XSA0 a0 th0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 XRAE a0 vss vss rppd w=20u l=3.809u   $ 51.3 ohm
 
-* ---- replica leg, 1:8 (1/8 the widths, 8x each resistor, same th lines) ----
+* flat-current mirrors from vbn (units w=2u l=1u at 10 uA), cascoded from vbc so that their
+* drains sit near 0.2 V at every supply
+XMF nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+XMFC pp vbc nf vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+XMPVB vbc pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMVB vbc vbc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* PMOS diode for the sources at x: gm/ID 14 at L=0.5u (tables tt), 11.5 uA
+XMP0 pp pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* RL replica string: 25 uA through ten units of RL, vref = vdd - 0.286 V (the rest level of
+* out) and vcg = vdd - 0.086 V; both are rppd ratios against the flat current
+XRS0 vdd rs1 vss rppd w=2u l=8.560u
+XRS1 rs1 rs2 vss rppd w=2u l=8.560u
+XRS2 rs2 vcg vss rppd w=2u l=8.560u
+XRS3 vcg rs4 vss rppd w=2u l=8.560u
+XRS4 rs4 rs5 vss rppd w=2u l=8.560u
+XRS5 rs5 rs6 vss rppd w=2u l=8.560u
+XRS6 rs6 rs7 vss rppd w=2u l=8.560u
+XRS7 rs7 rs8 vss rppd w=2u l=8.560u
+XRS8 rs8 rs9 vss rppd w=2u l=8.560u
+XRS9 rs9 vref vss rppd w=2u l=8.560u
+XMS ns vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+XMSC vref vbc ns vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+XCVG vcg vdd cap_cmim w=26u l=26u
+XCVR vref vdd cap_cmim w=26u l=26u
+
+* gate bias path
+* The pseudo-resistor's gate q sits at the replica source sr for DC and follows the midpoint of
+* gm and g through two equal caps, so its VSG is the same for either sign of the swing and a
+* large swing does not pump gm's mean. Weak inversion near 1 uS a square at VSG 0.32 V:
+* w=4u l=1u is about 0.25 Mohm, 2 us against the coupling cap.
+XMR gm q g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCQ1 gm q cap_cmim w=12.9u l=12.9u
+XCQ2 g q cap_cmim w=12.9u l=12.9u
+XRQ sr q vss rppd w=0.5u l=480u
+* precharge while en is low
+XINV enb en vdd vss sg13g2_inv_1
+XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* mean servo
+* Under a large drive the input device's square law raises its mean current and pulls the mean
+* of out down, and the catches below centre on that mean. A slow OTA compares out (through a
+* 1.6 MHz low-pass) with vref and trims gm through the pseudo-resistor: its 0.25 uA tail gives
+* at most 60 mV of trim, and a loop gain near 7 at code 15 keeps the loop's crossing (about
+* 0.5 MHz) under the low-pass pole.
+XRLP out olp vss rppd w=0.5u l=192u
+XCLP olp vss cap_cmim w=25.8u l=25.8u
+XSVT svt vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSV1 sv1 olp svt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSV2 sv2 vref svt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVP1 sv1 sv1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVP2 sv2 sv2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVP3 gm sv1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVP4 sn sv2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVN1 sn sn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSVN2 gm sn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* downward catch
+* XMK feeds x from vdd once out falls below its mean, so RL's current stops growing. Its gate
+* cg follows out through XCK and rests at h, where the 1:10 replica XMKR carries I_k = 5 uA with
+* its gate I_k*XRK2 below h: XMK carries 50 uA when out has fallen about I_k*XRK2/0.85 below its
+* mean (0.85 is XCK's share against XMK's gate). Weak inversion makes the catch current grow
+* about e-fold per 40 mV of out beyond that, the rate that tanh asks for near 0.8 Vs.
+XMK x cg vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30 ad=51p as=54.4p pd=310.2u ps=330.9u
+XCK out cg cap_cmim w=51.6u l=51.6u
+* 100 kohm with XCK: 0.8 MHz corner
+XRKB h cg vss rppd w=0.5u l=192u
+XMKR h kg vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3 ad=6.8p as=6.8p pd=34.04u ps=34.04u
+XRK2 h kg vss rppd w=1u l=120u
+XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* upward catch, the NMOS mirror of the downward one
+* XMU sinks from x once out rises above its mean, so the cascode keeps RL's current up. XMUR
+* (1:10) carries I_k from XMUS with its gate kn I_k*XRU2 above hn, where XMU's gate rests.
+XMU x cu vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=20.4p as=22.1p pd=123.4u ps=133.6u
+XCU out cu cap_cmim w=51.6u l=51.6u
+XRUB hn cu vss rppd w=0.5u l=192u
+XMUS kn pp vdd vdd sg13_lv_pmos w=4.35u l=0.5u ng=1 ad=1.48p as=1.48p pd=9.38u ps=9.38u
+XRU2 kn hn vss rppd w=1u l=120u
+XMUR hn kn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=14.72u ps=29.44u
+
+* estimated wire loads, not extracted
+XCWo out vss cparasitic c=10f
+XCWx x vss cparasitic c=10f
+XCWs s vss cparasitic c=10f
+XCWgm gm vss cparasitic c=5f
+XCWg g vss cparasitic c=5f
+XCWcg cg vss cparasitic c=5f
+XCWcu cu vss cparasitic c=5f
+.ends azumo_out_core
+
+.subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pp vcg vref g sr f fi
+* replica leg, 1:8: 1/8 the widths, 8x each resistor, same th lines
 XM1R xr g sr vss sg13_lv_nmos w=18u l=0.5u ng=2 ad=3.06p as=6.12p pd=18.68u ps=37.36u
 XM2R f vcg xr vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
-XMPR xr pp vdd vdd sg13_lv_pmos w=32.5u l=0.5u ng=3 ad=7.367p as=7.367p pd=44.69u ps=44.69u
+XMPR xr pp vdd vdd sg13_lv_pmos w=25u l=0.5u ng=3 ad=5.667p as=5.667p pd=34.69u ps=34.69u
 XRLR0 vdd fr1 vss rppd w=2u l=8.560u
 XRLR1 fr1 fr2 vss rppd w=2u l=8.560u
 XRLR2 fr2 fr3 vss rppd w=2u l=8.560u
@@ -94,7 +152,6 @@ XRLR4 fr4 fr5 vss rppd w=2u l=8.560u
 XRLR5 fr5 fr6 vss rppd w=2u l=8.560u
 XRLR6 fr6 fr7 vss rppd w=2u l=8.560u
 XRLR7 fr7 f vss rppd w=2u l=8.560u
-* Degeneration array (replica): 2.5u segments of the same lengths (8x each), switches W/8.
 XSB14 sr th14 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRB13 sr b13 vss rppd w=2.5u l=0.760u   $ 92.8 ohm
 XSB13 b13 th13 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -126,82 +183,15 @@ XRB0 b1 b0 vss rppd w=2.5u l=3.008u   $ 326.0 ohm
 XSB0 b0 th0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRBE b0 vss vss rppd w=2.5u l=3.817u   $ 410.0 ohm
 
-* ---- flat-current mirrors from vbn (units w=2u l=1u at 10 uA) ----
-* The NMOS's Vds dependence at L=1u is about 4.5%/100 mV in the tables' model, so the two mirrors
-* that set I_p and I_x are cascoded from vbc (a diode at 4x the unit's density, about 0.65 V): their
-* Vds stays near 0.2 V at every VDD instead of following vdd.
-* XMF/XMFC: 1.15 units, 11.5 uA into the PMOS diode XMP0 (26 copies of it give the 290 uA at x).
-XMF nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
-XMFC pp vbc nf vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
-XMPVB vbc pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMVB vbc vbc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* PMOS diode for the x sources: gm/ID 14 at L=0.5u (tables tt), 1.07 uA/um -> W=10u for 11.5 uA.
-XMP0 pp pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* RL replica string: about 25 uA (2.5 units, cascoded) through 7 units of RL's geometry:
-* vref = vdd - 7 RL*I_x = vdd - 0.2 V = the rest level of out; vcg = vdd - 1 RL*I_x.
-* Both are ratios of rppd to the flat current's rppd, decoupled to vdd.
-XRS0 vdd vcg vss rppd w=2u l=8.560u
-XRS1 vcg rs2 vss rppd w=2u l=8.560u
-XRS2 rs2 rs3 vss rppd w=2u l=8.560u
-XRS3 rs3 rs4 vss rppd w=2u l=8.560u
-XRS4 rs4 rs5 vss rppd w=2u l=8.560u
-XRS5 rs5 rs6 vss rppd w=2u l=8.560u
-XRS6 rs6 vref vss rppd w=2u l=8.560u
-XMS ns vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
-XMSC vref vbc ns vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
-XCVG vcg vdd cap_cmim w=26u l=26u
-XCVR vref vdd cap_cmim w=26u l=26u
-
-* ---- OTA holding f at vref (one stage, dominant pole at g) ----
+* OTA holding f at vref, one stage, its dominant pole at g; fi is its input (f in azumo_out)
 XMT tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Pair: gm/ID about 18 at L=1u (tables tt): about 1 uA/um -> W=5u for 5 uA each.
-XMA1 d1 f tail vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMA1 d1 fi tail vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMA2 d2 vref tail vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* Loads: weak inversion (0.25 uA/um at L=0.5u) keeps the pair's Vds near 0.15 V at vdd - 0.2 V inputs.
+* loads in weak inversion keep the pair's Vds near 0.15 V
 XMP1 d1 d1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 XMP2 d2 d2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 XMP3 g d1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-* g sink: 5 uA, the half tail that XMP3 copies at balance (no systematic offset).
 XMGS g vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 2 pF at g: dominant pole of the loop (unity gain near 20 MHz at code 15 by hand).
+* 2 pF at g
 XCG g vss cap_cmim w=36.5u l=36.5u
-
-* ---- gate bias path to the main gate ----
-* Pseudo-resistor: PMOS between g and gm, its gate on the replica source sr and its well on g,
-* so VSG = VGS of the replica device (about 0.32 V tt, at every code: the leg's current is fixed).
-* In weak inversion its channel conductance at Vds=0 is I_F/Ut: about 0.05 uA/um at VSG 0.32 V,
-* L=0.5u (tables tt) -> about 1 uS a square: w=4u l=1u for about 0.25 Mohm, so that with the
-* 8 pF coupling capacitor tau is about 2 us (high-pass corner near 80 kHz).
-XMR gm sr g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Precharge: gm tied to g while en is low.
-XINV enb en vdd vss sg13g2_inv_1
-XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* ---- estimated wire loads (not extracted): the stage's large devices spread over about
-* 100 um, so out, x and the array's top node s each carry about 10 fF of metal; the gate
-* lines gm, g and cg about 5 fF ----
-XCWo out vss cparasitic c=10f
-XCWx x vss cparasitic c=10f
-XCWs s vss cparasitic c=10f
-XCWgm gm vss cparasitic c=5f
-XCWg g vss cparasitic c=5f
-XCWcg cg vss cparasitic c=5f
-* ---- downward limit: replica-referenced catch at x ----
-* Below rest the cascode takes the input device's extra current from RL until it enters triode
-* near out - 0.2 V, and then out follows x down. XMK (PMOS, drain at x) is driven from out
-* through XCK: when out falls, XMK feeds x from vdd and RL's current stops growing. Its gate rests
-* at h (through XRKB) and follows out's swing about its average. h is the drain of the replica
-* XMKR (1:10 of XMK), whose gate kg sits XRK2*I_k below h: XMKR carries I_k = 5 uA (XMKS, half a
-* vbn unit), so XMK carries 10*I_k = 50 uA when out has fallen I_k*XRK2 = 0.26 V below its
-* average, at every corner (matched PMOS, and a flat current times rppd). At rest it is 0.26 V
-* below that (weak inversion: well under 1 uA, its gm a few uS beside 1/RL = 0.88 mS).
-* Sizes: gm/ID 25 at L=0.13u (tables tt): 0.27 uA/um -> W=20u for 5 uA (replica); XMK 10x.
-* L=0.13u keeps XMK's gate small (XCK of 2 pF against it loses under 0.1 dB of swing at cg).
-XMK x cg vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
-XCK out cg cap_cmim w=36.5u l=36.5u
-* 100 kohm: with XCK 2 pF the corner is 0.8 MHz, far below 17.22 MHz.
-XRKB h cg vss rppd w=0.5u l=192u
-XMKR h kg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-* 200 squares, 52 kohm typ: 0.26 V at 5 uA.
-XRK2 h kg vss rppd w=1u l=200u
-XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends azumo_out
+.ends azumo_out_rep

@@ -6,9 +6,16 @@ Product code of the Azumo benches. A deck writes its nodes with `wrdata FILE v1 
 
     python3 scripts/measure.py loop FILE      figures of the closed loop (growth_pct,
                                               freq_err_ppm, clk_swing_pct, idd_ma, im1_na)
-    python3 scripts/measure.py ltz FILE I1,I2,..
+    python3 scripts/measure.py ltz FILE I1,I2,.. [REST]
                                               large-signal transimpedance of the chain, one
-                                              column a input current amplitude (A, peak)
+                                              column a input current amplitude (A, peak);
+                                              REST holds the legs' operating points, for the
+                                              mean shift of D at the settled point
+    python3 scripts/measure.py cross AC LARGE C1,C2,.. I1,I2,.. [TRIP]
+                                              the crossing of the trip (volts, default 0.2)
+                                              against the code's small-signal loop gain: AC
+                                              holds `code k tz_dbohm T` lines, LARGE one column
+                                              a leg, code by code, currents within each code
     python3 scripts/measure.py triplim FILE I1,I2,..
                                               the same, with each leg's detector excess
                                               (pk - ref) after the drives: the trip
@@ -63,6 +70,24 @@ def load(path, columns):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def load_rest(path, columns):
+    """Read the one-row wrdata file that an operating point leaves (scale and value pairs);
+    returns the `columns` values."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} rows, expected one")
+    try:
+        row = [float(word) for word in rows[0]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a row of numbers")
+    if len(row) != 2 * columns or not all(math.isfinite(v) for v in row):
+        raise MeasureError(f"{path}: {len(row)} numbers, expected {2 * columns}")
+    return row[1::2]
 
 
 def crossings(t, x, level=None):
@@ -221,10 +246,40 @@ def trip_from_legs(amplitudes, over):
     return a0 + (a1 - a0) * (0 - o0) / (o1 - o0)
 
 
-def ltz_figures(path, currents, cycles=34, with_trip=False):
+def crest(t, x, t0, t1):
+    """Largest excursion of x from its mean over [t0, t1], either way."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 4:
+        raise MeasureError("fewer than 4 samples in the window")
+    mean = mean_over(t, x, t0, t1)
+    return float(max(np.max(x[sel]) - mean, mean - np.min(x[sel])))
+
+
+def settled_point(currents, fundamentals):
+    """Where the large-signal transimpedance (fundamental over current) falls to Rm, by
+    log-log interpolation between the legs; returns (index of the leg above it, fraction of
+    the way to the next leg in log current, settled amplitude in volts)."""
+    tz = [v / i for v, i in zip(fundamentals, currents)]
+    if tz[0] <= RM_OHM:
+        raise MeasureError(f"the smallest input already gives {tz[0]:.4g} ohm, below Rm")
+    for k in range(1, len(tz)):
+        if tz[k] <= RM_OHM:
+            a, b = math.log(tz[k - 1] / RM_OHM), math.log(tz[k] / RM_OHM)
+            frac = a / (a - b)
+            i_set = math.exp(math.log(currents[k - 1]) + frac * math.log(currents[k] / currents[k - 1]))
+            return k - 1, frac, i_set * RM_OHM
+    raise MeasureError("the transimpedance stays above Rm at the largest input: no limit found")
+
+
+def ltz_figures(path, currents, cycles=34, with_trip=False, rest_path=None):
     """Describing function of the chain: the drive's fundamental for each input current
     amplitude (the first N columns of `path`, in the order of `currents`), the settled amplitude
     where the large-signal transimpedance falls to Rm, and the saturated drive (largest input).
+    Also the least ratio of adjacent legs' fundamentals (below 1 is a fold-over), the largest
+    crest of D about its mean over the legs, and, with `rest_path` (the legs' operating points),
+    the mean of D less its rest level at the settled point, interpolated as the amplitude is.
     With with_trip, the file holds N more columns, each leg's detector output less its
     reference (pk - ref): where that crosses zero, interpolated in the drive's fundamental, is
     the trip with the limited wave; the settled amplitude is then not asked for."""
@@ -253,18 +308,83 @@ def ltz_figures(path, currents, cycles=34, with_trip=False):
         figures["trip_limited_mv"] = trip_from_legs(vd, over) * 1e3
         return figures
     figures["sat_drive_mv"] = vd[-1] * 1e3
-    if tz[0] <= RM_OHM:
-        raise MeasureError(f"the smallest input already gives {tz[0]:.4g} ohm, below Rm")
-    for k in range(1, len(tz)):
-        if tz[k] <= RM_OHM:
-            # Interpolate log(tz) against log(i) to Rm.
-            a, b = math.log(tz[k - 1] / RM_OHM), math.log(tz[k] / RM_OHM)
-            frac = a / (a - b)
-            i_set = math.exp(math.log(currents[k - 1]) + frac * math.log(currents[k] / currents[k - 1]))
-            figures["settled_mv"] = i_set * RM_OHM * 1e3
-            figures["x_small"] = tz[0] / RM_OHM
-            return figures
-    raise MeasureError("the transimpedance stays above Rm at the largest input: no limit found")
+    crests = [crest(t, x, t0, t1) for x in cols[:n]]
+    figures["crest_mv"] = crests[-1] * 1e3
+    figures["crest_max_mv"] = max(crests) * 1e3
+    figures["fund_ratio_min"] = min(b / a for a, b in zip(vd, vd[1:])) if n > 1 else 1.0
+    k, frac, settled = settled_point(currents, vd)
+    figures["settled_mv"] = settled * 1e3
+    figures["x_small"] = tz[0] / RM_OHM
+    if rest_path is not None:
+        rest = load_rest(rest_path, n)
+        shift = [mean_over(t, x, t0, t1) - r for x, r in zip(cols[:n], rest)]
+        for j, sh in enumerate(shift):
+            figures[f"mean_shift_mv_{j}"] = sh * 1e3
+        figures["mean_shift_mv"] = (shift[k] + frac * (shift[k + 1] - shift[k])) * 1e3
+    return figures
+
+
+def read_code_tz(path):
+    """The `code k tz_dbohm T ...` lines that the AC part of a bench echoes: {code: ohm}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    tz = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 4 and words[0] == "code" and words[2] == "tz_dbohm":
+                try:
+                    tz[int(words[1])] = 10 ** (float(words[3]) / 20)
+                except ValueError:
+                    raise MeasureError(f"{path}: garbled line: {line.strip()[:60]}")
+    if not tz:
+        raise MeasureError(f"{path}: no code lines")
+    return tz
+
+
+def crossing(codes, loop_gains, settled, trip=0.2):
+    """The lowest code whose settled amplitude reaches the trip, among consecutive `codes`
+    (rising); returns (its small-signal loop gain x, the step in settled amplitude from the
+    code below it, as a fraction). The code below must be among them and stay under the trip."""
+    if len(codes) < 2 or any(b != a + 1 for a, b in zip(codes, codes[1:])):
+        raise MeasureError("the codes must be consecutive and rising")
+    if not (len(loop_gains) == len(settled) == len(codes)):
+        raise MeasureError("one loop gain and one settled amplitude a code")
+    above = [a >= trip for a in settled]
+    if any(above[k] and not above[k + 1] for k in range(len(above) - 1)):
+        raise MeasureError("the settled amplitude falls with the code")
+    if not any(above):
+        raise MeasureError("no code reaches the trip")
+    k = above.index(True)
+    if k == 0:
+        raise MeasureError("the lowest code run already reaches the trip: the code below is unknown")
+    return loop_gains[k], settled[k] / settled[k - 1] - 1
+
+
+def cross_figures(ac_path, large_path, codes, currents, trip=0.2, cycles=34):
+    """Figures of the crossing bench: x at each code from the AC run (x = Tz / Rm), the settled
+    amplitude of each large-signal code (its legs at `currents`), the x of the lowest code that
+    reaches the trip and the step in settled amplitude from the code below."""
+    codes = [int(c) for c in codes]
+    currents = [float(c) for c in currents]
+    tz = read_code_tz(ac_path)
+    missing = [c for c in codes if c not in tz]
+    if missing:
+        raise MeasureError(f"no transimpedance for codes {missing}")
+    n = len(currents)
+    t, cols = load(large_path, n * len(codes))
+    t1 = t[-1]
+    t0 = t1 - cycles / F0_HZ
+    figures = {f"x_code_{c}": z / RM_OHM for c, z in sorted(tz.items())}
+    settled = []
+    for j, c in enumerate(codes):
+        vd = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols[j * n:(j + 1) * n]]
+        settled.append(settled_point(currents, vd)[2])
+        figures[f"settled_mv_code_{c}"] = settled[-1] * 1e3
+    x, step = crossing(codes, [tz[c] / RM_OHM for c in codes], settled, trip)
+    figures["x_cross"] = x
+    figures["step_cross_pct"] = step * 100
+    return figures
 
 
 def settle_time(path, columns, tol, period=None, offset=0.0):
@@ -293,7 +413,7 @@ def settle_time(path, columns, tol, period=None, offset=0.0):
 
 
 def main(argv):
-    shapes = {"loop": (3,), "ltz": (4,), "triplim": (4,), "settle": (5, 7)}
+    shapes = {"loop": (3,), "ltz": (4, 5), "triplim": (4,), "settle": (5, 7), "cross": (6, 7)}
     if len(argv) < 2 or len(argv) not in shapes.get(argv[1], ()):
         print(__doc__)
         return 2
@@ -301,14 +421,23 @@ def main(argv):
     if not math.isfinite(vdd):
         print("measure: SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
-    path = argv[2]
-    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    def here(name):
+        if not os.path.isabs(name) and "SIGNOFF_DIR" in os.environ:
+            return os.path.join(os.environ["SIGNOFF_DIR"], name)
+        return name
+
+    path = here(argv[2])
     try:
         if argv[1] == "loop":
             figures = loop_figures(path, vdd)
-        elif argv[1] in ("ltz", "triplim"):
-            figures = ltz_figures(path, argv[3].split(","), with_trip=argv[1] == "triplim")
+        elif argv[1] == "ltz":
+            rest = here(argv[4]) if len(argv) == 5 else None
+            figures = ltz_figures(path, argv[3].split(","), rest_path=rest)
+        elif argv[1] == "triplim":
+            figures = ltz_figures(path, argv[3].split(","), with_trip=True)
+        elif argv[1] == "cross":
+            trip = float(argv[6]) if len(argv) == 7 else 0.2
+            figures = cross_figures(path, here(argv[3]), argv[4].split(","), argv[5].split(","), trip)
         else:
             clocked = [float(a) for a in argv[5:7]]
             figures = {"settle_us": settle_time(path, int(argv[3]), float(argv[4]), *clocked) * 1e6}

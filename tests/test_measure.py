@@ -212,3 +212,123 @@ def test_settle_sampled_ignores_a_decaying_kick_but_not_a_late_step(tmp_path):
     y = x + 10e-3 * (t > 300e-6)
     np.savetxt(path, np.column_stack([t, y]))
     assert measure.settle_time(path, 1, 2e-3, 1e-6, 0.99e-6) * 1e6 == pytest.approx(300.0, abs=1.1)
+
+
+def test_crest_takes_the_larger_side_in_both_orders():
+    t, x = sine(cycles=20, amp=0.1, offset=0.8)
+    clipped_high = np.minimum(x, 0.85)
+    clipped_low = np.maximum(x, 0.75)
+    end = 20 / F
+    # One side reaches 0.1 V about the mean; the mean itself moves with the clip.
+    for wave in (clipped_high, clipped_low):
+        mean = measure.mean_over(t, wave, 0, end)
+        expect = max(wave.max() - mean, mean - wave.min())
+        assert measure.crest(t, wave, 0, end) == pytest.approx(expect, rel=1e-6)
+        assert 0.085 < measure.crest(t, wave, 0, end) < 0.1
+    assert measure.crest(t, x, 0, end) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_load_rest_reads_an_operating_point_row(tmp_path):
+    path = tmp_path / "rest.txt"
+    path.write_text(" 0.93 0.93 0.93 0.91\n")
+    assert measure.load_rest(path, 2) == [0.93, 0.91]
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 3)
+    path.write_text(" 0.93 0.93\n 0.93 0.93\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 1)
+    path.write_text(" 0.93 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(tmp_path / "none.txt", 1)
+
+
+def limiter_legs(currents, shift_per_volt=0.0, fold=False):
+    """Columns of a tanh limiter, 0.195 tanh(i * 1.5 Mohm / 0.195), about a rest level of 0.9 V
+    whose mean moves by shift_per_volt times the fundamental; with fold, the last leg's
+    fundamental is made smaller than the one before."""
+    t = np.arange(0, 60 * 400 + 1) / (F * 400)
+    cols = []
+    for k, i in enumerate(currents):
+        u = np.sin(2 * math.pi * F * t) * i * 1.5e6 / 0.195
+        v = 0.195 * np.tanh(u)
+        if fold and k == len(currents) - 1:
+            v = 0.5 * v
+        cols += [t, 0.9 + v + shift_per_volt * 0.195 * np.tanh(i * 1.5e6 / 0.195)]
+    return cols
+
+
+def test_ltz_mean_shift_crest_and_fold_over(tmp_path):
+    currents = [0.05e-6, 0.1e-6, 0.15e-6, 0.3e-6, 0.6e-6, 2e-6]
+    path = tmp_path / "ltz.txt"
+    rest = tmp_path / "rest.txt"
+    rest.write_text(" ".join(["0.9 0.9"] * len(currents)) + "\n")
+    # The mean falls by a tenth of the peak: -0.1 * 0.195 * tanh(i Rm-ish) at the settled point.
+    np.savetxt(path, np.column_stack(limiter_legs(currents, shift_per_volt=-0.1)))
+    fig = measure.ltz_figures(path, currents, rest_path=rest)
+    assert fig["fund_ratio_min"] > 1.0
+    # A saturated tanh: the crest is the ceiling, 195 mV, not twice it.
+    assert fig["crest_max_mv"] == pytest.approx(195, rel=0.01)
+    assert fig["crest_mv"] == pytest.approx(195, rel=0.01)
+    # The mean shift is negative (not its magnitude) and near -0.1 of the peak there (about
+    # 0.19 V of peak at the settled point, so -17 to -20 mV).
+    assert -20.5 < fig["mean_shift_mv"] < -16
+    np.savetxt(path, np.column_stack(limiter_legs(currents, shift_per_volt=+0.1)))
+    up = measure.ltz_figures(path, currents, rest_path=rest)
+    assert up["mean_shift_mv"] == pytest.approx(-fig["mean_shift_mv"], rel=1e-6)
+    assert "mean_shift_mv" not in measure.ltz_figures(path, currents)
+    # A fold-over in the last leg: the least ratio of adjacent legs is below 1.
+    np.savetxt(path, np.column_stack(limiter_legs(currents, fold=True)))
+    folded = measure.ltz_figures(path, currents)
+    assert folded["fund_ratio_min"] == pytest.approx(0.5 * 248.3 / 248.2, rel=0.02)
+    rest.write_text("0.9 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.ltz_figures(path, currents, rest_path=rest)
+
+
+def test_crossing_picks_the_lowest_code_over_the_trip_in_both_orders():
+    codes = [9, 10, 11]
+    xs = [1.30, 1.43, 1.57]
+    assert measure.crossing(codes, xs, [0.190, 0.205, 0.215]) == pytest.approx((1.43, 0.205 / 0.190 - 1))
+    assert measure.crossing(codes, xs, [0.180, 0.195, 0.215]) == pytest.approx((1.57, 0.215 / 0.195 - 1))
+    # The trip itself moves the crossing.
+    assert measure.crossing(codes, xs, [0.180, 0.195, 0.215], trip=0.19)[0] == pytest.approx(1.43)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(codes, xs, [0.201, 0.205, 0.215])   # the code below is not known
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(codes, xs, [0.150, 0.160, 0.170])   # no crossing
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(codes, xs, [0.150, 0.210, 0.190])   # falls again
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([9, 11, 12], xs, [0.190, 0.205, 0.215])
+
+
+def test_cross_figures_on_a_written_case(tmp_path):
+    # Three codes of a tanh limiter (Vs = 0.195 V) at small-signal gains 1.3, 1.43 and 1.57 Rm,
+    # two legs a code around the settled point. For tanh, x = 1.43 settles at 0.97 Vs = 189 mV,
+    # 1.57 at 1.05 Vs = 204 mV; the lowest code over 200 mV is the third.
+    xs = {9: 1.30, 10: 1.43, 11: 1.57}
+    currents = [0.22e-6, 0.34e-6]
+    t = np.arange(0, 60 * 400 + 1) / (F * 400)
+    cols = []
+    for code in (9, 10, 11):
+        for i in currents:
+            u = np.sin(2 * math.pi * F * t) * i * xs[code] * measure.RM_OHM / 0.195
+            cols += [t, 0.9 + 0.195 * np.tanh(u)]
+    large = tmp_path / "cross.txt"
+    np.savetxt(large, np.column_stack(cols))
+    ac = tmp_path / "ac.log"
+    ac.write_text("".join(f"code {c} tz_dbohm {20 * math.log10(x * measure.RM_OHM):.4f} phase_deg 190\n"
+                          for c, x in xs.items()))
+    fig = measure.cross_figures(ac, large, [9, 10, 11], currents)
+    assert fig["x_cross"] == pytest.approx(1.57, rel=1e-3)
+    assert fig["settled_mv_code_10"] == pytest.approx(189, rel=0.04)
+    assert fig["settled_mv_code_11"] == pytest.approx(204, rel=0.04)
+    assert 4 < fig["step_cross_pct"] < 12
+    ac.write_text("code 9 tz_dbohm 123.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cross_figures(ac, large, [9, 10, 11], currents)
+    ac.write_text("code 9 tz_dbohm abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cross_figures(ac, large, [9, 10, 11], currents)
