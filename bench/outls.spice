@@ -43,7 +43,7 @@ Xtb14 th14 tc14 vdd 0 sg13g2_buf_1
 Xb vdd 0 en vbn vbp azumo_bias
 Vin vi 0 dc 0 ac 1 sin(0 10m 17.22meg)
 Rsrc vi in 1k
-Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en azumo_out
+Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out
 XCL1 out 0 cap_cmim w=25.8u l=25.8u
 XCL2 out 0 cap_cmim w=14.1u l=14.1u
 .save v(out) v(vdd)

@@ -1,10 +1,10 @@
 * azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode with a soft symmetric limit)
-.subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en
-Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en g sr pp vcg vref azumo_out_core
-Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pp vcg vref g sr f f azumo_out_rep
+.subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en
+Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref azumo_out_core
+Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f f azumo_out_rep
 .ends azumo_out
 
-.subckt azumo_out_core vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en g sr pp vcg vref
+.subckt azumo_out_core vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref
 
 * main leg
 * 8 pF coupling against about 0.6 pF of gate: 0.93 of the input reaches gm
@@ -13,10 +13,15 @@ XCC in gm cap_cmim w=73u l=73u
 XM1 x gm s vss sg13_lv_nmos w=144u l=0.5u ng=16 ad=24.48p as=27.54p pd=149.4u ps=168.1u
 * gm/ID 17 at L=0.13u (tables tt), about 2.7 uA/um
 XM2 out vcg x vss sg13_lv_nmos w=72u l=0.13u ng=24 ad=12.24p as=13.26p pd=80.16u ps=86.84u
-* RL 1.13 kohm
-XRL vdd out vss rppd w=2u l=8.560u
-* 230 uA of the 480 uA enters x here, so RL carries 250 uA: 0.286 V of cut-off room
-XMP x pp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
+* RL 1.2 kohm
+XRL vdd out vss rppd w=2u l=9.231u
+* 230 uA of the 480 uA enters x here, so RL carries 250 uA. The source copies the constant-gm
+* unit (vbp, 22 units of 4u/1u), not the flat current: its share of the input device's current
+* falls cold and rises hot, against the input device's gm/ID, and narrows the gain's spread over
+* the corners by about 1.4 dB (bench tz). vbp is filtered as in the TIA.
+XMP x pq vdd vdd sg13_lv_pmos w=88u l=1u ng=22 ad=15.3p as=16.32p pd=98.7u ps=105.0u
+XRPQ vbp pq vss rppd w=0.5u l=192u
+XCPQ pq vdd cap_cmim w=52u l=52u
 * degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 XRA13 s a13 vss rppd w=20u l=0.758u   $ 11.6 ohm
@@ -57,18 +62,18 @@ XMPVB vbc pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps
 XMVB vbc vbc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * PMOS diode for the sources at x: gm/ID 14 at L=0.5u (tables tt), 11.5 uA
 XMP0 pp pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* RL replica string: 25 uA through ten units of RL, vref = vdd - 0.286 V (the rest level of
-* out) and vcg = vdd - 0.086 V; both are rppd ratios against the flat current
-XRS0 vdd rs1 vss rppd w=2u l=8.560u
-XRS1 rs1 rs2 vss rppd w=2u l=8.560u
-XRS2 rs2 vcg vss rppd w=2u l=8.560u
-XRS3 vcg rs4 vss rppd w=2u l=8.560u
-XRS4 rs4 rs5 vss rppd w=2u l=8.560u
-XRS5 rs5 rs6 vss rppd w=2u l=8.560u
-XRS6 rs6 rs7 vss rppd w=2u l=8.560u
-XRS7 rs7 rs8 vss rppd w=2u l=8.560u
-XRS8 rs8 rs9 vss rppd w=2u l=8.560u
-XRS9 rs9 vref vss rppd w=2u l=8.560u
+* RL replica string: 25 uA through ten units of RL, vref = vdd - 0.30 V (the rest level of
+* out, 0.30 V of cut-off room) and vcg = vdd - 0.09 V; both are rppd ratios against the flat current
+XRS0 vdd rs1 vss rppd w=2u l=9.231u
+XRS1 rs1 rs2 vss rppd w=2u l=9.231u
+XRS2 rs2 vcg vss rppd w=2u l=9.231u
+XRS3 vcg rs4 vss rppd w=2u l=9.231u
+XRS4 rs4 rs5 vss rppd w=2u l=9.231u
+XRS5 rs5 rs6 vss rppd w=2u l=9.231u
+XRS6 rs6 rs7 vss rppd w=2u l=9.231u
+XRS7 rs7 rs8 vss rppd w=2u l=9.231u
+XRS8 rs8 rs9 vss rppd w=2u l=9.231u
+XRS9 rs9 vref vss rppd w=2u l=9.231u
 XMS ns vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
 XMSC vref vbc ns vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
 XCVG vcg vdd cap_cmim w=26u l=26u
@@ -111,12 +116,12 @@ XSVN2 gm sn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 * its gate I_k*XRK2 below h: XMK carries 50 uA when out has fallen about I_k*XRK2/0.85 below its
 * mean (0.85 is XCK's share against XMK's gate). Weak inversion makes the catch current grow
 * about e-fold per 40 mV of out beyond that, the rate that tanh asks for near 0.8 Vs.
-XMK x cg vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30 ad=51p as=54.4p pd=310.2u ps=330.9u
+XMK x cg vdd vdd sg13_lv_pmos w=450u l=0.13u ng=45 ad=76.5p as=79.9p pd=463.2u ps=483.9u
 XCK out cg cap_cmim w=51.6u l=51.6u
 * 100 kohm with XCK: 0.8 MHz corner
 XRKB h cg vss rppd w=0.5u l=192u
-XMKR h kg vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3 ad=6.8p as=6.8p pd=34.04u ps=34.04u
-XRK2 h kg vss rppd w=1u l=120u
+XMKR h kg vdd vdd sg13_lv_pmos w=45u l=0.13u ng=5 ad=7.65p as=9.18p pd=48.06u ps=57.24u
+XRK2 h kg vss rppd w=1u l=100u
 XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * upward catch, the NMOS mirror of the downward one
@@ -139,19 +144,19 @@ XCWcg cg vss cparasitic c=5f
 XCWcu cu vss cparasitic c=5f
 .ends azumo_out_core
 
-.subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pp vcg vref g sr f fi
+.subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f fi
 * replica leg, 1:8: 1/8 the widths, 8x each resistor, same th lines
 XM1R xr g sr vss sg13_lv_nmos w=18u l=0.5u ng=2 ad=3.06p as=6.12p pd=18.68u ps=37.36u
 XM2R f vcg xr vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
-XMPR xr pp vdd vdd sg13_lv_pmos w=25u l=0.5u ng=3 ad=5.667p as=5.667p pd=34.69u ps=34.69u
-XRLR0 vdd fr1 vss rppd w=2u l=8.560u
-XRLR1 fr1 fr2 vss rppd w=2u l=8.560u
-XRLR2 fr2 fr3 vss rppd w=2u l=8.560u
-XRLR3 fr3 fr4 vss rppd w=2u l=8.560u
-XRLR4 fr4 fr5 vss rppd w=2u l=8.560u
-XRLR5 fr5 fr6 vss rppd w=2u l=8.560u
-XRLR6 fr6 fr7 vss rppd w=2u l=8.560u
-XRLR7 fr7 f vss rppd w=2u l=8.560u
+XMPR xr pq vdd vdd sg13_lv_pmos w=11u l=1u ng=3 ad=2.49p as=2.49p pd=15.43u ps=15.43u
+XRLR0 vdd fr1 vss rppd w=2u l=9.231u
+XRLR1 fr1 fr2 vss rppd w=2u l=9.231u
+XRLR2 fr2 fr3 vss rppd w=2u l=9.231u
+XRLR3 fr3 fr4 vss rppd w=2u l=9.231u
+XRLR4 fr4 fr5 vss rppd w=2u l=9.231u
+XRLR5 fr5 fr6 vss rppd w=2u l=9.231u
+XRLR6 fr6 fr7 vss rppd w=2u l=9.231u
+XRLR7 fr7 f vss rppd w=2u l=9.231u
 XSB14 sr th14 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRB13 sr b13 vss rppd w=2.5u l=0.760u   $ 92.8 ohm
 XSB13 b13 th13 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Command bench `cross`: where calibration crosses the trip, against the code's loop gain.
 
-The chain's transimpedance at every code comes from an AC run (x = Tz / Rm); the three codes
-around the expected crossing then run large-signal legs, and scripts/measure.py finds the
-settled amplitude of each, the lowest code that reaches the trip, its x and the step from the
-code below. Runs in $SIGNOFF_DIR with the models and cells of $SIGNOFF_HEADER and
+The chain's transimpedance at every code comes from an AC run (x = Tz / Rm). Six consecutive
+codes from the first whose x passes 1.3 then run one large-signal leg each, driven at the trip
+current (200 mV / Rm): a code whose fundamental reaches 200 mV there settles at or above the
+trip. scripts/measure.py takes the lowest such code, its x, and the step in settled amplitude
+from the code below, found on the describing function that the six legs trace. Runs in $SIGNOFF_DIR with the models and cells of $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST; exits non-zero when a simulation or a measurement fails.
 """
 
@@ -16,11 +17,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-# The tanh limit (Vs = 195 mV) settles at 200 mV near x = 1.5, so the code whose x first
-# passes 1.45 is taken as the middle one.
-X_GUESS = 1.45
-CURRENTS = [0.22e-6, 0.36e-6]
+# Six codes span x = 1.3 to 2.2 at 0.8 dB a code, where the crossing lies for a tanh-like limit.
+X_FIRST = 1.3
 TRIP_V = 0.2
+CURRENT = TRIP_V / measure.RM_OHM
 LINES = " ".join(f"th{i}" for i in range(14, -1, -1))
 
 HEAD = """Vdd vdd 0 {vdd}
@@ -76,23 +76,20 @@ def main():
     tz = measure.read_code_tz("crossac.log")
     x = {c: z / measure.RM_OHM for c, z in tz.items()}
 
-    middle = next((c for c in range(16) if x[c] >= X_GUESS), 15)
-    codes = [c for c in (middle - 1, middle, middle + 1) if 0 <= c <= 15]
-    if codes[-1] == 15 and len(codes) < 3:
-        codes = [13, 14, 15]
+    first = min(next((c for c in range(16) if x[c] >= X_FIRST), 10), 10)
+    codes = list(range(first, first + 6))
 
     body, nodes = "", []
     for c in codes:
-        for k, i in enumerate(CURRENTS):
-            name = f"tleg{c}_{k}"
-            body += leg(name, c, f"SIN(0 {i} 17.22meg)")
-            body += f"X{name} vdd vbn vbp vref en d{c}_{k} {name}\n"
-            nodes.append(f"v(d{c}_{k})")
+        name = f"tleg{c}"
+        body += leg(name, c, f"SIN(0 {CURRENT} 17.22meg)")
+        body += f"X{name} vdd vbn vbp vref en d{c} {name}\n"
+        nodes.append(f"v(d{c})")
     control = (f"tran 0.1n 8u 6u 0.5n\nwrdata cross.txt {' '.join(nodes)}\n")
     body += f".save {' '.join(nodes)}\n"
-    run("crosstran", deck("cross: large-signal legs at the codes around the crossing", body, control))
+    run("crosstran", deck("cross: one large-signal leg a code around the crossing", body, control))
 
-    figures = measure.cross_figures("crossac.log", "cross.txt", codes, CURRENTS, TRIP_V)
+    figures = measure.cross_figures("crossac.log", "cross.txt", codes, CURRENT, TRIP_V)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

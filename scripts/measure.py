@@ -11,11 +11,11 @@ Product code of the Azumo benches. A deck writes its nodes with `wrdata FILE v1 
                                               column a input current amplitude (A, peak);
                                               REST holds the legs' operating points, for the
                                               mean shift of D at the settled point
-    python3 scripts/measure.py cross AC LARGE C1,C2,.. I1,I2,.. [TRIP]
+    python3 scripts/measure.py cross AC LARGE C1,C2,.. I [TRIP]
                                               the crossing of the trip (volts, default 0.2)
                                               against the code's small-signal loop gain: AC
                                               holds `code k tz_dbohm T` lines, LARGE one column
-                                              a leg, code by code, currents within each code
+                                              a code, each driven at I (A, peak)
     python3 scripts/measure.py triplim FILE I1,I2,..
                                               the same, with each leg's detector excess
                                               (pk - ref) after the drives: the trip
@@ -342,46 +342,65 @@ def read_code_tz(path):
     return tz
 
 
-def crossing(codes, loop_gains, settled, trip=0.2):
-    """The lowest code whose settled amplitude reaches the trip, among consecutive `codes`
-    (rising); returns (its small-signal loop gain x, the step in settled amplitude from the
-    code below it, as a fraction). The code below must be among them and stay under the trip."""
+def crossing(codes, loop_gains, drives, current, trip=0.2):
+    """Where calibration crosses the trip. `drives` are the fundamentals at D of consecutive
+    `codes` (rising), each driven at the same input `current`, chosen as trip / Rm: a code whose
+    fundamental there reaches the trip has a large-signal transimpedance of at least Rm at the
+    trip, so its settled amplitude reaches the trip. Returns (the lowest such code's small-signal
+    loop gain x, the step in settled amplitude from the code below it, as a fraction).
+    The settled amplitudes come from the normalised describing function N(A) = (V / I) / Tz(0)
+    that the codes trace together (the limit sits at the output, so N is nearly the same at
+    every code): the settled A of a code solves N(A) = 1 / x, interpolated between the points."""
     if len(codes) < 2 or any(b != a + 1 for a, b in zip(codes, codes[1:])):
         raise MeasureError("the codes must be consecutive and rising")
-    if not (len(loop_gains) == len(settled) == len(codes)):
-        raise MeasureError("one loop gain and one settled amplitude a code")
-    above = [a >= trip for a in settled]
+    if not (len(loop_gains) == len(drives) == len(codes)):
+        raise MeasureError("one loop gain and one drive a code")
+    if current <= 0 or any(x <= 0 for x in loop_gains):
+        raise MeasureError("current and loop gains must be positive")
+    above = [v >= trip for v in drives]
     if any(above[k] and not above[k + 1] for k in range(len(above) - 1)):
-        raise MeasureError("the settled amplitude falls with the code")
+        raise MeasureError("the drive at the trip current falls with the code")
     if not any(above):
         raise MeasureError("no code reaches the trip")
     k = above.index(True)
     if k == 0:
         raise MeasureError("the lowest code run already reaches the trip: the code below is unknown")
-    return loop_gains[k], settled[k] / settled[k - 1] - 1
+    points = sorted((v, (v / current) / (x * RM_OHM)) for v, x in zip(drives, loop_gains))
+    amps = np.array([p[0] for p in points])
+    gains = np.array([p[1] for p in points])
+    if np.any(np.diff(gains) >= 0):
+        raise MeasureError("the describing function does not fall with amplitude")
+
+    def settled(x):
+        # np.interp needs rising abscissae: N falls with A.
+        target = 1.0 / x
+        if target > gains[0] or target < gains[-1]:
+            j = 0 if target > gains[0] else len(gains) - 2
+            slope = (amps[j + 1] - amps[j]) / (gains[j + 1] - gains[j])
+            return amps[j] + slope * (target - gains[j])
+        return float(np.interp(target, gains[::-1], amps[::-1]))
+
+    return loop_gains[k], settled(loop_gains[k]) / settled(loop_gains[k - 1]) - 1
 
 
-def cross_figures(ac_path, large_path, codes, currents, trip=0.2, cycles=34):
-    """Figures of the crossing bench: x at each code from the AC run (x = Tz / Rm), the settled
-    amplitude of each large-signal code (its legs at `currents`), the x of the lowest code that
-    reaches the trip and the step in settled amplitude from the code below."""
+def cross_figures(ac_path, large_path, codes, current, trip=0.2, cycles=34):
+    """Figures of the crossing bench: x at each code from the AC run (x = Tz / Rm), the drive
+    of each large-signal code at `current`, the x of the lowest code that reaches the trip and
+    the step in settled amplitude from the code below."""
     codes = [int(c) for c in codes]
-    currents = [float(c) for c in currents]
+    current = float(current)
     tz = read_code_tz(ac_path)
     missing = [c for c in codes if c not in tz]
     if missing:
         raise MeasureError(f"no transimpedance for codes {missing}")
-    n = len(currents)
-    t, cols = load(large_path, n * len(codes))
+    t, cols = load(large_path, len(codes))
     t1 = t[-1]
     t0 = t1 - cycles / F0_HZ
     figures = {f"x_code_{c}": z / RM_OHM for c, z in sorted(tz.items())}
-    settled = []
-    for j, c in enumerate(codes):
-        vd = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols[j * n:(j + 1) * n]]
-        settled.append(settled_point(currents, vd)[2])
-        figures[f"settled_mv_code_{c}"] = settled[-1] * 1e3
-    x, step = crossing(codes, [tz[c] / RM_OHM for c in codes], settled, trip)
+    drives = [abs(fundamental(t, x, F0_HZ, t0, t1)) for x in cols]
+    for c, v in zip(codes, drives):
+        figures[f"drive_mv_code_{c}"] = v * 1e3
+    x, step = crossing(codes, [tz[c] / RM_OHM for c in codes], drives, current, trip)
     figures["x_cross"] = x
     figures["step_cross_pct"] = step * 100
     return figures
@@ -437,7 +456,7 @@ def main(argv):
             figures = ltz_figures(path, argv[3].split(","), with_trip=True)
         elif argv[1] == "cross":
             trip = float(argv[6]) if len(argv) == 7 else 0.2
-            figures = cross_figures(path, here(argv[3]), argv[4].split(","), argv[5].split(","), trip)
+            figures = cross_figures(path, here(argv[3]), argv[4].split(","), argv[5], trip)
         else:
             clocked = [float(a) for a in argv[5:7]]
             figures = {"settle_us": settle_time(path, int(argv[3]), float(argv[4]), *clocked) * 1e6}

@@ -287,48 +287,70 @@ def test_ltz_mean_shift_crest_and_fold_over(tmp_path):
         measure.ltz_figures(path, currents, rest_path=rest)
 
 
+def tanh_drive(x, current, vs=0.195):
+    """Fundamental of vs*tanh(u) for a sine of peak u = x * Rm * current / vs."""
+    t = np.arange(0, 20 * 400) / (F * 400)
+    u = x * measure.RM_OHM * current / vs
+    wave = vs * np.tanh(u * np.sin(2 * math.pi * F * t))
+    return abs(measure.fundamental(t, wave, F, t[0], t[-1]))
+
+
+def tanh_settled(x, vs=0.195):
+    """Settled amplitude of a tanh limiter at loop gain x, by bisection on its drive."""
+    low, high = 1e-9, 2e-6
+    for _ in range(60):
+        mid = (low + high) / 2
+        if tanh_drive(x, mid, vs) / mid > measure.RM_OHM:
+            low = mid
+        else:
+            high = mid
+    return tanh_drive(x, low, vs)
+
+
 def test_crossing_picks_the_lowest_code_over_the_trip_in_both_orders():
-    codes = [9, 10, 11]
-    xs = [1.30, 1.43, 1.57]
-    assert measure.crossing(codes, xs, [0.190, 0.205, 0.215]) == pytest.approx((1.43, 0.205 / 0.190 - 1))
-    assert measure.crossing(codes, xs, [0.180, 0.195, 0.215]) == pytest.approx((1.57, 0.215 / 0.195 - 1))
-    # The trip itself moves the crossing.
-    assert measure.crossing(codes, xs, [0.180, 0.195, 0.215], trip=0.19)[0] == pytest.approx(1.43)
+    current = 0.2 / measure.RM_OHM
+    xs = [1.30, 1.43, 1.57, 1.72]
+    drives = [tanh_drive(x, current) for x in xs]
+    # tanh with Vs = 195 mV reaches 200 mV near x = 1.5: the third code.
+    x, step = measure.crossing([8, 9, 10, 11], xs, drives, current)
+    assert x == pytest.approx(1.57)
+    expect = tanh_settled(1.57) / tanh_settled(1.43) - 1
+    assert step == pytest.approx(expect, abs=0.01)
+    assert 0.05 < step < 0.12
+    # A higher trip, with its own current, moves the crossing up one code.
+    high = [tanh_drive(x, 0.21 / measure.RM_OHM) for x in xs]
+    assert measure.crossing([8, 9, 10, 11], xs, high, 0.21 / measure.RM_OHM, trip=0.21)[0] == pytest.approx(1.72)
     with pytest.raises(measure.MeasureError):
-        measure.crossing(codes, xs, [0.201, 0.205, 0.215])   # the code below is not known
+        measure.crossing([8, 9, 10, 11], xs, drives, current, trip=0.15)   # code below unknown
     with pytest.raises(measure.MeasureError):
-        measure.crossing(codes, xs, [0.150, 0.160, 0.170])   # no crossing
+        measure.crossing([8, 9, 10, 11], xs, drives, current, trip=0.3)    # no crossing
     with pytest.raises(measure.MeasureError):
-        measure.crossing(codes, xs, [0.150, 0.210, 0.190])   # falls again
+        measure.crossing([8, 9, 10, 11], xs, [d * (1.1 if k == 2 else 1) for k, d in enumerate(drives)][::-1],
+                         current)                                            # falls with the code
     with pytest.raises(measure.MeasureError):
-        measure.crossing([9, 11, 12], xs, [0.190, 0.205, 0.215])
+        measure.crossing([8, 10, 11, 12], xs, drives, current)
 
 
 def test_cross_figures_on_a_written_case(tmp_path):
-    # Three codes of a tanh limiter (Vs = 0.195 V) at small-signal gains 1.3, 1.43 and 1.57 Rm,
-    # two legs a code around the settled point. For tanh, x = 1.43 settles at 0.97 Vs = 189 mV,
-    # 1.57 at 1.05 Vs = 204 mV; the lowest code over 200 mV is the third.
-    xs = {9: 1.30, 10: 1.43, 11: 1.57}
-    currents = [0.22e-6, 0.34e-6]
+    xs = {8: 1.30, 9: 1.43, 10: 1.57, 11: 1.72}
+    current = 0.2 / measure.RM_OHM
     t = np.arange(0, 60 * 400 + 1) / (F * 400)
     cols = []
-    for code in (9, 10, 11):
-        for i in currents:
-            u = np.sin(2 * math.pi * F * t) * i * xs[code] * measure.RM_OHM / 0.195
-            cols += [t, 0.9 + 0.195 * np.tanh(u)]
+    for code, x in xs.items():
+        u = np.sin(2 * math.pi * F * t) * x * measure.RM_OHM * current / 0.195
+        cols += [t, 0.9 + 0.195 * np.tanh(u)]
     large = tmp_path / "cross.txt"
     np.savetxt(large, np.column_stack(cols))
     ac = tmp_path / "ac.log"
-    ac.write_text("".join(f"code {c} tz_dbohm {20 * math.log10(x * measure.RM_OHM):.4f} phase_deg 190\n"
+    ac.write_text("".join(f"code {c} tz_dbohm {20 * math.log10(x * measure.RM_OHM):.4f}\n"
                           for c, x in xs.items()))
-    fig = measure.cross_figures(ac, large, [9, 10, 11], currents)
+    fig = measure.cross_figures(ac, large, [8, 9, 10, 11], current)
     assert fig["x_cross"] == pytest.approx(1.57, rel=1e-3)
-    assert fig["settled_mv_code_10"] == pytest.approx(189, rel=0.04)
-    assert fig["settled_mv_code_11"] == pytest.approx(204, rel=0.04)
-    assert 4 < fig["step_cross_pct"] < 12
-    ac.write_text("code 9 tz_dbohm 123.0\n")
+    assert fig["drive_mv_code_10"] > 200 > fig["drive_mv_code_9"]
+    assert fig["step_cross_pct"] == pytest.approx((tanh_settled(1.57) / tanh_settled(1.43) - 1) * 100, abs=1)
+    ac.write_text("code 8 tz_dbohm 123.0\n")
     with pytest.raises(measure.MeasureError):
-        measure.cross_figures(ac, large, [9, 10, 11], currents)
-    ac.write_text("code 9 tz_dbohm abc\n")
+        measure.cross_figures(ac, large, [8, 9, 10, 11], current)
+    ac.write_text("code 8 tz_dbohm abc\n")
     with pytest.raises(measure.MeasureError):
-        measure.cross_figures(ac, large, [9, 10, 11], currents)
+        measure.cross_figures(ac, large, [8, 9, 10, 11], current)
