@@ -1,4 +1,27 @@
-* azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode with a soft symmetric limit)
+* azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode
+* with a soft symmetric limit)
+* Ports: vdd vss in out th14..th0 vbn vbp en. th[i] = 1 when code > i (code 15 = all ones =
+* highest gain); vbn flat-I*R bias, vbp constant-gm bias, en high = on.
+* Gain = RL/(1/gm + Rs(code)), the 15 rppd segments tapped to vss by kit NMOS switches (the
+* switch of the highest line that is on takes the current). The stage limits on both
+* excursions of its current through two weak-inversion catches at the cascode's source x,
+* each with a replica-set onset (a flat current times rppd), so out follows roughly
+* Vs*tanh(u/Vs) at the settled point. The gate is biased from a 1:8 replica of the whole leg
+* (azumo_out_rep, its OTA holding the replica's load node at vref) through a PMOS
+* pseudo-resistor whose gate follows the midpoint of its terminals, and a slow servo holds the
+* mean of out at vref. azumo_out_rep is a sub-cell so that bench/stab.spice can open its loop.
+* Current 0.62 mA at tt (0.49 slow_cold, 0.79 fast_hot), bench vdsat.
+* Simulated (signoff/azumo.toml, schematic), tt / slow_cold / fast_hot:
+*   chain at full code, bench ltz: settled amplitude 236.6 / 239.5 / 197.4 mV, mean of D at
+*   the settled point -4.7 / -2.7 / -5.3 mV from rest, no fold-over (least ratio of adjacent
+*   legs 1.19 / 1.13 / 1.29); at 2 uA in, 358 / 320 / 350 mV fundamental and a crest of
+*   378 / 284 / 407 mV, both above their rows (doc/notes.md says why);
+*   crossing, bench cross: the trip is first reached at x = 1.91 (code 12, tt) and 2.25
+*   (code 10, slow_cold), the step from the code below 6.4 / 4.6 %;
+*   chain, bench tz: Tz(15) 124.9 / 128.3 / 121.3 dBohm, Tz(0) 113.1 / 115.7 / 110.1 dBohm,
+*   largest step 0.81 / 0.90 / 0.76 dB;
+*   least Vds - Vdsat at code 0 (bench vdsat): 199 / 136 / 106 mV;
+*   replica loop margin, worse of codes 0 and 15 (bench stab): 75.2 / 74.5 / 75.9 deg.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en
 Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref azumo_out_core
 Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f f azumo_out_rep
@@ -18,7 +41,7 @@ XRL vdd out vss rppd w=2u l=9.231u
 * 230 uA of the 480 uA enters x here, so RL carries 250 uA. The source copies the constant-gm
 * unit (vbp, 22 units of 4u/1u), not the flat current: its share of the input device's current
 * falls cold and rises hot, against the input device's gm/ID, and narrows the gain's spread over
-* the corners by about 1.4 dB (bench tz). vbp is filtered as in the TIA.
+* the corners by about 1.3 dB against a flat-current source (bench tz). vbp is filtered as in the TIA.
 XMP x pq vdd vdd sg13_lv_pmos w=88u l=1u ng=22 ad=15.3p as=16.32p pd=98.7u ps=105.0u
 XRPQ vbp pq vss rppd w=0.5u l=192u
 XCPQ pq vdd cap_cmim w=52u l=52u
@@ -96,7 +119,7 @@ XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * Under a large drive the input device's square law raises its mean current and pulls the mean
 * of out down, and the catches below centre on that mean. A slow OTA compares out (through a
 * 1.6 MHz low-pass) with vref and trims gm through the pseudo-resistor: its 0.25 uA tail gives
-* at most 60 mV of trim, and a loop gain near 7 at code 15 keeps the loop's crossing (about
+* at most 60 mV of trim, and a loop gain near 7 at code 15 (by hand) keeps its crossing (about
 * 0.5 MHz) under the low-pass pole.
 XRLP out olp vss rppd w=0.5u l=192u
 XCLP olp vss cap_cmim w=25.8u l=25.8u
@@ -118,7 +141,7 @@ XSVN2 gm sn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 * about e-fold per 40 mV of out beyond that, the rate that tanh asks for near 0.8 Vs.
 XMK x cg vdd vdd sg13_lv_pmos w=450u l=0.13u ng=45 ad=76.5p as=79.9p pd=463.2u ps=483.9u
 XCK out cg cap_cmim w=51.6u l=51.6u
-* 100 kohm with XCK: 0.8 MHz corner
+* 100 kohm with XCK: 0.4 MHz corner
 XRKB h cg vss rppd w=0.5u l=192u
 XMKR h kg vdd vdd sg13_lv_pmos w=45u l=0.13u ng=5 ad=7.65p as=9.18p pd=48.06u ps=57.24u
 XRK2 h kg vss rppd w=1u l=100u

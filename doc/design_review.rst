@@ -5,8 +5,9 @@ The plan was reviewed before any design work by hand analysis of concrete cases 
 range, stability and start-up at the worst corner; the logic's sequences; the CPU time of the
 longest run). Each finding below was worked through with the plan's own numbers; the
 architecture carries its fix. A second reading of the plan and the specification added
-cases S1 to S3. The last column names the bench and row of ``signoff/azumo.toml`` that covers
-each case, or the pending row where that test comes later.
+cases S1 to S3, and a review of the first circuit R14 to R23. The last column names the bench
+and row of ``signoff/azumo.toml`` that covers each case, or the pending row where that test
+comes later.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,38 @@ each case, or the pending row where that test comes later.
        cal bench prints that margin at the 3-sigma trip.
      - bench ``ltz``, row ``settle_margin`` (>= 223 mV); the margin print of ``cal`` is
        pending.
+   * - R14
+     - The output stage limits one-sided: at the settled point D swings +123 / -301 mV about a
+       mean 73 mV above rest, the fundamental folds over past 0.15 uA, and the positive-peak
+       detector never trips.
+     - blocker
+     - Matched soft catches on both excursions of the stage current, each set by vbn's
+       current times rppd, with the cut-off room beyond them; a pseudo-resistor whose gate
+       follows the midpoint of its terminals; a slow servo that holds the mean of D.
+     - bench ``ltz``, rows ``mean_shift``, ``no_fold_over``, ``settle_margin``; bench
+       ``triplim``, row ``trip_limited``.
+   * - R15
+     - The replica loop of the output stage has no stability row, and its gain moves with the
+       switched replica array.
+     - serious
+     - A double-injection probe at the replica OTA's input, at codes 0 and 15.
+     - bench ``stab``, row ``pm_rep``.
+   * - R17
+     - With a tanh limit, a crossing at x = 1.25 leaves a 24% step to the code below, and
+       A(15) at x(15) = 1.7 clears the highest trip by 2%.
+     - blocker
+     - Calibration must cross the trip at x >= 1.4 with a step <= 12%, and x(15) >= 1.9, so
+       Tz(15) within 122.5-128 dBohm at every corner.
+     - bench ``cross``, rows ``cross_x``, ``cross_step``; bench ``tz``, row ``tz_margin``.
+   * - R18
+     - A two-slope limit never saturates: at x = 2.14 its crest passes the cut-off room.
+     - serious
+     - The limit has a ceiling: crest <= 0.24 V at any drive.
+     - bench ``ltz``, row ``crest``.
+   * - R23
+     - The worst transimpedance, phase and code step lie between the corners' supply and
+       temperature ends (fast at 1.08 V and 85 C gives the lowest Tz(15)).
+     - serious
+     - The budget holds at both supply ends and both temperature ends of each corner.
+     - bench ``tz`` with ``at``, rows ``tz_full_ends``, ``tz_low_ends``, ``phase_min_ends``,
+       ``phase_max_ends``, ``code_step_ends``.

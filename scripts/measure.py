@@ -257,6 +257,19 @@ def crest(t, x, t0, t1):
     return float(max(np.max(x[sel]) - mean, mean - np.min(x[sel])))
 
 
+TRIP_TARGET_V = 0.2
+
+
+def upward_peak(t, x, t0, t1):
+    """Highest excursion of x above its mean over [t0, t1]."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 4:
+        raise MeasureError("fewer than 4 samples in the window")
+    return float(np.max(x[sel]) - mean_over(t, x, t0, t1))
+
+
 def settled_point(currents, fundamentals):
     """Where the large-signal transimpedance (fundamental over current) falls to Rm, by
     log-log interpolation between the legs; returns (index of the leg above it, fraction of
@@ -282,7 +295,9 @@ def ltz_figures(path, currents, cycles=34, with_trip=False, rest_path=None):
     the mean of D less its rest level at the settled point, interpolated as the amplitude is.
     With with_trip, the file holds N more columns, each leg's detector output less its
     reference (pk - ref): where that crosses zero, interpolated in the drive's fundamental, is
-    the trip with the limited wave; the settled amplitude is then not asked for."""
+    the trip with the limited wave; the settled amplitude is then not asked for. The upward
+    peak at a 200 mV fundamental is printed beside it: the sine trip that the detector would
+    need for a 200 mV trip on this wave."""
     currents = [float(c) for c in currents]
     if any(b <= a for a, b in zip(currents, currents[1:])) or currents[0] <= 0:
         raise MeasureError("input currents must rise and be positive")
@@ -297,6 +312,13 @@ def ltz_figures(path, currents, cycles=34, with_trip=False, rest_path=None):
         figures[f"ltz_vd_mv_{k}"] = v * 1e3
         figures[f"ltz_dbohm_{k}"] = 20 * math.log10(z)
     if with_trip:
+        # The detector reads the upward peak: the sine trip that would put the trip at a
+        # 200 mV fundamental is the upward peak of the leg whose fundamental is 200 mV.
+        peaks = [upward_peak(t, x, t0, t1) for x in cols[:n]]
+        for k, p in enumerate(peaks):
+            figures[f"peak_up_mv_{k}"] = p * 1e3
+        if vd[0] <= TRIP_TARGET_V <= vd[-1] and all(b > a for a, b in zip(vd, vd[1:])):
+            figures["sine_trip_for_200_mv"] = float(np.interp(TRIP_TARGET_V, vd, peaks)) * 1e3
         over = [mean_over(t, x, t0, t1) for x in cols[n:]]
         for k, o in enumerate(over):
             figures[f"det_excess_mv_{k}"] = o * 1e3

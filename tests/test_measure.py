@@ -151,6 +151,9 @@ def test_ltz_finds_where_the_transimpedance_falls_to_rm(tmp_path):
     # The peak passes 0.2 V between the legs at 0.15 and 0.2 uA; interpolated in the fundamental.
     assert 150 < trip["trip_limited_mv"] < 230
     assert "settled_mv" not in trip
+    # The tanh wave is symmetric: its upward peak at a 200 mV fundamental is the peak of
+    # 0.245 tanh(u) whose fundamental is 200 mV, under 200 mV since the wave is squarer.
+    assert 170 < trip["sine_trip_for_200_mv"] < 200
     # A detector that never reaches its reference gives no trip figure, and says by how much.
     low = [np.column_stack([t, np.full_like(t, -0.01 - 0.001 * k)]) for k in range(len(currents))]
     np.savetxt(path, np.column_stack(cols + [c for pair in low for c in pair.T]))
@@ -354,3 +357,13 @@ def test_cross_figures_on_a_written_case(tmp_path):
     ac.write_text("code 8 tz_dbohm abc\n")
     with pytest.raises(measure.MeasureError):
         measure.cross_figures(ac, large, [8, 9, 10, 11], current)
+
+
+def test_upward_peak_is_one_sided():
+    t, x = sine(cycles=20, amp=0.1, offset=0.8)
+    lopsided = np.minimum(x, 0.85)
+    end = 20 / F
+    mean = measure.mean_over(t, lopsided, 0, end)
+    assert measure.upward_peak(t, lopsided, 0, end) == pytest.approx(0.85 - mean, rel=1e-6)
+    assert measure.upward_peak(t, 1.6 - lopsided, 0, end) == pytest.approx(mean - lopsided.min(), rel=1e-6)
+    assert measure.upward_peak(t, x, 0, end) == pytest.approx(0.1, rel=2e-3)

@@ -114,6 +114,51 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Output pole at 85 MHz, short of 100 MHz.** Cause: RL rose to 1.13 kohm for +15.5 dB at code
   15 with 480 uA. Not fixed in the first cut; the chain's phase still lands at 191-194 degrees.
 
+- **The one-sided limit gave way to two matched catches (second review's R14).** The stage
+  now limits on both excursions of its current. A PMOS catch (XMK) feeds x from vdd once out
+  falls below its mean, and an NMOS catch (XMU) sinks from x once out rises above it. Each
+  catch's gate follows out through a cap and rests at a level set by its own 1:10 replica,
+  carrying 5 uA with its gate a flat current times rppd away, so the onset does not move with
+  the corner. We chose weak inversion on purpose. For tanh the catch current needed at an
+  excursion y of the ceiling Vs is (Vs/RL)(atanh(y) - y), which grows about e-fold per 25-35 mV
+  between 0.3 and 0.9 Vs, close to what a weak-inversion catch does through its coupling cap
+  (about 40 mV at out). The cut-off room is 0.30 V, beyond the catches' onset.
+- **A sink at the array's foot cost 6.5 dB of gain.** We tried bounding the input device's
+  current with a 960u/0.13u NMOS under the whole array, in triode at rest and saturating near
+  twice the stage current. The full-code chain fell to 116.9 dBohm at 0.1 uA (from 123). Cause:
+  a short device saturates softly, and at 58 mV and 443 uA it showed 303 ohm (gds 3.3 mS) in
+  series with every code. Fix: removed. A long device would need about four times the width.
+- **Without a servo, D's mean fell with the drive.** With the catches and the symmetric
+  pseudo-resistor alone, ltz at tt gave a mean shift of -9 mV at 0.1 uA, -32 mV at 0.3 uA and
+  -314 mV at 2 uA. Cause: with its gate's mean held, the input device's square law raises its
+  mean current, and the catches centre on out's mean because their gates are AC-coupled. Fix:
+  a slow OTA compares out (through a 1.6 MHz low-pass) with vref and trims gm through the
+  pseudo-resistor. The mean shift is now -2 mV at 0.3 uA (scratch run, tt).
+- **The servo and the catches do not hold 2 uA (rows sat_drive and crest).** At 2 uA the mid's
+  output swings 0.11-1.02 V, the main gate swings 0.43 V each way about g, and the input
+  device's current peaks at 6.9 mA, of which the downward catch supplies up to 5.9 mA (scratch
+  run, tt). The catch current grows about e-fold per 40 mV of out, so absorbing milliamps
+  costs 150-200 mV beyond the onset, and the mean still falls 0.3 V. Attempt 1 was the foot
+  sink above. Attempt 2 raised the servo's range eightfold (2 uA tail, degenerated pair): no
+  change at 2 uA (361 mV fundamental, mean -314 mV), because at that swing the pseudo-resistor
+  conducts strongly both ways and pins gm's mean to g. Attempt 3 widened the downward catch to
+  450u and moved its onset in (XRK2 100 squares): the settled point became more symmetric
+  (+178 / -219 mV at 0.3 uA, from +180 / -237 mV) but 2 uA still gave 362 mV and a crest of
+  384 mV. What is left needs a bound on the input device's current that costs no small-signal
+  gain at code 15, or a catch drive with more than unity gain from out.
+- **The catches cost about 0.5 dB of small-signal gain.** At rest each carries 1-3 uA, so its
+  gm against RL is a few percent of feedback. This shows in Tz(15) and grows hot.
+- **The PMOS source at x now copies the constant-gm unit.** With the flat current, Tz(15)
+  spread over 8.3 dB from fast_hot to slow_cold (RL 1.2 kohm, bench tz); with vbp it is
+  7.0 dB (121.3 to 128.3 dBohm), since the source's share of the stage current falls cold and
+  rises hot against the input device's gm/ID. This still misses the 122.5-128 dBohm band at
+  both extremes, and the code steps (12.6 dB over 15 codes at slow_cold) stay above 0.8 dB. The
+  remaining spread is mostly the first two stages' (about 4.1 dB). The row tz_full (121 dBohm)
+  holds at fast_hot with RL at 1.2 kohm, up from 1.13 kohm to pay back the catches' loss.
+- **The cascode gate sat too low for code 0 at 1.08 V.** With vcg eight string units under
+  vdd (0.23 V) the input device kept only 5 mV beyond Vdsat at slow_cold. Three units (0.09 V)
+  give 121 mV (bench vdsat).
+
 ## Detector, comparator, squarer
 
 - **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
