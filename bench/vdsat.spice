@@ -27,14 +27,14 @@ Xth14 th14 0 vdd 0 sg13g2_buf_1
 Xb vdd 0 en vbn vbp azumo_bias
 Vin vi 0 dc 0 ac 0
 Rsrc vi in 1k
-Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn en azumo_out
+Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out
 XCL1 out 0 cap_cmim w=25.8u l=25.8u
 XCL2 out 0 cap_cmim w=14.1u l=14.1u
 .control
 op
-let m_in = 1000*(abs(@n.xdut.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xm1.nsg13_lv_nmos[vdss])
-let m_cas = 1000*(abs(@n.xdut.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xm2.nsg13_lv_nmos[vdss])
-let m_p = 1000*(abs(@n.xdut.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xmp.nsg13_lv_pmos[vdss])
+let m_in = 1000*(abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+let m_cas = 1000*(abs(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])
+let m_p = 1000*(abs(@n.xdut.xcore.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmp.nsg13_lv_pmos[vdss])
 let m_min = m_in
 if m_cas < m_min
   let m_min = m_cas

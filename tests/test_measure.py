@@ -151,6 +151,9 @@ def test_ltz_finds_where_the_transimpedance_falls_to_rm(tmp_path):
     # The peak passes 0.2 V between the legs at 0.15 and 0.2 uA; interpolated in the fundamental.
     assert 150 < trip["trip_limited_mv"] < 230
     assert "settled_mv" not in trip
+    # The tanh wave is symmetric: its upward peak at a 200 mV fundamental is the peak of
+    # 0.245 tanh(u) whose fundamental is 200 mV, under 200 mV since the wave is squarer.
+    assert 170 < trip["sine_trip_for_200_mv"] < 200
     # A detector that never reaches its reference gives no trip figure, and says by how much.
     low = [np.column_stack([t, np.full_like(t, -0.01 - 0.001 * k)]) for k in range(len(currents))]
     np.savetxt(path, np.column_stack(cols + [c for pair in low for c in pair.T]))
@@ -212,3 +215,155 @@ def test_settle_sampled_ignores_a_decaying_kick_but_not_a_late_step(tmp_path):
     y = x + 10e-3 * (t > 300e-6)
     np.savetxt(path, np.column_stack([t, y]))
     assert measure.settle_time(path, 1, 2e-3, 1e-6, 0.99e-6) * 1e6 == pytest.approx(300.0, abs=1.1)
+
+
+def test_crest_takes_the_larger_side_in_both_orders():
+    t, x = sine(cycles=20, amp=0.1, offset=0.8)
+    clipped_high = np.minimum(x, 0.85)
+    clipped_low = np.maximum(x, 0.75)
+    end = 20 / F
+    # One side reaches 0.1 V about the mean; the mean itself moves with the clip.
+    for wave in (clipped_high, clipped_low):
+        mean = measure.mean_over(t, wave, 0, end)
+        expect = max(wave.max() - mean, mean - wave.min())
+        assert measure.crest(t, wave, 0, end) == pytest.approx(expect, rel=1e-6)
+        assert 0.085 < measure.crest(t, wave, 0, end) < 0.1
+    assert measure.crest(t, x, 0, end) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_load_rest_reads_an_operating_point_row(tmp_path):
+    path = tmp_path / "rest.txt"
+    path.write_text(" 0.93 0.93 0.93 0.91\n")
+    assert measure.load_rest(path, 2) == [0.93, 0.91]
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 3)
+    path.write_text(" 0.93 0.93\n 0.93 0.93\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 1)
+    path.write_text(" 0.93 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(path, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.load_rest(tmp_path / "none.txt", 1)
+
+
+def limiter_legs(currents, shift_per_volt=0.0, fold=False):
+    """Columns of a tanh limiter, 0.195 tanh(i * 1.5 Mohm / 0.195), about a rest level of 0.9 V
+    whose mean moves by shift_per_volt times the fundamental; with fold, the last leg's
+    fundamental is made smaller than the one before."""
+    t = np.arange(0, 60 * 400 + 1) / (F * 400)
+    cols = []
+    for k, i in enumerate(currents):
+        u = np.sin(2 * math.pi * F * t) * i * 1.5e6 / 0.195
+        v = 0.195 * np.tanh(u)
+        if fold and k == len(currents) - 1:
+            v = 0.5 * v
+        cols += [t, 0.9 + v + shift_per_volt * 0.195 * np.tanh(i * 1.5e6 / 0.195)]
+    return cols
+
+
+def test_ltz_mean_shift_crest_and_fold_over(tmp_path):
+    currents = [0.05e-6, 0.1e-6, 0.15e-6, 0.3e-6, 0.6e-6, 2e-6]
+    path = tmp_path / "ltz.txt"
+    rest = tmp_path / "rest.txt"
+    rest.write_text(" ".join(["0.9 0.9"] * len(currents)) + "\n")
+    # The mean falls by a tenth of the peak: -0.1 * 0.195 * tanh(i Rm-ish) at the settled point.
+    np.savetxt(path, np.column_stack(limiter_legs(currents, shift_per_volt=-0.1)))
+    fig = measure.ltz_figures(path, currents, rest_path=rest)
+    assert fig["fund_ratio_min"] > 1.0
+    # A saturated tanh: the crest is the ceiling, 195 mV, not twice it.
+    assert fig["crest_max_mv"] == pytest.approx(195, rel=0.01)
+    assert fig["crest_mv"] == pytest.approx(195, rel=0.01)
+    # The mean shift is negative (not its magnitude) and near -0.1 of the peak there (about
+    # 0.19 V of peak at the settled point, so -17 to -20 mV).
+    assert -20.5 < fig["mean_shift_mv"] < -16
+    np.savetxt(path, np.column_stack(limiter_legs(currents, shift_per_volt=+0.1)))
+    up = measure.ltz_figures(path, currents, rest_path=rest)
+    assert up["mean_shift_mv"] == pytest.approx(-fig["mean_shift_mv"], rel=1e-6)
+    assert "mean_shift_mv" not in measure.ltz_figures(path, currents)
+    # A fold-over in the last leg: the least ratio of adjacent legs is below 1.
+    np.savetxt(path, np.column_stack(limiter_legs(currents, fold=True)))
+    folded = measure.ltz_figures(path, currents)
+    assert folded["fund_ratio_min"] == pytest.approx(0.5 * 248.3 / 248.2, rel=0.02)
+    rest.write_text("0.9 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.ltz_figures(path, currents, rest_path=rest)
+
+
+def tanh_drive(x, current, vs=0.195):
+    """Fundamental of vs*tanh(u) for a sine of peak u = x * Rm * current / vs."""
+    t = np.arange(0, 20 * 400) / (F * 400)
+    u = x * measure.RM_OHM * current / vs
+    wave = vs * np.tanh(u * np.sin(2 * math.pi * F * t))
+    return abs(measure.fundamental(t, wave, F, t[0], t[-1]))
+
+
+def tanh_settled(x, vs=0.195):
+    """Settled amplitude of a tanh limiter at loop gain x, by bisection on its drive."""
+    low, high = 1e-9, 2e-6
+    for _ in range(60):
+        mid = (low + high) / 2
+        if tanh_drive(x, mid, vs) / mid > measure.RM_OHM:
+            low = mid
+        else:
+            high = mid
+    return tanh_drive(x, low, vs)
+
+
+def test_crossing_picks_the_lowest_code_over_the_trip_in_both_orders():
+    current = 0.2 / measure.RM_OHM
+    xs = [1.30, 1.43, 1.57, 1.72]
+    drives = [tanh_drive(x, current) for x in xs]
+    # tanh with Vs = 195 mV reaches 200 mV near x = 1.5: the third code.
+    x, step = measure.crossing([8, 9, 10, 11], xs, drives, current)
+    assert x == pytest.approx(1.57)
+    expect = tanh_settled(1.57) / tanh_settled(1.43) - 1
+    assert step == pytest.approx(expect, abs=0.01)
+    assert 0.05 < step < 0.12
+    # A higher trip, with its own current, moves the crossing up one code.
+    high = [tanh_drive(x, 0.21 / measure.RM_OHM) for x in xs]
+    assert measure.crossing([8, 9, 10, 11], xs, high, 0.21 / measure.RM_OHM, trip=0.21)[0] == pytest.approx(1.72)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([8, 9, 10, 11], xs, drives, current, trip=0.15)   # code below unknown
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([8, 9, 10, 11], xs, drives, current, trip=0.3)    # no crossing
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([8, 9, 10, 11], xs, [d * (1.1 if k == 2 else 1) for k, d in enumerate(drives)][::-1],
+                         current)                                            # falls with the code
+    with pytest.raises(measure.MeasureError):
+        measure.crossing([8, 10, 11, 12], xs, drives, current)
+
+
+def test_cross_figures_on_a_written_case(tmp_path):
+    xs = {8: 1.30, 9: 1.43, 10: 1.57, 11: 1.72}
+    current = 0.2 / measure.RM_OHM
+    t = np.arange(0, 60 * 400 + 1) / (F * 400)
+    cols = []
+    for code, x in xs.items():
+        u = np.sin(2 * math.pi * F * t) * x * measure.RM_OHM * current / 0.195
+        cols += [t, 0.9 + 0.195 * np.tanh(u)]
+    large = tmp_path / "cross.txt"
+    np.savetxt(large, np.column_stack(cols))
+    ac = tmp_path / "ac.log"
+    ac.write_text("".join(f"code {c} tz_dbohm {20 * math.log10(x * measure.RM_OHM):.4f}\n"
+                          for c, x in xs.items()))
+    fig = measure.cross_figures(ac, large, [8, 9, 10, 11], current)
+    assert fig["x_cross"] == pytest.approx(1.57, rel=1e-3)
+    assert fig["drive_mv_code_10"] > 200 > fig["drive_mv_code_9"]
+    assert fig["step_cross_pct"] == pytest.approx((tanh_settled(1.57) / tanh_settled(1.43) - 1) * 100, abs=1)
+    ac.write_text("code 8 tz_dbohm 123.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cross_figures(ac, large, [8, 9, 10, 11], current)
+    ac.write_text("code 8 tz_dbohm abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.cross_figures(ac, large, [8, 9, 10, 11], current)
+
+
+def test_upward_peak_is_one_sided():
+    t, x = sine(cycles=20, amp=0.1, offset=0.8)
+    lopsided = np.minimum(x, 0.85)
+    end = 20 / F
+    mean = measure.mean_over(t, lopsided, 0, end)
+    assert measure.upward_peak(t, lopsided, 0, end) == pytest.approx(0.85 - mean, rel=1e-6)
+    assert measure.upward_peak(t, 1.6 - lopsided, 0, end) == pytest.approx(mean - lopsided.min(), rel=1e-6)
+    assert measure.upward_peak(t, x, 0, end) == pytest.approx(0.1, rel=2e-3)
