@@ -167,6 +167,26 @@ comes later.
        with its gates sampled so that its kickback stays off the hold nodes.
      - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (174.6-185.4 mV, every
        corner); bench ``cmpoff``, row ``cmp_offset`` (sigma <= 1.0 mV, every corner).
+   * - R20
+     - Read as a PMOS source at D, the plan's source beside RL leaves saturation on the crest
+       and pulls the crest down by up to 46 mV.
+     - serious as read; not in the circuit
+     - The source feeds the cascode's source node x, never D, as the first circuit already
+       did.
+     - bench ``vdsat``, row ``headroom``; bench ``ltz``, row ``crest``.
+   * - R21
+     - Near the crossing the tanh envelope relaxes in 30-80 us at x = 1.14-1.25, so the logic
+       can step one code too far and climb back through two SETTLEs.
+     - minor
+     - The crossing sits at x >= 1.4, where relaxation takes <= 20 us; the overshoot stays a
+       sequence that the logic bench expects.
+     - bench ``cross``, row ``cross_x``; the logic bench and the ``lock`` row are pending.
+   * - R22
+     - The code-step check assumed a 1 us gate time constant, where 1 Mohm with 8.6 pF is
+       8.6 us and leaves 3% of a step after 10 us.
+     - minor; not in the circuit
+     - The pseudo-resistor is about 0.25 Mohm (2 us against the coupling cap); R*C <= 3 us.
+     - bench ``step``, row ``code_step_current`` (+-3% after 10 us).
    * - R23
      - The worst transimpedance, phase and code step lie between the corners' supply and
        temperature ends (fast at 1.08 V and 85 C gives the lowest Tz(15)).
