@@ -439,30 +439,46 @@ def out_stage():
     pair_pitch = 12.5
     switch_main = (40, 0.13, 8)
     switch_replica = (5, 0.13, 1)
-    rl_length = 8.56                        # RL, and the replica's and the string's units
-    rkb_length, rkb_count = 16, 12          # 192 squares at w=0.5u
-    rk2_length, rk2_count = 20, 10          # 200 squares at w=1u
-    strings_x = 4.0
-    caps = [(73, "in", "gm", True), (36.5, "g", "vss"), (36.5, "out", "cg"), (26, "vcg", "vdd"),
-            (26, "vref", "vdd")]
+    rl_length = 9.231                       # RL, and the replica's and the string's units
+    rkb_length, rkb_count = 16, 12          # RKB, RUB, RLP and RPQ: 192 squares at w=0.5u
+    rk2_length, rk2_count = 25, 4           # RK2: 100 squares at w=1u
+    ru2_length, ru2_count = 30, 4           # RU2: 120 squares at w=1u
+    rq_length, rq_count = 30, 16            # RQ: 960 squares at w=0.5u
+    strings_x = 13
+    caps = [(73, "in", "gm", True), (12.9, "gm", "q"), (12.9, "g", "q"), (36.5, "g", "vss"),
+            (51.6, "out", "cg"), (51.6, "out", "cu"), (25.8, "olp", "vss"), (52, "pq", "vdd"),
+            (26, "vcg", "vdd"), (26, "vref", "vdd")]
     # (kind, w, l, ng, gate, drain, source, tap, tie)
     devices = [
         # main leg, next to the intermediate stage and the coupling capacitor
         ("nmos", 144, 0.5, 16, "gm", "x", "s", False, True),
         ("nmos", 72, 0.13, 24, "vcg", "out", "x", False, True),
-        ("pmos", 260, 0.5, 26, "pp", "x", "vdd", True, False),
-        ("pmos", 200, 0.13, 20, "cg", "x", "vdd", True, False),
+        ("pmos", 88, 1, 22, "pq", "x", "vdd", True, False),
+        ("pmos", 450, 0.13, 45, "cg", "x", "vdd", True, False),
+        ("nmos", 120, 0.13, 12, "cu", "x", "vss", True, False),
         # gate path: precharge switch and pseudo-resistor (its own well on g)
         ("nmos", 1, 0.13, 1, "enb", "gm", "g", False, True),
-        ("pmos", 4, 1, 1, "sr", "gm", "g", True, False),
+        ("pmos", 4, 1, 1, "q", "gm", "g", True, False),
         "inverter",
+        # mean servo
+        ("nmos", 0.5, 10, 1, "vbn", "svt", "vss", True, False),
+        ("nmos", 4, 1, 1, "olp", "sv1", "svt", False, True),
+        ("nmos", 4, 1, 1, "vref", "sv2", "svt", False, True),
+        ("pmos", 4, 1, 1, "sv1", "sv1", "vdd", True, False),
+        ("pmos", 4, 1, 1, "sv2", "sv2", "vdd", True, False),
+        ("pmos", 4, 1, 1, "sv1", "gm", "vdd", True, False),
+        ("pmos", 4, 1, 1, "sv2", "sn", "vdd", True, False),
+        ("nmos", 2, 1, 1, "sn", "sn", "vss", True, False),
+        ("nmos", 2, 1, 1, "sn", "gm", "vss", True, False),
         # replica leg
-        ("pmos", 32.5, 0.5, 3, "pp", "xr", "vdd", True, False),
+        ("pmos", 11, 1, 3, "pq", "xr", "vdd", True, False),
         ("nmos", 9, 0.13, 3, "vcg", "f", "xr", False, True),
         ("nmos", 18, 0.5, 2, "g", "xr", "sr", False, True),
-        # downward catch's replica
-        ("pmos", 20, 0.13, 2, "kg", "h", "vdd", True, False),
+        # the catches' replicas
+        ("pmos", 45, 0.13, 5, "kg", "h", "vdd", True, False),
         ("nmos", 1, 1, 1, "vbn", "kg", "vss", True, False),
+        ("pmos", 4.35, 0.5, 1, "pp", "kn", "vdd", True, False),
+        ("nmos", 12, 0.13, 2, "kn", "hn", "vss", True, False),
         # replica loop amplifier
         ("pmos", 20, 0.5, 2, "d1", "d1", "vdd", True, False),
         ("pmos", 20, 0.5, 2, "d2", "d2", "vdd", True, False),
@@ -484,8 +500,9 @@ def out_stage():
     odd = lambda prefix: tuple(f"{prefix}{k}" for k in range(13, -1, -2))    # noqa: E731
     even = lambda prefix: tuple(f"{prefix}{k}" for k in range(12, -1, -2))   # noqa: E731
     top = block.channel(CHANNEL_Y, [
-        "vss", "vdd", None, None, "in", "gm", "x", "s", "sr", "out", "vcg", "pp", "xr", "g", "f",
+        "vss", "vdd", "vbp", None, "in", "gm", "x", "s", "sr", "out", "vcg", "pp", "xr", "g", "f",
         "nf", "vbc", "vbn", "vref", "ns", "tail", "d1", "d2", "h", "cg", "kg", "enb", "en",
+        "q", "olp", "svt", "sv1", "sv2", "sn", "cu", "hn", "kn", "pq",
         odd("a"), even("a"), odd("b"), even("b"),
         tuple(f"th{k}" for k in range(14, -1, -2)), tuple(f"th{k}" for k in range(13, -1, -2))])
 
@@ -531,9 +548,14 @@ def out_stage():
     x = rppd_chains(block, strings_x, y, 2, rl_length, [
         ["vdd", "out"],
         ["vdd"] + [None] * 7 + ["f"],
-        ["vdd", "vcg"] + [None] * 5 + ["vref"]])[1] + 1.0
+        ["vdd", None, None, "vcg"] + [None] * 6 + ["vref"]])[1] + 1.0
     x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "h", "cg")[1] + 1.0
     x = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "hn", "cu")[1] + 1.0
+    x = rppd_array(block, x, y, 1, ru2_length, ru2_count, "kn", "hn")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "out", "olp")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rq_length, rq_count, "sr", "q")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "vbp", "pq")[1] + 1.0
     assert x < array_x, "the resistor strings run into the degeneration arrays"
 
     # row A under the arrays: the gain switches, each pair under its tap
@@ -545,7 +567,7 @@ def out_stage():
         left, right = mos(block, "nmos", sx, 0, *switch_main, f"th{tap}", main_drain, "vss", True)
         mos(block, "nmos", right + 2.5, 0, *switch_replica, f"th{tap}", replica_drain, "vss", True)
 
-    block.draw_tracks(width, through=("vss", "vdd"), left=("in",))
+    block.draw_tracks(width, through=("vss", "vdd"), left=("in", "vbp"))
     block.check_shorts()
     return block
 
@@ -577,6 +599,6 @@ if __name__ == "__main__":
     write(standalone(stage_mid, "azumo_mid", ["vdd", "vss", "in", "out", "vbp"]),
           f"{out}/azumo_mid.gds")
     stage_out = out_stage()
-    write(standalone(stage_out, "azumo_out", ["vdd", "vss", "in", "out", "vbn", "en"] +
+    write(standalone(stage_out, "azumo_out", ["vdd", "vss", "in", "out", "vbn", "vbp", "en"] +
                      [f"th{k}" for k in range(15)]), f"{out}/azumo_out.gds")
     write(amp([stage_tia, stage_mid, stage_out]), f"{out}/azumo_amp.gds")
