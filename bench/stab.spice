@@ -65,7 +65,7 @@ Vpm mg mn dc 0 ac 0
 Ipm 0 mg dc 0 ac 0
 XCW11 tout 0 cparasitic c=5f
 XCW12 mout 0 cparasitic c=5f
-XO vdd 0 mout d h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vbn15 en azumo_out
+XO vdd 0 mout d h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 vbn15 vbp15 en azumo_out
 Cd d 0 1p
 XCWD d 0 cparasitic c=10f
 XD vdd 0 d vref pk ref en azumo_det
@@ -84,7 +84,7 @@ Vpm0 mg0 mn0 dc 0 ac 0
 Ipm0 0 mg0 dc 0 ac 0
 XCW01 tout0 0 cparasitic c=5f
 XCW02 mout0 0 cparasitic c=5f
-XO0 vdd 0 mout0 d0 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 vbn00 en azumo_out
+XO0 vdd 0 mout0 d0 l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 vbn00 vbp00 en azumo_out
 Cd0 d0 0 1p
 XCWD0 d0 0 cparasitic c=10f
 XD0 vdd 0 d0 vref pk0 ref0 en azumo_det

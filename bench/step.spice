@@ -5,7 +5,8 @@
 * 1 us ending 10 us after the step (i_ratio_err_pct), and the gain step from a 5 mV, 17.22 MHz sine
 * through 1 kohm, its fundamental at out over 1 us before the step and 1 us ending 10 us after
 * (gain_step_db). Every th line comes from a kit buffer; out loaded with 1 pF + 0.3 pF of cmim.
-* The device probes read the schematic's instance names (no layout yet).
+* The device probes read the stage schematic's instance names, which the flat extracted
+* netlist does not keep, so the bench includes azumo_out itself.
 Vdd vdd 0 {vdd}
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1

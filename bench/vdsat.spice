@@ -4,8 +4,8 @@
 * over the main stack (input device XM1, cascode XM2, and the PMOS source XMP at x). At code 0 the
 * segment switches are all off and the source path is the whole rppd chain, so no switch sits in
 * the path; the gain lines and en come from kit buffers. Input driven through 1 kohm (the mid
-* stage's output) from a 0 V source; out loaded with
-* 1 pF + 0.3 pF of cmim. The device probes read the schematic's instance names (no layout yet).
+* stage's output) from a 0 V source; out loaded with 1 pF + 0.3 pF of cmim. The device probes
+* read the stage schematic's instance names, which the flat extracted netlist does not keep.
 Vdd vdd 0 {vdd}
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
