@@ -31,8 +31,9 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 
 Figures of `signoff run signoff/azumo.toml` as CI runs it (`make test`), all from the
 schematic: kit transistors with junction areas and estimated wire loads, kit rppd and cmim,
-kit standard cells at the logic crossings, the logic through d_cosim in the loop bench; no
-layout is drawn yet. Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
+kit standard cells at the logic crossings, the logic through d_cosim in the loop bench. They
+predate the switch of azumo_amp to its extracted layout, whose figures are in `doc/layout.md`.
+Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
 capacitors worst case), fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed
 samples at every corner. The rows pm_tia, pm_mid, pm_sq, trip_sine, trip_mismatch, cmp_offset,
 cmp_time and det_settle were rerun bench by bench with `signoff sim` after the stab bench, the

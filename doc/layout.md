@@ -12,10 +12,11 @@ writes `build/layout/azumo_amp.gds` and, for checking a stage alone, `azumo_tia.
 
 Each stage is a row of transistors under a channel of horizontal Metal4 tracks, one track a
 net, with its resistors and capacitors in a row above the channel. The output stage has a
-third row under its transistors for its five capacitors. The stages sit side by side (TIA,
+third row under its transistors for its ten capacitors. The stages sit side by side (TIA,
 mid, output stage from the left) and their channels share the lowest five slots: vss, vdd,
 vbp, the TIA's output and the mid's output. These tracks run to the block edges, so the
-stages join where they abut. Every other track spans only its own stubs, which lets short
+stages join where they abut. The output stage takes vbp too, for the filtered gate of its
+PMOS source at x. Every other track spans only its own stubs, which lets short
 nets (the degeneration taps, the gain lines) share a slot end to end.
 
 | layer | use |
@@ -36,6 +37,19 @@ bar on Metal2 across the middle. Where the source is vss (or vdd for a PMOS) the
 sits on a substrate or well tie. An NMOS whose source is another net gets a separate vss tie
 under it, so every device is within the 20 um of the latch-up rules.
 
+## Output stage
+
+The output stage's transistor row starts with the main leg beside the intermediate stage: the
+input device, the cascode, the PMOS source at x (gate pq) and the two catches at x. Then come
+the gate path (precharge switch, pseudo-resistor in its own well on g, enable inverter), the
+mean servo, the replica leg, the catches' replicas, the replica loop's amplifier and the
+flat-current mirrors. The gain switches follow, each pair under the tap that it grounds. Above
+the channel, the resistor strings (the RL row, RKB, RK2, RUB, RU2, RLP, RQ and RPQ) lie over the
+devices, and the degeneration arrays over the switches. The capacitor row under the devices
+holds, from the left, the coupling capacitor, the pseudo-resistor's two midpoint capacitors,
+the replica gate's, the two catch couplers, the servo's low-pass, the filter of pq and the two
+reference capacitors on vcg and vref.
+
 ## Matching
 
 - The TIA's input device and its PMOS load are split in halves and placed load, input, input,
@@ -45,8 +59,8 @@ under it, so every device is within the 20 um of the latch-up rules.
 - The output stage's main and replica degeneration arrays are interleaved segment by segment
   (main 13, replica 13, main 12, ...), turned so that they run along the row, with a dummy of
   each width at the ends. Each pair of switches sits under the tap that it grounds.
-- RL, the replica's eight RL units and the reference string's seven are one row of equal
-  segments with dummies.
+- RL, the replica's eight RL units and the reference string's ten are one row of nineteen
+  equal segments with dummies.
 
 The drawn fingers differ from the schematic in two devices (TIA load 28 x 5 um against
 35 x 4 um, TIA input 6 x 10 um against 5 x 12 um), so that each splits in equal halves. LVS
@@ -59,40 +73,72 @@ R2 4 each, Rin 2), which leaves Rf and the T network about 0.5% above their sche
 
 ## Checking
 
-The drawn view is checked against `build/layout/schematic/`, the stage files without their
-estimated wire loads (cparasitic), which LVS refuses as ideal elements and which the
-extraction replaces. `signoff/azumo_amp.toml` signs off DRC, LVS, capacitance extraction and
-the row amp_tz_full (bench amp: the chain alone at code 15, bias from the azumo_bias
-schematic). Its fault `tests/faults/layout_missing_via.patch` leaves out the via on the
-enable inverter's input, and LVS catches it.
+The drawn view is checked against `cells/azumo_amp.spice` and its three stage files, which
+carry no estimated wire loads (cparasitic) now that the extraction gives the real ones.
+`signoff/azumo_amp.toml` signs off DRC, LVS, capacitance extraction and the row amp_tz_full
+(bench amp: the chain alone at code 15, bias from the azumo_bias schematic). Its fault
+`tests/faults/layout_missing_via.patch` leaves out the via on the enable inverter's input, and
+LVS catches it. The last `signoff run signoff/azumo_amp.toml` passed DRC with no errors, LVS
+with a match and the fault.
 
 | block | size (um) | area (um2) |
 |---|---|---|
 | azumo_tia | 90.0 x 84.3 | 7,587 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
-| azumo_out | 414.1 x 160.8 | 66,588 |
-| azumo_amp | 688.1 x 165.5 | 113,877 |
+| azumo_out | 513.8 x 183.8 | 94,438 |
+| azumo_amp | 787.8 x 183.8 | 144,802 |
 
 | figure (extracted, bench amp) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 125.58 | 129.16 | 121.97 | >= 121 |
+| tz_full_dbohm | 125.63 | 129.14 | 121.87 | >= 121 |
 
-At the crossings the same bench gives 121.17 dBohm (fast_hot at 1.08 V) and 130.12 dBohm
-(slow_cold at 1.32 V).
+## The chain in signoff/azumo.toml
 
-The chain's other rows stay in `signoff/azumo.toml`, which still simulates azumo_amp's
-schematic. Bench tz run on the extracted chain (from a scratch configuration with the layout
-key set, and `.options klu` added, since the default solver did not finish the operating
-point of its sixteen copies in 15 minutes) gives:
+azumo_amp has its layout key in `signoff/azumo.toml`, so every bench that instantiates azumo_amp
+(directly, through azumo_core, or as a command bench's cell) simulates the extracted netlist.
+That netlist is flat, and inner nets take the flattened names (the main gate is
+`xamp.xout_xcore_gm`, the replica gate `xamp.xout_g`); its devices are numbered, so a bench
+that reads a device's operating point must stay on a stage's schematic. Bench tz needs
+`.options klu`, because the default solver did not finish the operating point of its sixteen
+extracted chains. Bench start sets it too, and still runs about three times slower than on
+the stage schematics (a 60 us probe took 246 s against 86 s), so its time-out is 60 minutes.
+ltz, triplim and the decks of scripts/cross.py set KLU as well. Bench noise must not use KLU,
+which breaks .noise. Bench loop, whose logic runs through d_cosim, stays on the default solver
+until a run shows whether KLU serves it.
 
-| figure (extracted, bench tz) | tt | slow_cold | fast_hot | limit |
-|---|---|---|---|---|
-| tz_full_dbohm | 125.30 | 128.90 | 121.72 | >= 121 |
-| tz_low_dbohm | 113.49 | 115.86 | 110.89 | <= 116 |
-| phase_min_deg | 188.65 | 179.37 | 193.28 | >= 160 |
-| phase_max_deg | 191.84 | 184.72 | 195.46 | <= 200 |
-| max_step_db | 0.81 | 0.96 | 0.74 | <= 0.8 |
+Bench tz on the extracted chain at tt (`signoff sim signoff/azumo.toml tz --corner tt`) gives
+Tz(15) 0.45 dB above the schematic's 124.9 dBohm, with the largest step still 0.02 dB over
+its row (signoff/pending, code_step):
 
-The largest wiring loads are on the output stage's gate gm (89 fF, mostly the coupling
-capacitor's bottom plate and strap), its cascode source x (85 fF), and the two inter-stage
-nets n1 and n2 (54 fF and 53 fF), against the 5 fF to 10 fF that the schematic estimates.
+| figure (extracted, bench tz, tt) | value | limit |
+|---|---|---|
+| tz_full_dbohm | 125.35 | >= 121 |
+| tz_low_dbohm | 113.47 | <= 116 |
+| phase_min_deg | 187.71 | >= 160 |
+| phase_max_deg | 192.02 | <= 200 |
+| max_step_db | 0.816 | <= 0.8 |
+| min_step_db | 0.696 | >= 0.05 |
+
+At the tt ends (1.08 V and 1.32 V, -40 C and 85 C) Tz(15) runs from 123.72 to 127.08 dBohm,
+Tz(0) up to 114.25 dBohm, and the largest step reaches 0.94 dB at -40 C and 1.32 V.
+
+The other benches on the extracted chain at tt give:
+
+| bench | figure | tt | limit |
+|---|---|---|---|
+| kick | im1_err_pct (im1_na 28.70) | -0.007 | +-5 |
+| noise | in_parthz | 0.906 | <= 1 |
+
+The largest wiring loads are on the output stage's cascode source x (124 fF), its gate gm
+(109 fF), out (85 fF) and the filtered PMOS gate pq (82 fF). The two inter-stage nets n1 and
+n2 carry 54 fF and 52 fF. The wiring of the whole core adds up to 2.6 pF, most of it on vss
+and vdd (`signoff extract signoff/azumo.toml azumo_amp`).
+
+The benches that include a stage file directly (stab, tzchain, step, vdsat and outls) stay on
+the schematic of that stage, now without wire loads inside the stages. stab opens loops inside
+azumo_tia_amp, azumo_mid_amp and the output stage's sub-cells, and step and vdsat read the
+currents and saturation margins of named devices. At tt, stab gives pm_tia 54.1, pm_mid 55.3,
+pm_sq 71.3 and pm_rep 75.1 degrees, vdsat a least Vds - Vdsat of 199.4 mV, and step a gain
+step of 0.778 dB with the main current 3.36% under eight times the replica's (row +-3%,
+signoff/pending).
+

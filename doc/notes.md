@@ -230,6 +230,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   kickback moves ref by about 2.5 mV after each decision and it recovers within the clock
   period: a steady ripple, not a settling. Fix: the nodes are read 10 ns before each rising
   clock edge, where the comparator reads them: settle 21 us at tt.
+- **Bench stab stopped with "Too few parameters for subcircuit type azumo_out".** Cause: the
+  output stage gained the port vbp for its PMOS source at x, and stab's two chains still
+  called it with the old port list. Fix: both calls pass their chain's vbp. At tt the bench
+  gives pm_tia 54.1, pm_mid 55.3, pm_sq 71.3 and pm_rep 75.1 degrees.
 
 ## Layout
 
@@ -255,10 +259,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   Once the arrays were turned across, the resistor strings went back over the devices at a
   position that the check passes.
 - **LVS of the output stage refused the schematic.** Cause: the estimated wire loads
-  (cparasitic) are ideal elements to LVS, and the layout replaces them. Fix: `make layout`
-  writes the four stage files without them to build/layout/schematic, which the drawn view
-  is checked against; the simulated schematic keeps them until azumo_amp is signed off on its
-  layout.
+  (cparasitic) are ideal elements to LVS, and the layout replaces them. Fix: once
+  azumo_amp got its layout key in signoff/azumo.toml, the wire loads were taken out of
+  cells/azumo_amp.spice and cells/azumo_out.spice, and LVS checks the drawn view against
+  those files directly.
 - **The first sign-off run of the drawn core judged amp_tz_full on the schematic.** Cause: the
   bias block was listed as a cell with no layout, so the row was held back as not drawn.
   Fix: the amp bench includes the bias schematic itself, and the configuration lists
@@ -266,8 +270,8 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Bench tz on the extracted chain did not finish its operating point in 15 minutes (tt).**
   It was run from a scratch configuration with azumo_amp's layout key set. Cause: sixteen
   copies of the extracted chain (about 1,650 wiring capacitors each) under ngspice's default
-  sparse solver; a single copy (bench amp) converges in under 10 s at codes 15 and 0. Fix, not
-  applied to bench tz in this tree: with `.options klu` the same deck runs in about a minute.
+  sparse solver; a single copy (bench amp) converges in under 10 s at codes 15 and 0. Fix:
+  bench tz sets `.options klu`, and each point runs in about two minutes.
 - **The extracted chain had 0.7 dB more transimpedance than the schematic at every code,
   which put tz_low at 116.23 dBohm at slow_cold (bench tz, row <= 116).** Cause: Rf, R1 and
   R2 were cut into ten segments each, and every segment adds two 35 ohm contact heads (Rf
@@ -284,3 +288,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   script's short check had passed.** Cause: the check only caught overlapping nets, and the
   two shapes were 0.02 um apart. Fix: the check counts anything closer than 0.21 um as
   touching, so spacing faults on Metal3 to Metal5 stop the script too.
+- **Bench start did not finish its 500 us in 15 minutes on the extracted chain (tt).** Cause:
+  the extracted chain slows the run about threefold. The first 60 us took 246 s with KLU,
+  86 s with the stage schematics, and more than 280 s on the extracted chain without KLU.
+  Fix, partial: start sets `.options klu` and gets a 60-minute time-out, against about 45
+  minutes projected at tt. It has not run to the end yet (signoff/pending, startup).
