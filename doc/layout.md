@@ -102,7 +102,9 @@ that reads a device's operating point must stay on a stage's schematic. Bench tz
 `.options klu`, because the default solver did not finish the operating point of its sixteen
 extracted chains. Bench start sets it too, and still runs about three times slower than on
 the stage schematics (a 60 us probe took 246 s against 86 s), so its time-out is 60 minutes.
-ltz, triplim and the decks of scripts/cross.py set KLU as well. Bench noise must not use KLU,
+ltz, triplim and the decks of scripts/cross.py set KLU as well. They have not been run on
+the extracted chain; a probe of ltz's deck at tt took 124 s for its operating point and the
+first 0.3 us of its 8 us, so ltz and triplim may need more than their 15 minutes. Bench noise must not use KLU,
 which breaks .noise. Bench loop, whose logic runs through d_cosim, stays on the default solver
 until a run shows whether KLU serves it.
 
