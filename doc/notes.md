@@ -159,6 +159,22 @@ Each entry: what failed, its cause, its fix. Newest last.
   vdd (0.23 V) the input device kept only 5 mV beyond Vdsat at slow_cold. Three units (0.09 V)
   give 121 mV (bench vdsat).
 
+- **The detector now trips on the chain's own wave, at the top of its row.** Bench triplim:
+  214.6 mV at tt and 215.3 mV at slow_cold (row 184-216 mV); at fast_hot the six legs reach
+  only 204 mV of fundamental and the hold node stays 4.6 mV under its reference, so no trip
+  is printed. The wave is lopsided the other way now: the upward side is compressed more, and
+  at a 200 mV fundamental its upward peak is 164 / 167 / 162 mV (tt / slow_cold / fast_hot).
+  A detector whose sine trip sits near 180 mV would trip near 229 mV on this wave, so for a
+  200 mV trip it needs a sine trip near 165 mV, or a more symmetric limit.
+- **The stage current sits 2.5-3.5% under 8x the replica's (row code_step_current).** Bench
+  step: -3.36 / -2.52 / -3.53 % (tt / slow_cold / fast_hot), the same before and after the
+  code step, from -0.17% at tt in the first cut. Cause: the servo's own offset. Its output
+  mirrors (4u/1u and 2u/1u at 0.2 uA) differ by 26% in current through their drain voltages,
+  and the servo then holds out about 15 mV above vref (an operating point at tt). Lengthening
+  the mirrors to L = 4u halved the mismatch (-2.96% at tt, an operating point only) but was
+  not carried into the cell. The fix is a servo whose output stage is balanced at gm's level,
+  or a servo that only acts beyond a few tens of mV.
+
 ## Detector, comparator, squarer
 
 - **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
