@@ -60,7 +60,7 @@ squarer, resonator, kick and noise benches) are still those of the last whole ru
 | Phase margin, TIA (`pm_tia`) | >= 45 | 54.72 | 55.38 | 55.23 | deg | met |
 | Phase margin, mid (`pm_mid`) | >= 45 | 56.43 | 58.28 | 56.17 | deg | met |
 | Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
-| Start-up settling (`startup`) | <= 200 | 20.99 | 22.99 | 20.99 | us | met |
+| Start-up settling (`startup`) | <= 200 | 20.99 | 15.99 | 20.99 | us | met |
 | Largest code step (R5) (`code_step`) | <= 0.8 | 0.813 | 0.897 | 0.761 | dB | **open** (pending) |
 | Least code step (R5) (`code_monotonic`) | >= 0.05 | 0.695 | 0.709 | 0.656 | dB | met |
 | Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 357.9 | 319.7 | 349.9 | mV | **open** (pending) |
@@ -79,7 +79,7 @@ squarer, resonator, kick and noise benches) are still those of the last whole ru
 | Phase margin, output-stage replica loop (R15) (`pm_rep`) | >= 45 | 75.2 | 74.5 | 75.9 | deg | met |
 | Least Vds - Vdsat, code 0 (R7) (`headroom`) | >= 100 | 199.4 | 136.3 | 105.9 | mV | met |
 | Stage current vs replica after a step (R8) (`code_step_current`) | +-3 | -3.363 | -2.517 | -3.527 | % | **open** (pending) |
-| Main gate less replica gate (R8) (`gate_track`) | +-5 | -0.0037 | -0.0019 | 0.0016 | mV | met |
+| Main gate less replica gate (R8) (`gate_track`) | +-5 | -3.147 | -1.804 | -4.420 | mV | met |
 | First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01512 | 0.07711 | -0.07415 | % | met |
 | Resonator series resonance (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
 | Detector trip, sine (R3) (`trip_sine`) | 184-216 | 200.5 | 201.1 | 200.7 | mV | met |

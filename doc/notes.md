@@ -173,7 +173,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   and the servo then holds out about 15 mV above vref (an operating point at tt). Lengthening
   the mirrors to L = 4u halved the mismatch (-2.96% at tt, an operating point only) but was
   not carried into the cell. The fix is a servo whose output stage is balanced at gm's level,
-  or a servo that only acts beyond a few tens of mV.
+  or a servo that only acts beyond a few tens of mV. The same offset shows in gate_track
+  (bench start): the main gate sits -3.1 / -1.8 / -4.4 mV from the replica's (row +-5 mV).
 
 ## Detector, comparator, squarer
 
