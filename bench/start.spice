@@ -5,8 +5,8 @@
 * feedthrough) without its motional branch, so that nothing oscillates. After
 * 500 us, scripts/measure.py takes the last time that each of the twelve listed nodes was more
 * than 2 mV from its final value, each read 10 ns before every rising edge of clk_cal (where
-* the comparator reads pk and ref: its kickback moves ref by about 4 mV pp at tt, the same in
-* every cycle): settle_us is the latest of them (row: <= 200 us). The nodes:
+* the comparator reads pk and ref: its kickback moves ref by about 2.5 mV after each decision
+* and is gone before the next): settle_us is the latest of them (row: <= 200 us). The nodes:
 * both bias lines, the sense port, the TIA's output, the mid's coupling node and output, the
 * output stage's main gate, the drive port, the detector's hold, reference and follower gate,
 * and the squarer's input. gate_err_mv is the main gate less the replica gate at the end (R8:
@@ -40,17 +40,15 @@ Cs s 0 1p
 Cft d s 2f
 Xcore vdd 0 s d vref clk_cal en th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 above clk_out azumo_core
 Cclk clk_out 0 0.2p
-.save v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g) v(xcore.xamp.xout_g)
+.save v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid.xn.ci) v(xcore.xamp.n2) v(xcore.xamp.xout.xcore.gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g) v(xcore.xamp.xout.g)
 * Gear integration: this run judges levels, not frequencies, and gear keeps the MOS models
 * from stalling at a long step.
 .options method=gear reltol=1e-4
-* KLU: with the extracted chain the default solver did not finish the 500 us in 15 minutes.
-.options klu
 .control
 tran 50n 500u 0 50n
-wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
-meas tran gmain find v(xcore.xamp.xout_xcore_gm) at=499u
-meas tran grep find v(xcore.xamp.xout_g) at=499u
+wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid.xn.ci) v(xcore.xamp.n2) v(xcore.xamp.xout.xcore.gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
+meas tran gmain find v(xcore.xamp.xout.xcore.gm) at=499u
+meas tran grep find v(xcore.xamp.xout.g) at=499u
 let gerr = (gmain - grep) * 1e3
 echo "gate_err_mv = $&gerr"
 .endc
