@@ -13,6 +13,7 @@ VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlng
 PYTHON     ?= python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL        := rtl/azumo_cal.sv rtl/azumo_cal_cosim.v
+STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 
 CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
 CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
@@ -39,7 +40,13 @@ build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 
 layout: build/layout/azumo_amp.gds
 
-build/layout/azumo_amp.gds: layout/azumo_amp.py
+# LVS refuses the estimated wire loads (cparasitic) of the schematics, which the layout
+# replaces, so the drawn view is checked against a copy of the cells without them.
+build/layout/azumo_amp.gds: layout/azumo_amp.py $(STAGES:%=cells/%.spice)
+	mkdir -p build/layout/schematic
+	for cell in $(STAGES); do \
+	    sed '/cparasitic/d' cells/$$cell.spice > build/layout/schematic/$$cell.spice; \
+	done
 	$(PYTHON) layout/azumo_amp.py build/layout
 
 plot: build/layout/azumo_amp.gds

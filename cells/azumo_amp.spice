@@ -19,4 +19,7 @@
 Xtia vdd vss in n1 vbp azumo_tia
 Xmid vdd vss n1 n2 vbp azumo_mid
 Xout vdd vss n2 out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out
+* Estimated wire loads between stages (about 50 um of metal each).
+XCW1 n1 vss cparasitic c=5f
+XCW2 n2 vss cparasitic c=5f
 .ends azumo_amp

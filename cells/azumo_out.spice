@@ -156,6 +156,15 @@ XRUB hn cu vss rppd w=0.5u l=192u
 XMUS kn pp vdd vdd sg13_lv_pmos w=4.35u l=0.5u ng=1 ad=1.48p as=1.48p pd=9.38u ps=9.38u
 XRU2 kn hn vss rppd w=1u l=120u
 XMUR hn kn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=14.72u ps=29.44u
+
+* estimated wire loads, not extracted
+XCWo out vss cparasitic c=10f
+XCWx x vss cparasitic c=10f
+XCWs s vss cparasitic c=10f
+XCWgm gm vss cparasitic c=5f
+XCWg g vss cparasitic c=5f
+XCWcg cg vss cparasitic c=5f
+XCWcu cu vss cparasitic c=5f
 .ends azumo_out_core
 
 .subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f fi
