@@ -1,10 +1,9 @@
 * noise: input-referred noise current of the chain at 17.22 MHz, full code (stretch row)
 *
-* .noise on the extracted chain at code 15, without KLU, which breaks .noise: azumo_amp with its
-* bias, fed from the resonator's source impedance (698 kohm || 1 pF, AC-coupled; its own thermal
-* noise, 0.15 pA/rtHz, is included), loaded by the 1 pF port, the detector and the squarer.
-* in_parthz is inoise_spectrum at 17.22 MHz, in pA/rtHz: an estimate, since ngspice has no
-* periodic noise analysis.
+* .noise on the schematic at code 15: azumo_amp with its bias, fed from the resonator's source
+* impedance (698 kohm || 1 pF, AC-coupled; its own thermal noise, 0.15 pA/rtHz, is included),
+* loaded by the 1 pF port, the detector and the squarer. in_parthz is inoise_spectrum at
+* 17.22 MHz, in pA/rtHz: an estimate, since ngspice has no periodic noise analysis.
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k

@@ -48,11 +48,9 @@ def leg(name, code, source):
 
 
 def deck(title, body, control):
-    # KLU, as in bench tz: the default solver does not finish the operating point of many
-    # extracted chains.
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return (f"* {title}\n.include {header}\n.include {netlist}\n.options klu\n" + HEAD + body
+    return (f"* {title}\n.include {header}\n.include {netlist}\n" + HEAD + body
             + ".control\n" + control + ".endc\n.end\n")
 
 
