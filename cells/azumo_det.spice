@@ -2,12 +2,13 @@
 *
 * Ports: vdd vss in vref pk ref en
 *   in    the drive node D, coupled through a cmim
-*   vref  0.8 V reference; the detector gate is biased at 11/14*vref by an rppd divider
+*   vref  0.8 V reference; the detector gate is biased at 12/15*vref by an rppd divider
 *   pk    held peak (hold cmim, small sink); discharged to vss while en is low
 *   ref   replica follower from vref at N = 4.5 times the detector's sink current
 *   en    active high, full-swing logic level
-* The trip is 180 mV of sine amplitude at `in`, the crest of the chain's limited wave when its
-* fundamental is 200 mV. pk = ref when the amplitude a satisfies
+* The trip is 167 mV of sine amplitude at `in`: on the output stage's limited wave the detector
+* reads the upward crest, which is 162-167 mV when the fundamental is 200 mV (bench triplim,
+* schematic, tt / slow_cold / fast_hot). pk = ref when the amplitude a satisfies
 *   k*a = (vref - Vg) + nUt*ln(sqrt(2*pi*k*a/(nUt))/N)
 * with k = 0.957, the share of the swing that reaches the gate (3.75 pF against the gate and
 * the divider; AC at tt). Both followers sit in weak inversion at equal W/L: a follower that
@@ -16,16 +17,16 @@
 * temperature where its derivative in nUt vanishes, N = sqrt(2*pi*k*a/(nUt))/sqrt(e) = 3.1 to
 * 3.8 at 180 mV (nUt 42 to 27 mV). At N = 4.5 the formula puts the term at +9 mV cold and +4 mV
 * hot, but the trip runs put k*a - gap at only +1 to +3 mV, so the gap was set from them: a
-* gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt with 3.0 pF of coupling, and 3/14*vref
-* (171 mV) with 3.75 pF trips at 180.0 mV.
+* gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt with 3.0 pF of coupling, 3/14*vref
+* (171 mV) with 3.75 pF at 180.0 mV, and 3/15*vref (160 mV) with 3.75 pF at 166.5 mV.
 * Mismatch: followers 64 um2 each (0.49 mV sigma a device), sinks at L = 5u (detector sink
 * 50 um2, 0.55 mV; replica sink 225 um2) and divider units of 97 um2 (0.16 mV on g).
 * Current: 4.4 uA from vdd at tt (3 uA reference, 0.15 uA sink, 0.68 uA replica sink;
 * 3.2 / 6.0 uA at slow_cold / fast_hot) and 2.1-2.5 uA from vref (divider), far inside 40 uA.
 * Simulated (tt / slow_cold / fast_hot), comparator input gates on pk and ref:
-*   bench/trip.spice, trip amplitude 180.0 / 180.4 / 182.1 mV; over ten mismatch samples
-*   179.0-181.7 / 179.4-181.9 / 181.0-183.5 mV (sigma 0.85 / 0.84 / 0.86 mV)
-*   bench/det.spice (194.4 mV stepped down 8% to 180 mV), pk ripple 0.81 / 0.64 / 1.21 mV pp;
+*   bench/trip.spice, trip amplitude 166.5 / 167.1 / 168.1 mV; over ten mismatch samples
+*   165.3-169.0 / 166.1-169.6 / 166.9-170.8 mV (sigma 1.07 / 1.02 / 1.15 mV)
+*   bench/det.spice (181.5 mV stepped down 8% to 167 mV), pk ripple 0.81 / 0.64 / 1.21 mV pp;
 *   settling to 0.2 mV 8.2 / 12.0 / 5.1 us; pk 0.60 / 0.52 / 0.67 V at 180 mV; pk 0.10 / 0.03 /
 *   1.9 mV 1 us after en falls
 * The trip at fast_hot rose by 1.1 mV when the comparator's input pair (the load on pk and ref
@@ -38,8 +39,8 @@
 
 * ---- input coupling and gate bias ----
 XCC in g cap_cmim w=50u l=50u
-* Divider of fourteen equal 25.3 kohm units (three up, eleven down): g = 11/14*vref, a gap of
-* 171 mV. 60 kohm Thevenin, so with the coupling cap the high-pass corner sits near 0.8 MHz.
+* Divider of fifteen equal 25.3 kohm units (three up, twelve down): g = 12/15*vref, a gap of
+* 160 mV. 61 kohm Thevenin, so with the coupling cap the high-pass corner sits near 0.7 MHz.
 * The units are 97 um2 each because the divider's ratio error goes straight into the trip.
 XRD1 vref gu1 vss rppd w=1u l=97u
 XRD2 gu1 gu2 vss rppd w=1u l=97u
@@ -54,7 +55,8 @@ XRD10 gd9 gd10 vss rppd w=1u l=97u
 XRD11 gd10 gd11 vss rppd w=1u l=97u
 XRD12 gd11 gd12 vss rppd w=1u l=97u
 XRD13 gd12 gd13 vss rppd w=1u l=97u
-XRD14 gd13 vss vss rppd w=1u l=97u
+XRD14 gd13 gd14 vss rppd w=1u l=97u
+XRD15 gd14 vss vss rppd w=1u l=97u
 
 * ---- followers, equal W/L ----
 * 64 um2 each for the offset. At 0.15 and 0.68 uA they run at 5 and 21 nA/um, deep in weak
