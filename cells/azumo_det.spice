@@ -26,8 +26,8 @@
 * Simulated (tt / slow_cold / fast_hot), comparator input gates on pk and ref:
 *   bench/trip.spice, trip amplitude 166.5 / 167.1 / 168.1 mV; over ten mismatch samples
 *   165.3-169.0 / 166.1-169.6 / 166.9-170.8 mV (sigma 1.07 / 1.02 / 1.15 mV)
-*   bench/det.spice (181.5 mV stepped down 8% to 167 mV), pk ripple 0.81 / 0.64 / 1.21 mV pp;
-*   settling to 0.2 mV 8.2 / 12.0 / 5.1 us; pk 0.60 / 0.52 / 0.67 V at 180 mV; pk 0.10 / 0.03 /
+*   bench/det.spice (181.5 mV stepped down 8% to 167 mV), pk ripple 0.77 / 0.60 / 1.17 mV pp;
+*   settling to 0.2 mV 8.2 / 12.0 / 5.1 us; pk 0.60 / 0.52 / 0.67 V at 167 mV; pk 0.10 / 0.03 /
 *   1.9 mV 1 us after en falls
 * The trip at fast_hot rose by 1.1 mV when the comparator's input pair (the load on pk and ref
 * in bench/trip.spice) grew to 96 um2. The pair's gate leakage, about 11 nA a side at 0.67 V
