@@ -21,6 +21,8 @@
 *   chain, bench tz: Tz(15) 124.9 / 128.3 / 121.3 dBohm, Tz(0) 113.1 / 115.7 / 110.1 dBohm,
 *   largest step 0.81 / 0.90 / 0.76 dB;
 *   least Vds - Vdsat at code 0 (bench vdsat): 199 / 136 / 106 mV;
+*   main current against 8x the replica's 10 us after a code 8 -> 7 step (bench step):
+*   -2.82 / -2.14 / -2.86 %, gain step 0.78 / 0.81 / 0.76 dB;
 *   replica loop margin, worse of codes 0 and 15 (bench stab): 75.2 / 74.5 / 75.9 deg.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en
 Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref azumo_out_core
@@ -120,7 +122,8 @@ XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * of out down, and the catches below centre on that mean. A slow OTA compares out (through a
 * 1.6 MHz low-pass) with vref and trims gm through the pseudo-resistor: its 0.25 uA tail gives
 * at most 60 mV of trim, and a loop gain near 7 at code 15 (by hand) keeps its crossing (about
-* 0.5 MHz) under the low-pass pole.
+* 0.5 MHz) under the low-pass pole. Its mirrors sit at L = 4u: at L = 1u their drain voltages
+* unbalanced them enough to hold out about 15 mV above vref, and the step bench read -3.36 %.
 XRLP out olp vss rppd w=0.5u l=192u
 XCLP olp vss cap_cmim w=25.8u l=25.8u
 XSVT svt vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
