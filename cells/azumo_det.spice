@@ -2,13 +2,15 @@
 *
 * Ports: vdd vss in vref pk ref en
 *   in    the drive node D, coupled through a cmim
-*   vref  0.8 V reference; the detector gate is biased at 12/15*vref by an rppd divider
+*   vref  0.8 V reference; the detector gate is biased at 7/9*vref by an rppd divider
 *   pk    held peak (hold cmim, small sink); discharged to vss while en is low
 *   ref   replica follower from vref at N = 4.5 times the detector's sink current
 *   en    active high, full-swing logic level
-* The trip is 167 mV of sine amplitude at `in`: on the output stage's limited wave the detector
-* reads the upward crest, which is 162-167 mV when the fundamental is 200 mV (bench triplim,
-* schematic, tt / slow_cold / fast_hot). pk = ref when the amplitude a satisfies
+* The trip is 189 mV of sine amplitude at `in`, set so that the chain's own limited wave trips
+* it at a 200 mV fundamental. The follower conducts longer on the wave's compressed top than on
+* a sine, so it reads the limited wave higher than its upward crest (162-167 mV at a 200 mV
+* fundamental): a 167 mV sine trip tripped the limited wave at 172.5 mV, a 200 mV one near
+* 215 mV (bench triplim, tt). pk = ref when the amplitude a satisfies
 *   k*a = (vref - Vg) + nUt*ln(sqrt(2*pi*k*a/(nUt))/N)
 * with k = 0.957, the share of the swing that reaches the gate (3.75 pF against the gate and
 * the divider; AC at tt). Both followers sit in weak inversion at equal W/L: a follower that
@@ -18,17 +20,17 @@
 * 3.8 at 180 mV (nUt 42 to 27 mV). At N = 4.5 the formula puts the term at +9 mV cold and +4 mV
 * hot, but the trip runs put k*a - gap at only +1 to +3 mV, so the gap was set from them: a
 * gap of 2/10*vref (160 mV) tripped at 167.9 mV at tt with 3.0 pF of coupling, 3/14*vref
-* (171 mV) with 3.75 pF at 180.0 mV, and 3/15*vref (160 mV) with 3.75 pF at 166.5 mV.
+* (171 mV) with 3.75 pF at 180.0 mV, 3/15*vref (160 mV) at 166.5 mV, and 2/9*vref (178 mV)
+* at 188.2 mV.
 * Mismatch: followers 64 um2 each (0.49 mV sigma a device), sinks at L = 5u (detector sink
 * 50 um2, 0.55 mV; replica sink 225 um2) and divider units of 97 um2 (0.16 mV on g).
 * Current: 4.4 uA from vdd at tt (3 uA reference, 0.15 uA sink, 0.68 uA replica sink;
 * 3.2 / 6.0 uA at slow_cold / fast_hot) and 2.1-2.5 uA from vref (divider), far inside 40 uA.
 * Simulated (tt / slow_cold / fast_hot), comparator input gates on pk and ref:
-*   bench/trip.spice, trip amplitude 166.5 / 167.1 / 168.1 mV; over ten mismatch samples
-*   165.3-169.0 / 166.1-169.6 / 166.9-170.8 mV (sigma 1.07 / 1.02 / 1.15 mV)
-*   bench/det.spice (181.5 mV stepped down 8% to 167 mV), pk ripple 0.77 / 0.60 / 1.17 mV pp;
-*   settling to 0.2 mV 8.2 / 12.0 / 5.1 us; pk 0.60 / 0.52 / 0.67 V at 167 mV; pk 0.10 / 0.03 /
-*   1.9 mV 1 us after en falls
+*   bench/trip.spice, trip amplitude 188.2 / 188.2 / 190.5 mV (mismatch samples: the sign-off
+*   run's row trip_mismatch)
+*   bench/det.spice (205.4 mV stepped down 8% to 189 mV): ripple, settling and levels in the
+*   sign-off run (row det_settle)
 * The trip at fast_hot rose by 1.1 mV when the comparator's input pair (the load on pk and ref
 * in bench/trip.spice) grew to 96 um2. The pair's gate leakage, about 11 nA a side at 0.67 V
 * at fast_hot (op), adds 7% to the 150 nA sink on pk but only 1.6% to the replica's.
@@ -39,24 +41,18 @@
 
 * ---- input coupling and gate bias ----
 XCC in g cap_cmim w=50u l=50u
-* Divider of fifteen equal 25.3 kohm units (three up, twelve down): g = 12/15*vref, a gap of
-* 160 mV. 61 kohm Thevenin, so with the coupling cap the high-pass corner sits near 0.7 MHz.
+* Divider of nine equal 25.3 kohm units (two up, seven down): g = 7/9*vref, a gap of
+* 178 mV. 39 kohm Thevenin, so with the coupling cap the high-pass corner sits near 1 MHz.
 * The units are 97 um2 each because the divider's ratio error goes straight into the trip.
 XRD1 vref gu1 vss rppd w=1u l=97u
-XRD2 gu1 gu2 vss rppd w=1u l=97u
-XRD3 gu2 g vss rppd w=1u l=97u
-XRD4 g gd4 vss rppd w=1u l=97u
+XRD2 gu1 g vss rppd w=1u l=97u
+XRD3 g gd3 vss rppd w=1u l=97u
+XRD4 gd3 gd4 vss rppd w=1u l=97u
 XRD5 gd4 gd5 vss rppd w=1u l=97u
 XRD6 gd5 gd6 vss rppd w=1u l=97u
 XRD7 gd6 gd7 vss rppd w=1u l=97u
 XRD8 gd7 gd8 vss rppd w=1u l=97u
-XRD9 gd8 gd9 vss rppd w=1u l=97u
-XRD10 gd9 gd10 vss rppd w=1u l=97u
-XRD11 gd10 gd11 vss rppd w=1u l=97u
-XRD12 gd11 gd12 vss rppd w=1u l=97u
-XRD13 gd12 gd13 vss rppd w=1u l=97u
-XRD14 gd13 gd14 vss rppd w=1u l=97u
-XRD15 gd14 vss vss rppd w=1u l=97u
+XRD9 gd8 vss vss rppd w=1u l=97u
 
 * ---- followers, equal W/L ----
 * 64 um2 each for the offset. At 0.15 and 0.68 uA they run at 5 and 21 nA/um, deep in weak
