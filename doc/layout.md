@@ -73,44 +73,38 @@ R2 4 each, Rin 2), which leaves Rf and the T network about 0.5% above their sche
 
 ## Checking
 
-The drawn view is checked against `cells/azumo_amp.spice` and its three stage files, which
-carry no estimated wire loads (cparasitic) now that the extraction gives the real ones.
+The schematics carry estimated wire loads (cparasitic) for the benches that simulate them, and
+LVS refuses those, so `make layout` also writes a copy of the four stage files without them
+(build/layout/schematic/), and the drawn view is checked against that copy.
 `signoff/azumo_amp.toml` signs off DRC, LVS, capacitance extraction and the row amp_tz_full
 (bench amp: the chain alone at code 15, bias from the azumo_bias schematic). Its fault
 `tests/faults/layout_missing_via.patch` leaves out the via on the enable inverter's input, and
-LVS catches it. The last `signoff run signoff/azumo_amp.toml` passed DRC with no errors, LVS
-with a match and the fault.
+LVS catches it.
 
 | block | size (um) | area (um2) |
 |---|---|---|
 | azumo_tia | 90.0 x 84.3 | 7,587 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
-| azumo_out | 513.8 x 183.8 | 94,438 |
-| azumo_amp | 787.8 x 183.8 | 144,802 |
+| azumo_amp | AMP_SIZE | AMP_AREA |
 
-| figure (extracted, bench amp) | tt | slow_cold | fast_hot | limit |
+The output stage takes the rest of azumo_amp's width. The TIA and mid sizes are from `make
+layout` on each stage alone; azumo_amp's area is the figure azumo_amp.area_um2 of the run below.
+
+| figure (extracted, bench amp, RUN_NAME) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 125.63 | 129.14 | 121.87 | >= 121 |
+| tz_full_dbohm | AMP_TT | AMP_SC | AMP_FH | >= 121 |
 
 ## The chain in signoff/azumo.toml
 
-azumo_amp has its layout key in `signoff/azumo.toml`, so every bench that instantiates azumo_amp
-(directly, through azumo_core, or as a command bench's cell) simulates the extracted netlist.
-That netlist is flat, and inner nets take the flattened names (the main gate is
-`xamp.xout_xcore_gm`, the replica gate `xamp.xout_g`); its devices are numbered, so a bench
-that reads a device's operating point must stay on a stage's schematic. Bench tz needs
-`.options klu`, because the default solver did not finish the operating point of its sixteen
-extracted chains. Bench start sets it too, and still runs about three times slower than on
-the stage schematics (a 60 us probe took 246 s against 86 s), so its time-out is 60 minutes.
-ltz, triplim and the decks of scripts/cross.py set KLU as well. They have not been run on
-the extracted chain; a probe of ltz's deck at tt took 124 s for its operating point and the
-first 0.3 us of its 8 us, so ltz and triplim may need more than their 15 minutes. Bench noise must not use KLU,
-which breaks .noise. Bench loop, whose logic runs through d_cosim, stays on the default solver
-until a run shows whether KLU serves it.
-
-Bench tz on the extracted chain at tt (`signoff sim signoff/azumo.toml tz --corner tt`) gives
-Tz(15) 0.45 dB above the schematic's 124.9 dBohm, with the largest step still 0.02 dB over
-its row (signoff/pending, code_step):
+`signoff/azumo.toml` does not yet give azumo_amp its layout key, so the whole-circuit benches
+simulate the schematic with its wire loads. With the key set, the extracted netlist is flat,
+its inner nets take flattened names (the main gate is `xamp.xout_xcore_gm`) and its devices
+are numbered, and it is slow: bench tz needs `.options klu` to finish the operating point of
+its sixteen chains, and the transient benches run about three times slower than on the
+schematic (the first 60 us of bench start took 246 s against 86 s, about 45 minutes a corner
+in all). That puts CI past its budget of 200 CPU-minutes, so the switch waits (signoff/pending,
+layout_chain). Bench tz on the extracted chain at tt (`signoff sim signoff/azumo.toml tz
+--corner tt`, with the key set in a scratch copy) gave:
 
 | figure (extracted, bench tz, tt) | value | limit |
 |---|---|---|
@@ -121,26 +115,10 @@ its row (signoff/pending, code_step):
 | max_step_db | 0.816 | <= 0.8 |
 | min_step_db | 0.696 | >= 0.05 |
 
-At the tt ends (1.08 V and 1.32 V, -40 C and 85 C) Tz(15) runs from 123.72 to 127.08 dBohm,
-Tz(0) up to 114.25 dBohm, and the largest step reaches 0.94 dB at -40 C and 1.32 V.
-
-The other benches on the extracted chain at tt give:
-
-| bench | figure | tt | limit |
-|---|---|---|---|
-| kick | im1_err_pct (im1_na 28.70) | -0.007 | +-5 |
-| noise | in_parthz | 0.906 | <= 1 |
-
-The largest wiring loads are on the output stage's cascode source x (124 fF), its gate gm
-(109 fF), out (85 fF) and the filtered PMOS gate pq (82 fF). The two inter-stage nets n1 and
-n2 carry 54 fF and 52 fF. The wiring of the whole core adds up to 2.6 pF, most of it on vss
-and vdd (`signoff extract signoff/azumo.toml azumo_amp`).
-
-The benches that include a stage file directly (stab, tzchain, step, vdsat and outls) stay on
-the schematic of that stage, now without wire loads inside the stages. stab opens loops inside
-azumo_tia_amp, azumo_mid_amp and the output stage's sub-cells, and step and vdsat read the
-currents and saturation margins of named devices. At tt, stab gives pm_tia 54.1, pm_mid 55.3,
-pm_sq 71.3 and pm_rep 75.1 degrees, vdsat a least Vds - Vdsat of 199.4 mV, and step a gain
-step of 0.778 dB with the main current 3.36% under eight times the replica's (row +-3%,
-signoff/pending).
-
+At the tt ends (1.08 V and 1.32 V, -40 C and 85 C) Tz(15) ran from 123.72 to 127.08 dBohm and
+the largest step reached 0.94 dB, at -40 C and 1.32 V. In the same scratch copy, bench kick
+gave im1_err_pct -0.007 (row +-5) and bench noise 0.906 pA/rtHz. The largest wiring loads are
+on the output stage's cascode source x (124 fF), its gate gm (109 fF), out (85 fF) and the
+filtered PMOS gate pq (82 fF). The two inter-stage nets n1 and n2 carry 54 fF and 52 fF
+(`signoff extract signoff/azumo.toml azumo_amp` with the key set). These figures are from the
+drawing before the mean servo's mirrors went to L = 4u.

@@ -2,6 +2,14 @@
 
 Each entry: what failed, its cause, its fix. Newest last.
 
+- **The 180 mV sine trip put the trip on the chain's own wave near 215 mV, and a 167 mV one
+  put it at 172.5 mV (bench triplim, tt; row 184-216 mV).** Cause: on the output stage's
+  compressed top the follower conducts over a longer part of each cycle than on a sine, so
+  the detector reads the limited wave higher than its upward crest (162-167 mV at a 200 mV
+  fundamental). Setting the sine trip to that crest went the wrong way. Fix: the sine trip
+  interpolated between the two runs, 189 mV (divider 2/9 of vref: 188.2 / 188.2 / 190.5 mV,
+  bench trip), and the rows trip_sine and trip_mismatch at 189 mV +- 3%.
+
 ## Benches and logic
 
 - **Resonator parameters did not parse.** `.param res_lm = {... pi ...}` stopped ngspice with
@@ -182,6 +190,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   or a servo that only acts beyond a few tens of mV. The same offset shows in gate_track
   (bench start): the main gate sits -3.1 / -1.8 / -4.4 mV from the replica's (row +-5 mV).
 
+- **After the rework the step bench read -3.36 % (row +-3 %, tt).** Cause: the mean servo's
+  mirrors at L = 1u were unbalanced by their drain voltages and held out about 15 mV above
+  vref, which the replica does not copy. Fix: the servo's mirrors at L = 4u: -2.82 / -2.14 /
+  -2.86 % (bench step, tt / slow_cold / fast_hot). The offset itself is smaller, not gone.
+
 ## Detector, comparator, squarer
 
 - **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
@@ -308,5 +321,6 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Bench start did not finish its 500 us in 15 minutes on the extracted chain (tt).** Cause:
   the extracted chain slows the run about threefold. The first 60 us took 246 s with KLU,
   86 s with the stage schematics, and more than 280 s on the extracted chain without KLU.
-  Fix, partial: start sets `.options klu` and gets a 60-minute time-out, against about 45
-  minutes projected at tt. It has not run to the end yet (signoff/pending, startup).
+  Not fixed: at about 45 minutes a corner for start alone, the extracted chain puts CI past
+  its 200 CPU-minute budget, so signoff/azumo.toml keeps the schematic of azumo_amp and the
+  drawn core is signed off alone (signoff/pending, layout_chain).
