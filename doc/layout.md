@@ -102,7 +102,7 @@ its inner nets take flattened names (the main gate is `xamp.xout_xcore_gm`) and 
 are numbered, and it is slow: bench tz needs `.options klu` to finish the operating point of
 its sixteen chains, and the transient benches run about three times slower than on the
 schematic (the first 60 us of bench start took 246 s against 86 s, about 45 minutes a corner
-in all). That puts CI past its budget of 200 CPU-minutes, so the switch waits (signoff/pending,
+in all), and bench loop had not finished at tt after its 30 minutes. That puts CI past its budget of 200 CPU-minutes, so the switch waits (signoff/pending,
 layout_chain). Bench tz on the extracted chain at tt (`signoff sim signoff/azumo.toml tz
 --corner tt`, with the key set in a scratch copy) gave:
 

@@ -321,6 +321,8 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **Bench start did not finish its 500 us in 15 minutes on the extracted chain (tt).** Cause:
   the extracted chain slows the run about threefold. The first 60 us took 246 s with KLU,
   86 s with the stage schematics, and more than 280 s on the extracted chain without KLU.
+  Bench loop on the extracted chain had not finished at tt after its 30 minutes (`signoff sim
+  signoff/azumo.toml loop --corner tt` with the layout key set, 1806 s of wall time).
   Not fixed: at about 45 minutes a corner for start alone, the extracted chain puts CI past
   its 200 CPU-minute budget, so signoff/azumo.toml keeps the schematic of azumo_amp and the
   drawn core is signed off alone (signoff/pending, layout_chain).
