@@ -29,66 +29,88 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 
 ## Results
 
-Figures of `signoff run signoff/azumo.toml` as CI runs it (`make test`), all from the
-schematic: kit transistors with junction areas and estimated wire loads, kit rppd and cmim,
-kit standard cells at the logic crossings, the logic through d_cosim in the loop bench. They
-predate the switch of azumo_amp to its extracted layout, whose figures are in `doc/layout.md`.
-Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and
-capacitors worst case), fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed
-samples at every corner. The rows pm_tia, pm_mid, pm_sq, trip_sine, trip_mismatch, cmp_offset,
-cmp_time and det_settle were rerun bench by bench with `signoff sim` after the stab bench, the
-detector and the comparator changed, and so were the loop and start-up rows at tt; the other figures are
-from the last whole run. The loop's own numerical error (about 13 ppm of frequency at tt) and
-the blocks at the crossings between the corners are in `doc/crossings.md`. The last column
-says whether the row is met; every open or unbuilt row stands on `signoff/pending` with its
-reason, so the verdict is SIGNOFF OPEN. R1-R13 are the design
-review's findings and S1-S3 a second review's cases, in `doc/design_review.rst`.
+Figures of the clean-clone run of `.ci/run` (`make test`: `signoff run` on each configuration).
+signoff/azumo.toml simulates every block from its schematic: kit transistors with junction areas
+and estimated wire loads, kit rppd and cmim, kit standard cells at the logic crossings, and the
+logic through d_cosim in the loop bench. The drawn core, azumo_amp, is signed off alone by
+signoff/azumo_amp.toml on its extracted netlist (DRC and LVS clean, amp_tz_full 125.63 /
+129.10 / 121.89 dBohm, 148,110 um2, `doc/layout.md`). It is not yet swapped into the
+whole-circuit benches, which run several times slower on it (signoff/pending, layout_chain).
+Corners: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors worst case),
+fast_hot (ff, 1.32 V, 85 C, best case). Mismatch rows run 10 fixed-seed samples at every corner.
+A range in a cell spans the mismatch samples, or the supply and temperature ends of that corner
+for the rows named ends. The blocks at the crossings between the corners and the loop's own
+numerical error (about 10 ppm at tt) are in `doc/crossings.md`. Every open or unbuilt row
+stands on `signoff/pending` with its reason, so the verdict of signoff/azumo.toml is SIGNOFF
+OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 
 | row | limit | tt | slow_cold | fast_hot | unit | status |
 |---|---|---|---|---|---|---|
-| Transimpedance, code 15 (`tz_full`) | >= 121 | 124.9 | 128.3 | 121.4 | dBohm | met |
-| Transimpedance, code 0 (`tz_low`) | <= 116 | 113 | 115.2 | 110.6 | dBohm | met |
-| Phase, least over codes (`phase_min`) | >= 160 | 190.1 | 182 | 194.2 | deg | met |
-| Phase, greatest over codes (`phase_max`) | <= 200 | 193 | 186.8 | 196.2 | deg | met |
-| Loop: envelope growth over 400 cycles (`loop_growth`) | >= 5 | 277.7 | 184.3 | 147.6 | % | met |
-| Loop: frequency error, last 100 cycles (`loop_freq`) | +-300 | -101.7 | -163.8 | -11.7 | ppm | met |
-| Loop: supply current (tt) (`idd`) | <= 1.5 | 1.264 |  |  | mA | met |
-| Loop: clock swing (clock_tt at tt) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
-| Input noise current (stretch, .noise estimate) (`noise`) | <= 1 | 0.9061 |  |  | pA/rtHz | met (stretch) |
-| Phase margin, TIA (`pm_tia`) | >= 45 | 54.2 | 54.86 | 54.54 | deg | met |
-| Phase margin, mid, worse of codes 0 and 15 with azumo_out as its load (R16) (`pm_mid`) | >= 45 | 56.83 | 58.94 | 56.38 | deg | met |
-| Phase margin, squarer (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
-| Start-up settling (`startup`) | <= 200 | 15.99 | 22.99 | 20.99 | us | met |
-| Largest code step (R5) (`code_step`) | <= 0.8 | 0.809 | 0.9603 | 0.7475 | dB | **open** (pending) |
-| Least code step (R5) (`code_monotonic`) | >= 0.05 | 0.6992 | 0.7305 | 0.6466 | dB | met |
-| Saturated drive (R6, S1) (`sat_drive`) | 230-260 | 259.1 | 188.5 | 243.3 | mV | **open** (pending) |
-| Settled code-15 amplitude (S3) (`settle_margin`) | >= 223 | 199.7 | 170 | 213.7 | mV | **open** (pending) |
-| Least Vds - Vdsat, code 0 (R7) (`headroom`) | >= 100 | 216 | 182.9 | 120.1 | mV | met |
-| Stage current vs replica after a step (R8) (`code_step_current`) | +-3 | -0.1699 | -0.2166 | -0.1283 | % | met |
-| Main gate less replica gate (R8) (`gate_track`) | +-5 | -0.0037 | -0.0019 | 0.0016 | mV | met |
-| First-cycle motional current vs 28.7 nA (R1) (`kick_current`) | +-5 | 0.01512 | 0.07711 | -0.07415 | % | met |
-| Resonator series resonance (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
-| Detector trip, sine (R3, R19) (`trip_sine`) | 174.6-185.4 | 180 | 180.4 | 182.1 | mV | met |
-| Comparator decision at 1 mV (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | met |
-| Squarer swing from 20 mV (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | met |
-| Squarer duty at 200 mV (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | met |
-| Squarer input capacitance (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
-| Detector settling after an 8% step (`det_settle`) | <= 37 | 8.242 | 12.01 | 5.052 | us | met |
-| Detector trip with the chain's own limited wave (S2) (`trip_limited`) | 184-216 | no trip | no trip | no trip | mV | **open** (pending): best excess of the hold node over its reference -11.4 / -21.6 / -4.2 mV |
-| Detector trip, sine, 10 mismatch samples (R3, R4, R19) (`trip_mismatch`) | 174.6-185.4 | 179.0-181.7 | 179.4-181.9 | 181.0-183.5 | mV | met |
-| Comparator offset, sigma of 10 mismatch samples (R4, R19) (`cmp_offset`) | <= 1 | 0.5977 | 0.6027 | 0.5999 | mV | met |
-| Comparator wrong decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | met |
-| Frozen amplitude and lock time (`frozen`, `lock`), model agreement (`model_agree`), logic bench and reset test (`logic_bench`, `logic_reset`), logic flow (`flow_route`, `flow_slack_slow`, `flow_slack_fast`) | | | | | | **not built** (pending) |
+| Transimpedance at 17.22 MHz, full code, both port capacitances (transistors; extracted once drawn) (`tz_full`) | >= 121 | 124.9 | 128.2 | 121.3 | dBohm | met |
+| Transimpedance at 17.22 MHz, lowest code (transistors; extracted once drawn) (`tz_low`) | <= 116 | 113 | 115.7 | 110 | dBohm | met |
+| Amplifier phase at 17.22 MHz, least over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_min`) | >= 160 | 189.9 | 180.2 | 195.1 | deg | met |
+| Amplifier phase at 17.22 MHz, greatest over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_max`) | <= 200 | 193.4 | 185.7 | 197.5 | deg | met |
+| Closed loop at full code from a tenth of target: envelope growth over 400 cycles (whole circuit, transistors) (`loop_growth`) | >= 5 | 200.9 | 168 | 118.9 | % | met |
+| Closed loop at full code: frequency over the last 100 cycles against 17.22 MHz (whole circuit, transistors) (`loop_freq`) | +-300 | 20.63 | -59.56 | 31.76 | ppm | met |
+| Drive amplitude after calibration, target 200 mV peak (model with logic; detector and comparator offsets from transistor mismatch samples) (`frozen`) | 160-240 |  |  |  | mV | not built (pending) |
+| Enable to lock (model with logic, mismatch samples) (`lock`) | <= 8 |  |  |  | ms | not built (pending) |
+| Supply current, mean over the last 100 cycles of the closed loop (whole circuit, transistors) (`idd`) | <= 1.5 | 1.327 |  |  | mA | met |
+| Input-referred noise current at 17.22 MHz, full code: an estimate from .noise on the schematic (`noise`) | <= 1 | 0.9052 |  |  | pA/rtHz | met (stretch) |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock_tt`) | >= 90 | 100.2 |  |  | % | met |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | met |
+| Phase margin of the transimpedance stage's loop, with its real source and load (transistors) (`pm_tia`) | >= 45 | 54.06 | 54.76 | 54.3 | deg | met |
+| Phase margin of the intermediate amplifier's T-network loop, with its real source and load (transistors) (`pm_mid`) | >= 45 | 55.38 | 57.19 | 55.19 | deg | met |
+| Phase margin of the squarer's self-biased inverter loop (transistors) (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
+| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | timed out | timed out | timed out | us | **open** (pending) |
+| Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 |  |  |  | dB | not built (pending) |
+| Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0-0 |  |  |  |  | not built (pending) |
+| Unknown output bits after reset, in Icarus (`logic_reset`) | 0-0 |  |  |  |  | not built (pending) |
+| Routing, DRC and antenna violations of the logic through the kit's stock OpenROAD flow (`flow_route`) | 0-0 |  |  |  |  | not built (pending) |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate (`flow_slack_slow`) | >= 0 |  |  |  | ns | not built (pending) |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate (`flow_slack_fast`) | >= 0 |  |  |  | ns | not built (pending) |
+| Series resonance of the resonator model against 17.22 MHz (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
+| Detector trip amplitude by bisection with a sine, 189 mV +- 3%, where the chain's limited wave trips at a 200 mV fundamental (R3, R19) (`trip_sine`) | 183.3-194.7 | 188.2 | 188.2 | 190.5 | mV | met |
+| Largest transimpedance step between adjacent codes at 17.22 MHz (R5) (`code_step`) | <= 0.8 | 0.8114 | 0.8915 | 0.7611 | dB | **open** (pending) |
+| Least transimpedance step between adjacent codes: the code is monotonic (R5) (`code_monotonic`) | >= 0.05 | 0.6942 | 0.7083 | 0.6555 | dB | met |
+| Saturated drive at D (fundamental, 2 uA input), flat over supply and temperature (R6; second review, case 1) (`sat_drive`) | 230-260 | 355.3 | 321.1 | 343.8 | mV | **open** (pending) |
+| Settled full-code amplitude from the describing function, at least 3% above the highest trip allowed, 216 mV (second review, case 3) (`settle_margin`) | >= 223 | 236.3 | 239.1 | 197 | mV | **open** (pending) |
+| Mean of D less its rest level at the settled full-code point: the limit is symmetric (second review, case 1) (`mean_shift`) | +-20 | -4.45 | -2.259 | -5.465 | mV | met |
+| Least ratio of adjacent legs' fundamentals at D, full code: the drive never falls as the input rises (second review, case 1) (`no_fold_over`) | >= 1 | 1.191 | 1.133 | 1.29 |  | met |
+| Largest excursion of D from its mean at any drive up to 2 uA, full code: the limit has a ceiling (R18) (`crest`) | <= 240 | 385.1 | 289.2 | 404.9 | mV | **open** (pending) |
+| Small-signal loop gain of the lowest code whose settled amplitude reaches the 200 mV trip (R17) (`cross_x`) | >= 1.4 | 1.90 | 2.23 | no crossing |  | **open** (pending) |
+| Step in settled amplitude from that code to the code below (R17) (`cross_step`) | <= 12 | 6.47 | 4.70 | no crossing | % | **open** (pending) |
+| Full-code transimpedance inside the band that puts x(15) at 1.9-3.6 (R17) (`tz_margin`) | 122.5-128 | 124.9 | 128.2 | 121.3 | dBohm | **open** (pending) |
+| Full-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_full_ends`) | 122.5-128 | 123.3-126.6 | 125.9-129.2 | 120.5-123.8 | dBohm | **open** (pending) |
+| Lowest-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_low_ends`) | <= 116 | 112.2-113.8 | 114.6-116.1 | 109.6-111.3 | dBohm | **open** (pending) |
+| Least amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_min_ends`) | >= 160 | 186.9-190 | 180.2-184.4 | 192.9-196.1 | deg | met |
+| Largest amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_max_ends`) | <= 200 | 190.6-193.8 | 185.3-188.7 | 195.4-199.2 | deg | met |
+| Largest code step at both supply and both temperature ends of each corner (R23) (`code_step_ends`) | <= 0.8 | 0.763-0.9305 | 0.7767-0.953 | 0.7496-0.9126 | dB | **open** (pending) |
+| Phase margin of the output stage's replica loop, the worse of codes 0 and 15 (R15) (`pm_rep`) | >= 45 | 75.17 | 74.55 | 75.91 | deg | met |
+| Least Vds - Vdsat in the output stack at code 0 (R7) (`headroom`) | >= 100 | 196.3 | 134.9 | 102 | mV | met |
+| Output stage current against 8x the replica's, 10 us after one code step (R8) (`code_step_current`) | +-3 | -2.821 | -2.145 | -2.857 | % | met |
+| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | timed out | timed out | timed out | mV | **open** (pending) |
+| First-cycle motional current of the loop against 28.7 nA, a tenth of target (R1) (`kick_current`) | +-5 | 0.0002091 | 0.04808 | -0.08352 | % | met |
+| Detector trip as the fundamental at D, with the chain's own limited wave on the transistor detector (second review, case 2) (`trip_limited`) | 184-216 | 196.6 | 196.6 | 195.7 | mV | met |
+| Detector trip by bisection with a sine, 189 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 183.3-194.7 | 186.8-189.4 | 186.8-189.4 | 189.2-191.7 | mV | met |
+| Comparator input offset, standard deviation over the mismatch samples (R4, R19) (`cmp_offset`) | <= 1.0 | 0.598-0.603 (sigma, over the three corners) |  |  | mV | met |
+| Comparator decision time at 1 mV overdrive (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | met |
+| Wrong comparator decisions at +-1 mV, of 8 (`cmp_errors`) | 0-0 | 0 | 0 | 0 |  | met |
+| Squarer output swing from a 20 mV peak input, share of the supply (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | met |
+| Squarer duty cycle from a 200 mV peak input (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | met |
+| Squarer input capacitance at 17.22 MHz, a load on D (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
+| Detector hold node settled after an 8% amplitude step, inside one relaxation time of the loop (`det_settle`) | <= 37 | 8.59 | 12.53 | 5.342 | us | met |
 
 ## Commands
 
-    make          # gm/ID tables (build/gmid) and the logic's Verilator library for d_cosim
+    make          # gm/ID tables (build/gmid), the logic's Verilator library for d_cosim, the drawn core (build/layout)
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole-circuit loop bench at tt, printing its figures
+    make plot     # doc/azumo_amp_layout.png from the drawn core
     make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
 
-CI (`.ci/run`) installs what it uses and runs `make test`; on a clean clone with an empty HOME
-it took 13 minutes on 8 cores and ended in SIGNOFF OPEN (the run whose figures the table gives).
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with an empty HOME it
+took 34 minutes and 252 CPU-minutes on 8 cores (the run whose figures the table gives), over
+the 200 CPU-minutes that a 2-core machine allows (signoff/pending, ci_budget).
 
 ## Sign-off
 
