@@ -123,7 +123,9 @@ what is not met or not built yet, with its best figure and reason.
 ## Layout of the repository
 
 `cells/` blocks (hand-written SPICE), `rtl/` logic, `bench/` ngspice decks (the resonator
-model in `bench/resonator.spice`), `scripts/` gm/ID tables (`gmid.py`) and the measurements
-that benches call (`measure.py`), `tests/` pytest, `signoff/` configuration, limits and the
-pending list, `doc/` the design review table (`design_review.rst`) and the design notes
-(`notes.md`).
+model in `bench/resonator.spice`), `layout/` the drawn core's gdstk script and its plot,
+`scripts/` gm/ID tables (`gmid.py`), the measurements that benches call (`measure.py`) and the
+crossing bench (`cross.py`), `tests/` pytest and the planted faults (`tests/faults/`),
+`signoff/` configurations, limits and the pending list, `crossings/` the configuration of the
+corners' crossings (not run by CI), `doc/` the design review table (`design_review.rst`), the
+design notes (`notes.md`), the layout (`layout.md`) and the crossings (`crossings.md`).
