@@ -246,15 +246,21 @@ def trip_from_legs(amplitudes, over):
     return a0 + (a1 - a0) * (0 - o0) / (o1 - o0)
 
 
-def crest(t, x, t0, t1):
-    """Largest excursion of x from its mean over [t0, t1], either way."""
+def excursions(t, x, t0, t1):
+    """Highest and lowest excursions of x about its mean over [t0, t1], both as positive
+    numbers when x crosses its mean."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
     sel = (t >= t0) & (t <= t1)
     if np.count_nonzero(sel) < 4:
         raise MeasureError("fewer than 4 samples in the window")
     mean = mean_over(t, x, t0, t1)
-    return float(max(np.max(x[sel]) - mean, mean - np.min(x[sel])))
+    return float(np.max(x[sel]) - mean), float(mean - np.min(x[sel]))
+
+
+def crest(t, x, t0, t1):
+    """Largest excursion of x from its mean over [t0, t1], either way."""
+    return max(excursions(t, x, t0, t1))
 
 
 TRIP_TARGET_V = 0.2
@@ -262,12 +268,7 @@ TRIP_TARGET_V = 0.2
 
 def upward_peak(t, x, t0, t1):
     """Highest excursion of x above its mean over [t0, t1]."""
-    t = np.asarray(t, float)
-    x = np.asarray(x, float)
-    sel = (t >= t0) & (t <= t1)
-    if np.count_nonzero(sel) < 4:
-        raise MeasureError("fewer than 4 samples in the window")
-    return float(np.max(x[sel]) - mean_over(t, x, t0, t1))
+    return excursions(t, x, t0, t1)[0]
 
 
 def settled_point(currents, fundamentals):
