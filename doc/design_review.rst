@@ -38,7 +38,7 @@ comes later.
        hold node discharged while en is low. The cell refines the ratio to 4.5x with the gate
        at 7/9 of vref, where the residue of the crest deficit stops moving with temperature
        (6x left 13 mV of drift over the corners).
-     - bench ``trip``, rows ``trip_sine`` (180 mV +- 3% since R19, all corners) and
+     - bench ``trip``, rows ``trip_sine`` (189 mV +- 3% since R19, all corners) and
        ``trip_mismatch`` (10 samples at every corner).
    * - R4
      - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
@@ -163,10 +163,12 @@ comes later.
      - On the limited wave the crest moves 0.4-0.7 times as much as the fundamental, so
        offsets at the comparator's input count 1.5-2.4 times more.
      - serious
-     - Sine trip re-centred at 180 mV (+-3%), followers of 64 um2, comparator pair of 96 um2
-       with its gates sampled so that its kickback stays off the hold nodes.
-     - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (174.6-185.4 mV, every
-       corner); bench ``cmpoff``, row ``cmp_offset`` (sigma <= 1.0 mV, every corner).
+     - Sine trip re-centred where the chain's limited wave trips at 200 mV, 189 mV (+-3%),
+       followers of 64 um2, comparator pair of 96 um2 with its gates sampled so that its
+       kickback stays off the hold nodes.
+     - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (183.3-194.7 mV, every
+       corner); bench ``triplim``, row ``trip_limited``; bench ``cmpoff``, row ``cmp_offset``
+       (sigma <= 1.0 mV, every corner).
    * - R20
      - Read as a PMOS source at D, the plan's source beside RL leaves saturation on the crest
        and pulls the crest down by up to 46 mV.
