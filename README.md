@@ -63,9 +63,9 @@ OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 | Phase margin of the squarer's self-biased inverter loop (transistors) (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
 | From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | timed out | timed out | timed out | us | **open** (pending) |
 | Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 |  |  |  | dB | not built (pending) |
-| Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0-0 |  |  |  |  | not built (pending) |
-| Unknown output bits after reset, in Icarus (`logic_reset`) | 0-0 |  |  |  |  | not built (pending) |
-| Routing, DRC and antenna violations of the logic through the kit's stock OpenROAD flow (`flow_route`) | 0-0 |  |  |  |  | not built (pending) |
+| Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0 |  |  |  |  | not built (pending) |
+| Unknown output bits after reset, in Icarus (`logic_reset`) | 0 |  |  |  |  | not built (pending) |
+| Routing, DRC and antenna violations of the logic through the kit's stock OpenROAD flow (`flow_route`) | 0 |  |  |  |  | not built (pending) |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate (`flow_slack_slow`) | >= 0 |  |  |  | ns | not built (pending) |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate (`flow_slack_fast`) | >= 0 |  |  |  | ns | not built (pending) |
 | Series resonance of the resonator model against 17.22 MHz (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | met |
@@ -94,7 +94,7 @@ OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 | Detector trip by bisection with a sine, 189 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 183.3-194.7 | 186.8-189.4 | 186.8-189.4 | 189.2-191.7 | mV | met |
 | Comparator input offset, standard deviation over the mismatch samples (R4, R19) (`cmp_offset`) | <= 1.0 | 0.598-0.603 (sigma, over the three corners) |  |  | mV | met |
 | Comparator decision time at 1 mV overdrive (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | met |
-| Wrong comparator decisions at +-1 mV, of 8 (`cmp_errors`) | 0-0 | 0 | 0 | 0 |  | met |
+| Wrong comparator decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | met |
 | Squarer output swing from a 20 mV peak input, share of the supply (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | met |
 | Squarer duty cycle from a 200 mV peak input (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | met |
 | Squarer input capacitance at 17.22 MHz, a load on D (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | met |
