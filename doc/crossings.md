@@ -44,9 +44,9 @@ Mismatch is left out (offsets are nominal).
 | stab | pm_mid, code 15 | >= 45 | deg | 56.83 | 56.38 | 58.94 | 58.2 | 54.78 | 58.44 |
 | stab | pm_mid, code 0 | >= 45 | deg | 61.6 | 60.55 | 65.58 | 62.57 | 59.34 | 63.25 |
 | stab | pm_sq | >= 45 | deg | 71.34 | 79.7 | 56.13 | 73.52 | 62.51 | 78.68 |
-| trip | trip_sine | 174.6-185.4 | mV | 180 | 182.1 | 180.4 | 182.5 | 179.6 | 181.5 |
-| det | det_settle | <= 37 | us | 8.242 | 5.052 | 12.01 | 5.864 | 7.372 | 8.938 |
-| det | pk ripple |  | mV pp | 0.8119 | 1.211 | 0.6368 | 1.098 | 0.8871 | 0.7567 |
+| trip | trip_sine | 183.3-194.7 | mV | 188.2 | 190.5 | 188.2 | 191.1 | 188.0 | 189.6 |
+| det | det_settle | <= 37 | us | 8.59 | 5.342 | 12.53 | 6.096 | 7.720 | 9.344 |
+| det | pk ripple |  | mV pp |  |  | 0.6587 | 1.133 | 0.9163 | 0.7807 |
 | cmp | cmp_time | <= 50 | ns | 5.349 | 6.206 | 6.243 | 6.432 | 6.228 | 4.91 |
 | cmp | cmp_errors | 0 |  | 0 | 0 | 0 | 0 | 0 | 0 |
 | cmp | comparator current | <= 5 | uA | 0.9432 | 1.5 | 0.6666 | 1.158 | 0.8105 | 1.106 |
@@ -56,13 +56,18 @@ Mismatch is left out (offsets are nominal).
 | cin | sq_load | <= 200 | fF | 109.3 | 114.9 | 59.39 | 106 | 97.25 | 116.8 |
 | cin | detector input capacitance |  | fF | 164.5 | 170.3 | 160.6 | 170.9 | 165.5 | 164.1 |
 
-Offsets without mismatch sit at the bisection's 20 uV resolution.
+Offsets without mismatch sit at the bisection's 20 uV resolution. The trip and det rows were
+rerun after the detector's sine trip moved to 189 mV (`make crossings CROSSING_BENCHES="trip
+det"`); their tt and fast_hot columns are the clean-clone CI run's, which does not print the
+ripple. The stab rows predate the output stage's rework; the CI run gives pm_mid 55.4 / 57.2 /
+55.2 degrees at tt / slow_cold / fast_hot with the reworked stage, and the crossings were not
+rerun for it.
 
 ## Findings
 
 Every row that these benches carry holds at every crossing. The smallest margins are the
 TIA and mid phase margins at ss_passives_best (53.0 and 54.8 degrees) and the detector's
-sine trip at fast_hot_low (182.5 mV, 2.9 mV under the top of the 180 mV +-3% window before
+sine trip at fast_hot_low (191.1 mV, 3.6 mV under the top of the 189 mV +-3% window before
 mismatch, whose spread over ten samples is about +-1.5 mV).
 
 The bias block's I(vbn) x R is not flat at the crossings. It holds within 1.3% over the three
