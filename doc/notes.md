@@ -195,6 +195,63 @@ Each entry: what failed, its cause, its fix. Newest last.
   vref, which the replica does not copy. Fix: the servo's mirrors at L = 4u: -2.82 / -2.14 /
   -2.86 % (bench step, tt / slow_cold / fast_hot). The offset itself is smaller, not gone.
 
+## Spread of the full-code transimpedance
+
+- **Where the 8.7 dB of Tz(15) over the ends comes from.** We split it with a scratch copy of
+  bench tz (legs at codes 15 and 0, the bench's source and load), moving one model corner,
+  the temperature or the supply away from tt at a time and reading each stage's gain at
+  17.22 MHz. From 124.86 dBohm at tt:
+
+  | moved to | TIA | mid | output stage | Tz(15) |
+  |---|---|---|---|---|
+  | rppd wcs / bcs | +0.82 / -0.91 | +0.72 / -0.76 | +0.18 / -0.20 | +1.72 / -1.87 dB |
+  | cmim wcs / bcs | 0 | +0.58 / -0.64 | +0.04 / -0.05 | +0.60 / -0.66 dB |
+  | -40 C / 85 C | -0.12 / +0.11 | +0.11 / -0.09 | +1.28 / -1.13 | +1.27 / -1.11 dB |
+  | 1.08 V / 1.32 V | 0 | -0.06 / +0.04 | -0.41 / +0.35 | -0.49 / +0.40 dB |
+  | ss / ff | 0 | 0 | +0.32 / -0.22 | +0.32 / -0.20 dB |
+
+  The parts add up to the corners (+3.34 dB at slow_cold, -3.57 dB at fast_hot) and to the
+  ends (129.19 dBohm at slow_cold, 1.32 V, -40 C and 120.52 at fast_hot, 1.08 V, 85 C). The
+  TIA's share is Rf itself. The mid's share follows the product R*C, because the T network
+  places 17.22 MHz between its zero (11.4 MHz) and the R3 pole (62 MHz), where its gain
+  rises about 6 dB for every e-fold of RC (by hand). That slope is what gives the network its
+  lead (about 54 degrees alone, half of which the mid's own loop takes back), so it can't be
+  flattened without giving up the chain's phase. In the output stage the input device's gm
+  stays within 6.9 to 7.3 mS at the corners and the ends (operating point), because the cold
+  rise of gm/ID and the PTAT source cancel the fall of RL's current at wcs. So gm*RL follows RL
+  (+0.92 dB at slow_cold, -0.75 dB at fast_hot), and the catches add the rest. XMU rests
+  at 0.37 / 2.17 / 5.6 uA (slow_cold / tt / fast_hot, gm 14 / 61 / 131 uS), because its gate
+  sits a flat voltage below the replica's and weak inversion turns that into exp(-V/nUt). The
+  two catches' feedback through RL then costs about 0.6 / 1.0 / 1.6 dB (shrinking both coupling
+  caps to 1 um square gave that much back). The supply share comes from the output stage too.
+- **Why the rows can't all be met by the output stage.** With even steps the largest step is
+  about range/15, so the range from code 0 to 15 must stay under about 11.7 dB. Then Tz(0) <=
+  116 puts Tz(15) under about 127.7 dBohm, and tz_margin puts it over 122.5, a window of
+  5.2 dB. The TIA and the mid alone span 4.5 dB over the ends (112.22 against 107.72 dBohm),
+  which leaves 0.7 dB for everything in the output stage. The output stage can't make up the
+  rest through gm either, since its range, (1/gm + Rs(0))/(1/gm + Rs(15)), grows with gm*R.
+  Raising the current at fast_hot to lift Tz(15) there takes the range past 11.7 dB.
+- **Attempt: a source current steeper than PTAT (not kept).** The output stage's PMOS source
+  was fed from a local diode carrying 2.08 vbp units less 1.126 flat (vbn) units, so that its
+  current falls to about a third of tt's cold and rises about 1.8x hot (five added devices, a
+  scratch copy of azumo_out). Tz(15) read 124.92 / 127.09 / 121.98 dBohm (tt / slow_cold /
+  fast_hot), and 128.41 at slow_cold, 1.32 V, -40 C and 121.01 at fast_hot, 1.08 V, 85 C (scratch
+  copy of bench tz). The spread over the ends fell from 8.7 to 7.4 dB and slow_cold came into
+  the band, but fast_hot stayed 0.5 dB under it. The supply share grew from +0.99 to +1.32 dB
+  between 1.08 and 1.32 V at slow_cold, because the new mirrors' drains follow vdd. The range
+  fell to 11.6 dB at slow_cold and rose to 11.8 dB at fast_hot, 1.32 V. The same subtraction
+  made in azumo_bias for the whole vbp line (no layout change) read 124.90 / 127.25 / 121.83,
+  128.62 and 120.88, with the TIA and the mid at about half their current at slow_cold.
+- **Attempt: the catches' offset made PTAT (not kept).** Each catch's replica current I_k was
+  taken from vbp instead of the flat current, so that the rest current's exp(-I_k R/nUt)
+  stops growing hot (scratch copy of azumo_out). Tz(15) read 125.09 / 127.75 / 122.16 dBohm,
+  128.83 at slow_cold, 1.32 V, -40 C and 121.34 at fast_hot, 1.08 V, 85 C (scratch copy of bench
+  tz), 7.5 dB over the ends. Its cost is the onset of the limit, which then moves about +-20%
+  with temperature, and sat_drive and crest already miss. The two attempts together would
+  leave about 6.2 dB, still wider than the 5.2 dB window. What is left needs the first two
+  stages' 4.5 dB to come out, for example a mid whose gain falls with R through a gm from the
+  constant-gm bias, or a code range wide enough to take the spread with more codes.
+
 ## Detector, comparator, squarer
 
 - **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
