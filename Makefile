@@ -1,7 +1,8 @@
 # Azumo: build what the benches need, test, and sign off.
 #
 #   make        gm/ID tables (build/gmid), the calibration logic's Verilator library for
-#               d_cosim (build/vl/azumo_cal_cosim.so) and the drawn core (build/layout)
+#               d_cosim (build/vl/azumo_cal_cosim.so), the drawn core (build/layout) and its
+#               extracted netlist with the fingers folded (build/layout/azumo_amp.ext.spice)
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
 #   make plot   doc/azumo_amp_layout.png from the drawn core
@@ -18,9 +19,9 @@ STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
 CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
 
-.PHONY: all gmid vl layout plot test sim crossings clean
+.PHONY: all gmid vl layout extracted plot test sim crossings clean
 
-all: gmid vl layout
+all: gmid vl layout extracted
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -48,6 +49,14 @@ build/layout/azumo_amp.gds: layout/azumo_amp.py $(STAGES:%=cells/%.spice)
 	    sed '/cparasitic/d' cells/$$cell.spice > build/layout/schematic/$$cell.spice; \
 	done
 	$(PYTHON) layout/azumo_amp.py build/layout
+
+extracted: build/layout/azumo_amp.ext.spice
+
+# Magic writes each finger as a device of its own; folded back into multi-finger devices, as
+# the schematic has them, the chain simulates about four times fewer MOS models.
+build/layout/azumo_amp.ext.spice: build/layout/azumo_amp.gds scripts/merge_fingers.py
+	signoff extract signoff/azumo_amp.toml azumo_amp
+	$(PYTHON) scripts/merge_fingers.py build/extracted/azumo_amp.spice $@
 
 plot: build/layout/azumo_amp.gds
 	$(PYTHON) layout/plot.py build/layout/azumo_amp.gds doc/azumo_amp_layout.png

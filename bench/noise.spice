@@ -1,6 +1,6 @@
 * noise: input-referred noise current of the chain at 17.22 MHz, full code (stretch row)
 *
-* .noise on the schematic at code 15: azumo_amp with its bias, fed from the resonator's source
+* .noise on the extracted chain at code 15: azumo_amp with its bias, fed from the resonator's source
 * impedance (698 kohm || 1 pF, AC-coupled; its own thermal noise, 0.15 pA/rtHz, is included),
 * loaded by the 1 pF port, the detector and the squarer. in_parthz is inoise_spectrum at
 * 17.22 MHz, in pA/rtHz: an estimate, since ngspice has no periodic noise analysis.
@@ -34,6 +34,8 @@ Xamp vdd 0 s d th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 
 Cd d 0 1p
 Xdet vdd 0 d vref pk ref en azumo_det
 Xsq vdd 0 d clk en azumo_sq
+* Sparse 1.3 here: ngspice refuses .noise under KLU, which the configuration sets.
+.options sparse
 .control
 noise v(d) Iin lin 2 17.22meg 17.23meg
 setplot noise1

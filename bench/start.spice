@@ -40,15 +40,15 @@ Cs s 0 1p
 Cft d s 2f
 Xcore vdd 0 s d vref clk_cal en th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 above clk_out azumo_core
 Cclk clk_out 0 0.2p
-.save v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid.xn.ci) v(xcore.xamp.n2) v(xcore.xamp.xout.xcore.gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g) v(xcore.xamp.xout.g)
+.save v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g) v(xcore.xamp.xout_g)
 * Gear integration: this run judges levels, not frequencies, and gear keeps the MOS models
 * from stalling at a long step.
 .options method=gear reltol=1e-4
 .control
 tran 50n 500u 0 50n
-wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid.xn.ci) v(xcore.xamp.n2) v(xcore.xamp.xout.xcore.gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
-meas tran gmain find v(xcore.xamp.xout.xcore.gm) at=499u
-meas tran grep find v(xcore.xamp.xout.g) at=499u
+wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
+meas tran gmain find v(xcore.xamp.xout_xcore_gm) at=499u
+meas tran grep find v(xcore.xamp.xout_g) at=499u
 let gerr = (gmain - grep) * 1e3
 echo "gate_err_mv = $&gerr"
 .endc

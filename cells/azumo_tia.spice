@@ -8,8 +8,8 @@
 * Tz = Rf*A/(1 + A + j*w*Rf*Cin).
 * Simulated (signoff/azumo.toml): bench/tzchain.spice with azumo_mid as load, A = 31.9 at tt,
 * 30.8 slow_cold, 29.9 fast_hot (just under the 30 of the budget at fast_hot, since the mid's
-* input resistor went from 64 to 60 squares), Tz 91.8 / 92.5 / 91.0 dBohm; bench/stab.spice,
-* pm_tia_deg 54.7 / 55.4 / 55.2.
+* input resistor went from 64 to 60 squares), Tz 91.8 / 92.5 / 91.0 dBohm with Cf at 10 fF;
+* bench/stab.spice with Cf at 24 fF, pm_tia_deg 67.3 / 69.2 / 65.5.
 * The amplifier and Rf are sub-cells so that bench/stab.spice can open the loop at the gate
 * with a Tian probe; azumo_tia joins them.
 .subckt azumo_tia vdd vss in out vbp
@@ -22,8 +22,10 @@ XF in out vss azumo_tia_rf
 * (about 80 MHz) for the phase margin; it costs Tz about -w*Rf*Cf rad at 17.22 MHz.
 .subckt azumo_tia_rf a b vss
 XRF a b vss rppd w=1u l=153.5u
-* Cf about 10 fF (2.6u x 2.6u): zero near 400 MHz, +10 deg of margin, -2.5 deg of Tz at 17.22 MHz
-XCF a b cap_cmim w=2.6u l=2.6u
+* Cf about 24 fF (4u x 4u): zero near 165 MHz, -6 deg of Tz at 17.22 MHz. It was 10 fF until the
+* extracted chain read 201.2 deg at ff, 1.32 V, -40 C (bench tz, row 200); the extra lag
+* centres the chain's phase over the corners' ends.
+XCF a b cap_cmim w=4u l=4u
 .ends azumo_tia_rf
 
 .subckt azumo_tia_amp vdd vss g out vbp

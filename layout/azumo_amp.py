@@ -337,7 +337,7 @@ def tia():
     # resistor doesn't have, so the strings are cut into as few segments as the row allows.
     rf_length, rf_count = 38.375, 4        # 153.5 squares at w=1u
     rb_length, rb_count = 16, 6            # 192 squares at w=0.5u
-    cf_size, cb_size = 2.6, 52
+    cf_size, cb_size = 4.0, 52
 
     top = block.channel(CHANNEL_Y, ["vss", "vdd", "vbp", "out", None, "x", "m", "vc", "pg", "in"])
 

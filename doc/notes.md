@@ -383,3 +383,16 @@ Each entry: what failed, its cause, its fix. Newest last.
   Not fixed: at about 45 minutes a corner for start alone, the extracted chain puts CI past
   its 200 CPU-minute budget, so signoff/azumo.toml keeps the schematic of azumo_amp and the
   drawn core is signed off alone (signoff/pending, layout_chain).
+- **The cause of the threefold slowdown was the fingers.** Magic writes every finger of a
+  transistor as a device of its own, 385 MOS instances against the schematic's 80, and the
+  PSP model's evaluation sets the time of each step. Fix: scripts/merge_fingers.py folds the
+  fingers that share all four nets, length and finger width into one device with ng, as the
+  schematic writes them (81 devices), and `make extracted` writes the netlist that
+  signoff/azumo.toml simulates. A 1.5 us cut of bench loop at tt took 62 s of CPU time on it,
+  48 s on the schematic and 134 s with Magic's separate fingers, all with KLU. The folded
+  netlist reads 0.2 dB less Tz(15) and 4 degrees more phase than Magic's fingers at tt (bench
+  tz, 125.09 against 125.29 dBohm, 191.9-195.4 against 187.6-192.0 degrees). The DC current
+  is the same, but the kit's model gives a 16-finger device about 10% less drain-gate
+  capacitance than sixteen one-finger devices of the same size (a scratch ngspice run of one
+  16 x 9u/0.5u NMOS at tt). We simulate the folded form, which is the device that the
+  schematic and the kit's PCell describe.
