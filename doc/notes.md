@@ -396,3 +396,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   capacitance than sixteen one-finger devices of the same size (a scratch ngspice run of one
   16 x 9u/0.5u NMOS at tt). We simulate the folded form, which is the device that the
   schematic and the kit's PCell describe.
+- **The extracted chain read 201.2 degrees at ff, 1.32 V, -40 C (bench tz, row phase_max_ends,
+  200).** The schematic had read 197.5 at fast_hot, and the wiring and the folded devices
+  added about 2 degrees of lead. Fix: the TIA's Cf from 10 to 24 fF (4 x 4 um), which lags
+  Tz by about 3.5 degrees more for 0.03 dB: 198.4 there and 177.7 degrees at least
+  (slow_cold), with pm_tia at 65.5-69.2 degrees (benches tz and stab, three corners).
