@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Write the README's results table from a sign-off run.
+
+Reads the rows of a configuration and its included limits, the figures of the run
+(build/signoff/NAME/spec/values.csv) and signoff/pending, and prints one Markdown row a spec
+row: its limit, the figure at each corner (a range over mismatch samples or over a corner's
+supply and temperature ends), the view that made it, and its status.
+
+Usage: results_table.py signoff/azumo.toml [build/signoff/azumo/spec/values.csv]
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def rows_of(config):
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(data["include"])
+    return rows + data.get("spec", [])
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return "0" if low == high == 0 else (f"+-{high:g}" if low == -high else f"{low:g}-{high:g}")
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+def figure(values):
+    values = sorted(values)
+    text = [f"{v:.4g}" for v in (values[0], values[-1])]
+    return text[0] if text[0] == text[1] else f"{text[0]}-{text[1]}"
+
+
+def pending_keys(path):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit(__doc__)
+    config = sys.argv[1]
+    name = Path(config).stem
+    values_path = sys.argv[2] if len(sys.argv) == 3 else f"build/signoff/{name}/spec/values.csv"
+    found = defaultdict(lambda: defaultdict(list))
+    views = defaultdict(set)
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(",")[0].split()[0]
+            found[record["row"]][corner].append(float(record["value"]))
+            views[record["row"]].add(record["netlist"])
+    pending = pending_keys("signoff/pending")
+
+    print("| row | limit | tt | slow_cold | fast_hot | unit | view | status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows_of(config):
+        key = row["name"]
+        cells = [figure(found[key][c]) if found[key][c] else "" for c in CORNERS]
+        low, high = row.get("min"), row.get("max")
+        flat = [v for c in CORNERS for v in found[key][c]]
+        met = bool(flat) and all((low is None or v >= low) and (high is None or v <= high)
+                                 for v in flat)
+        listed = f"{name}:spec:{key}" in pending
+        if not flat:
+            status = "not built (pending)" if listed else "**no value**"
+        elif met:
+            status = "met (stretch)" if row.get("stretch") else "met"
+        else:
+            status = "**open** (pending)" if listed else "**missed**"
+        view = ", ".join(sorted(views[key])) if key in views else ""
+        about = row.get("about", "")
+        print(f"| {about} (`{key}`) | {limit_text(row)} | {' | '.join(cells)} | "
+              f"{row.get('unit', '')} | {view} | {status} |")
+
+
+if __name__ == "__main__":
+    main()

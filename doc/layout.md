@@ -97,29 +97,28 @@ which also gives 2.62 pF of wiring capacitance in all (azumo_amp.wiring_fF).
 
 ## The chain in signoff/azumo.toml
 
-`signoff/azumo.toml` does not yet give azumo_amp its layout key, so the whole-circuit benches
-simulate the schematic with its wire loads. With the key set, the extracted netlist is flat,
-its inner nets take flattened names (the main gate is `xamp.xout_xcore_gm`) and its devices
-are numbered, and it is slow: bench tz needs `.options klu` to finish the operating point of
-its sixteen chains, and the transient benches run about three times slower than on the
-schematic (the first 60 us of bench start took 246 s against 86 s, about 45 minutes a corner
-in all), and bench loop had not finished at tt after its 30 minutes. That puts CI past its budget of 200 CPU-minutes, so the switch waits (signoff/pending,
-layout_chain). Bench tz on the extracted chain at tt (`signoff sim signoff/azumo.toml tz
---corner tt`, with the key set in a scratch copy) gave:
+`signoff/azumo.toml` gives azumo_amp its layout key, so every bench that instantiates the
+chain (tz, loop, start, kick, ltz, triplim, cross and noise) simulates it extracted. Its netlist
+is `build/layout/azumo_amp.ext.spice`, which `make extracted` writes in two steps. `signoff
+extract signoff/azumo_amp.toml azumo_amp` runs Magic's extraction with wiring capacitance,
+and `scripts/merge_fingers.py` folds each transistor's fingers back into one device with ng.
+Magic writes every finger as a device of its own (385 MOS instances against the schematic's
+80), which made the transient benches about three times slower than the schematic. Folded, a
+1.5 us cut of bench loop at tt took 62 s of CPU time against 48 s on the schematic. The
+configuration also sets KLU, since the default sparse solver did not finish the operating
+point of bench tz's sixteen extracted chains. Bench noise sets Sparse 1.3 back, because ngspice
+refuses .noise under KLU.
 
-| figure (extracted, bench tz, tt) | value | limit |
-|---|---|---|
-| tz_full_dbohm | 125.35 | >= 121 |
-| tz_low_dbohm | 113.47 | <= 116 |
-| phase_min_deg | 187.71 | >= 160 |
-| phase_max_deg | 192.02 | <= 200 |
-| max_step_db | 0.816 | <= 0.8 |
-| min_step_db | 0.696 | >= 0.05 |
+The netlist is flat, so inner nets take flattened names (the main gate is
+`xamp.xout_xcore_gm`, as bench start reads it). Benches stab, step and vdsat open loops or read
+nodes inside single stages and still take the stages from their schematics (signoff/pending,
+stages_schematic).
 
-At the tt ends (1.08 V and 1.32 V, -40 C and 85 C) Tz(15) ran from 123.72 to 127.08 dBohm and
-the largest step reached 0.94 dB, at -40 C and 1.32 V. In the same scratch copy, bench kick
-gave im1_err_pct -0.007 (row +-5) and bench noise 0.906 pA/rtHz. The largest wiring loads are
-on the output stage's cascode source x (124 fF), its gate gm (109 fF), out (85 fF) and the
-filtered PMOS gate pq (82 fF). The two inter-stage nets n1 and n2 carry 54 fF and 52 fF
-(`signoff extract signoff/azumo.toml azumo_amp` with the key set). These figures are from the
-drawing before the mean servo's mirrors went to L = 4u.
+The folded devices are the kit's multi-finger model, as the schematic has them. Against
+Magic's separate fingers they read 0.2 dB less Tz(15) and about 4 degrees more phase at tt
+(bench tz), because the kit's model gives a 16-finger device about 10% less drain-gate
+capacitance than sixteen one-finger devices. With the wiring the extracted chain then read
+201.2 degrees at ff, 1.32 V, -40 C (row phase_max_ends, 200), and the TIA's Cf went from 10 to
+24 fF (`doc/notes.md`). The largest wiring loads are on the output stage's cascode source x,
+its gate gm, out and the filtered PMOS gate pq (80-125 fF each). The inter-stage nets n1 and n2
+carry about 50 fF each.
