@@ -53,6 +53,7 @@ Xl3 vdd vbn vbp vref en d3 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 
 Xl4 vdd vbn vbp vref en d4 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=0.6u
 Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 ltzleg amp=2u
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
+.options klu
 .control
 op
 wrdata ltzrest.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

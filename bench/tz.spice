@@ -75,6 +75,7 @@ Xl13 vdd vbn vbp vref en d13 tzleg code=13
 Xl14 vdd vbn vbp vref en d14 tzleg code=14
 Xl15 vdd vbn vbp vref en d15 tzleg code=15
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) 
+.options klu
 .control
 ac lin 1 17.22meg 17.22meg
 let phmin = 1000

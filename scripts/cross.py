@@ -23,7 +23,8 @@ TRIP_V = 0.2
 CURRENT = TRIP_V / measure.RM_OHM
 LINES = " ".join(f"th{i}" for i in range(14, -1, -1))
 
-HEAD = """Vdd vdd 0 {vdd}
+HEAD = """.options klu
+Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
 Cref vref 0 10p
@@ -85,7 +86,10 @@ def main():
         body += leg(name, c, f"SIN(0 {CURRENT} 17.22meg)")
         body += f"X{name} vdd vbn vbp vref en d{c} {name}\n"
         nodes.append(f"v(d{c})")
-    control = (f"tran 0.1n 8u 6u 0.5n\nwrdata cross.txt {' '.join(nodes)}\n")
+    # The legs run at the trip current, so their drives sit near 200 mV, where bench ltz's legs
+    # (173 and 229 mV, full record at tt) are within 0.02 mV of their 8 us values by 6 us. The
+    # last 2 us of a 6 us run are measured.
+    control = (f"tran 0.1n 6u 4u 0.5n\nwrdata cross.txt {' '.join(nodes)}\n")
     body += f".save {' '.join(nodes)}\n"
     run("crosstran", deck("cross: one large-signal leg a code around the crossing", body, control))
 

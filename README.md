@@ -61,7 +61,7 @@ OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 | Phase margin of the transimpedance stage's loop, with its real source and load (transistors) (`pm_tia`) | >= 45 | 54.06 | 54.76 | 54.3 | deg | met |
 | Phase margin of the intermediate amplifier's T-network loop, with its real source and load (transistors) (`pm_mid`) | >= 45 | 55.38 | 57.19 | 55.19 | deg | met |
 | Phase margin of the squarer's self-biased inverter loop (transistors) (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | met |
-| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | timed out | 18.99 | 13.99 | us | **open** (pending) |
+| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | 16.99 | 18.99 | 13.99 | us | met |
 | Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 |  |  |  | dB | not built (pending) |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0 |  |  |  |  | not built (pending) |
 | Unknown output bits after reset, in Icarus (`logic_reset`) | 0 |  |  |  |  | not built (pending) |
@@ -88,7 +88,7 @@ OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 | Phase margin of the output stage's replica loop, the worse of codes 0 and 15 (R15) (`pm_rep`) | >= 45 | 75.17 | 74.55 | 75.91 | deg | met |
 | Least Vds - Vdsat in the output stack at code 0 (R7) (`headroom`) | >= 100 | 196.3 | 134.9 | 102 | mV | met |
 | Output stage current against 8x the replica's, 10 us after one code step (R8) (`code_step_current`) | +-3 | -2.821 | -2.145 | -2.857 | % | met |
-| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | timed out | -1.656 | -3.857 | mV | **open** (pending) |
+| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | -2.829 | -1.656 | -3.857 | mV | met |
 | First-cycle motional current of the loop against 28.7 nA, a tenth of target (R1) (`kick_current`) | +-5 | 0.0002091 | 0.04808 | -0.08352 | % | met |
 | Detector trip as the fundamental at D, with the chain's own limited wave on the transistor detector (second review, case 2) (`trip_limited`) | 184-216 | 196.6 | 196.6 | 195.7 | mV | met |
 | Detector trip by bisection with a sine, 189 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 183.3-194.7 | 186.8-189.4 | 186.8-189.4 | 189.2-191.7 | mV | met |
@@ -111,7 +111,9 @@ OPEN. R1-R23 and S1-S3 are in `doc/design_review.rst`.
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with an empty HOME it
 took 34 minutes and 252 CPU-minutes on 8 cores (the run whose figures the table gives; startup
 and gate_track are from a second run, 28 minutes and 213 CPU-minutes), over the 200
-CPU-minutes that a 2-core machine allows (signoff/pending, ci_budget).
+CPU-minutes that a 2-core machine allows (signoff/pending, ci_budget). Bench start then ran
+past its time-out at tt; it now ends at 250 us, and its tt figures come from `signoff sim
+signoff/azumo.toml start --corner tt` (297 s of CPU time).
 
 ## Sign-off
 
