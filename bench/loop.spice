@@ -57,7 +57,7 @@ Xi14 th14 thn14 vdd 0 sg13g2_inv_1
 Rlock lock 0 1meg
 
 .save v(d) v(clk_out) i(vdd) v.xres.vsense#branch
-.options maxstep=116.1p
+.options maxstep=116.1p klu
 .control
 tran 0.1n 24.39u 0 116.1p
 wrdata loop.txt v(d) v(clk_out) i(vdd) v.xres.vsense#branch

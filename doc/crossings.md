@@ -128,6 +128,7 @@ The times are the user CPU time of each run.
 
 | bench | CPU before (s) | CPU after (s) | figures before | figures after |
 |---|---|---|---|---|
+| loop | 803 | 629 | growth_pct 200.882, freq_err_ppm 20.625, clk_swing_pct 100.17, idd_ma 1.32693, d_amp_end_mv 153.78 | 200.883, 20.618, 100.185, 1.32693, 153.78 |
 | start | 801 | 297 | settle_us 16.99, gate_err_mv -2.8287 | 16.99, -2.8287 |
 | ltz | 429 | 257 | sat_drive_mv 355.266, crest_max_mv 385.109, settled_mv 236.266, mean_shift_mv -4.4496, fund_ratio_min 1.19128, x_small 2.3627 | 355.264, 385.143, 236.265, -4.4491, 1.19128, 2.3627 |
 | triplim | 433 | 301 | trip_limited_mv 196.646, sine_trip_for_200_mv 164.13 | 196.646, 164.13 |
@@ -137,7 +138,8 @@ The times are the user CPU time of each run.
 KLU changes only the order of the arithmetic, so its figures agree with the sparse solver's to
 the digits printed, apart from the crest of D. That is the largest sample of the wave, and a
 peak can fall up to half a step from a sample, which reads it up to 0.14 mV low at T/116 and
-385 mV. The 0.03 mV move is inside that.
+385 mV. The 0.03 mV move is inside that. In the same way the clock's swing is read from its
+sampled extremes, and the loop's frequency moved by 0.007 ppm against its 10 ppm error above.
 
 The start run's nodes settle through the detector's hold, whose time constant is about 2.3 us
 (10 pF against the follower's gm at the 150 nA sink). In the 500 us run no node moved by more
