@@ -34,8 +34,6 @@ Xamp vdd 0 s d th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 
 Cd d 0 1p
 Xdet vdd 0 d vref pk ref en azumo_det
 Xsq vdd 0 d clk en azumo_sq
-* Sparse 1.3 here: ngspice refuses .noise under KLU, which the configuration sets.
-.options sparse
 .control
 noise v(d) Iin lin 2 17.22meg 17.23meg
 setplot noise1

@@ -105,9 +105,9 @@ and `scripts/merge_fingers.py` folds each transistor's fingers back into one dev
 Magic writes every finger as a device of its own (385 MOS instances against the schematic's
 80), which made the transient benches about three times slower than the schematic. Folded, a
 1.5 us cut of bench loop at tt took 62 s of CPU time against 48 s on the schematic. The
-configuration also sets KLU, since the default sparse solver did not finish the operating
-point of bench tz's sixteen extracted chains. Bench noise sets Sparse 1.3 back, because ngspice
-refuses .noise under KLU.
+benches with many devices (tz, loop, start, ltz, triplim and cross) set KLU, since the default
+sparse solver did not finish the operating point of bench tz's sixteen extracted chains. Bench
+noise keeps Sparse 1.3, because ngspice refuses .noise under KLU.
 
 The netlist is flat, so inner nets take flattened names (the main gate is
 `xamp.xout_xcore_gm`, as bench start reads it). Benches stab, step and vdsat open loops or read
