@@ -4,12 +4,15 @@
 Reads the rows of a configuration and its included limits, the figures of the run
 (build/signoff/NAME/spec/values.csv) and signoff/pending, and prints one Markdown row a spec
 row: its limit, the figure at each corner (a range over mismatch samples or over a corner's
-supply and temperature ends), the view that made it, and its status.
+supply and temperature ends), the view that made it, and its status. A bench whose deck or
+command instantiates azumo_amp or azumo_core simulates the extracted chain; signoff labels
+such runs by their other blocks, which are schematics.
 
 Usage: results_table.py signoff/azumo.toml [build/signoff/azumo/spec/values.csv]
 """
 
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -39,6 +42,19 @@ def figure(values):
     return text[0] if text[0] == text[1] else f"{text[0]}-{text[1]}"
 
 
+def chain_benches(config):
+    benches = set()
+    for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
+        source = bench.get("deck") or bench.get("command", "").split()[-1]
+        if re.search(r"\bazumo_(amp|core)\b", Path(source).read_text()):
+            benches.add(bench["name"])
+    return benches
+
+
+def bench_names(config):
+    return {bench["name"] for bench in tomllib.loads(Path(config).read_text()).get("bench", [])}
+
+
 def pending_keys(path):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -61,6 +77,8 @@ def main():
             found[record["row"]][corner].append(float(record["value"]))
             views[record["row"]].add(record["netlist"])
     pending = pending_keys("signoff/pending")
+    chain = chain_benches(config)
+    benches = bench_names(config)
 
     print("| row | limit | tt | slow_cold | fast_hot | unit | view | status |")
     print("|---|---|---|---|---|---|---|---|")
@@ -72,13 +90,16 @@ def main():
         met = bool(flat) and all((low is None or v >= low) and (high is None or v <= high)
                                  for v in flat)
         listed = f"{name}:spec:{key}" in pending
-        if not flat:
+        bench = row["figure"].split(".")[0]
+        if not flat and bench not in benches:
             status = "not built (pending)" if listed else "**no value**"
+        elif not flat:
+            status = "**open** (pending)" if listed else "**no value**"
         elif met:
             status = "met (stretch)" if row.get("stretch") else "met"
         else:
             status = "**open** (pending)" if listed else "**missed**"
-        view = ", ".join(sorted(views[key])) if key in views else ""
+        view = "extracted chain" if bench in chain else ", ".join(sorted(views[key]))
         about = row.get("about", "")
         print(f"| {about} (`{key}`) | {limit_text(row)} | {' | '.join(cells)} | "
               f"{row.get('unit', '')} | {view} | {status} |")

@@ -85,7 +85,7 @@ LVS catches it.
 |---|---|---|
 | azumo_tia | 90.0 x 84.3 | 7,587 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
-| azumo_amp | | 148,110 |
+| azumo_amp | | 148,368 |
 
 The output stage takes the rest of azumo_amp's width. The TIA and mid sizes are from `make
 layout` on each stage alone. azumo_amp's area is the figure azumo_amp.area_um2 of the run below,
@@ -93,7 +93,7 @@ which also gives 2.62 pF of wiring capacitance in all (azumo_amp.wiring_fF).
 
 | figure (extracted, bench amp, clean-clone .ci/run) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 125.63 | 129.10 | 121.89 | >= 121 |
+| tz_full_dbohm | 125.52 | 128.96 | 121.81 | >= 121 |
 
 ## The chain in signoff/azumo.toml
 
