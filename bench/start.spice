@@ -14,8 +14,9 @@
 * The run ends 50 us after the row's 200 us. The slowest time constant is the detector's hold,
 * 10 pF against its follower's 4 uS at the 150 nA sink (about 2.3 us), so 50 us is over 20 of
 * them, and measure.py still fails a node that moves in the last 25 us. A 500 us run at tt gave
-* the same settle_us (16.99) and no node moved more than 1 uV after 50 us. This run (signoff
-* sim): 16.99 us and -2.83 mV at tt, 13.99 us and -3.86 mV at fast_hot.
+* the same settle_us (16.99) and no node moved more than 1 uV after 50 us. In the clean-clone
+* run of .ci/run (chain extracted): 16.99 / 18.99 / 13.99 us and -2.82 / -1.65 / -3.84 mV at
+* tt / slow_cold / fast_hot.
 .include ../cells/azumo_core.spice
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vref vrefs 0 PWL(0 0 10u 0.8)

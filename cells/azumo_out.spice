@@ -11,19 +11,20 @@
 * pseudo-resistor whose gate follows the midpoint of its terminals, and a slow servo holds the
 * mean of out at vref. azumo_out_rep is a sub-cell so that bench/stab.spice can open its loop.
 * Current 0.62 mA at tt (0.49 slow_cold, 0.79 fast_hot), bench vdsat.
-* Simulated (clean-clone run of .ci/run, signoff/azumo.toml, schematic), tt / slow_cold / fast_hot:
-*   chain at full code, bench ltz: settled amplitude 236.3 / 239.1 / 197.0 mV, mean of D at
-*   the settled point -4.5 / -2.3 / -5.5 mV from rest, no fold-over (least ratio of adjacent
-*   legs 1.19 / 1.13 / 1.29); at 2 uA in, 355 / 321 / 344 mV fundamental and a crest of
-*   385 / 289 / 405 mV, both above their rows (doc/notes.md says why);
-*   crossing, bench cross: the trip is first reached at x = 1.90 (tt) and 2.23
-*   (slow_cold), none at fast_hot; the step from the code below 6.5 / 4.7 %;
-*   chain, bench tz: Tz(15) 124.9 / 128.2 / 121.3 dBohm, Tz(0) 113.0 / 115.7 / 110.0 dBohm,
+* Simulated (clean-clone run of .ci/run, signoff/azumo.toml; chain extracted, stages alone from
+* their schematics), tt / slow_cold / fast_hot:
+*   chain at full code, bench ltz: settled amplitude 236.9 / 239.2 / 198.0 mV, mean of D at
+*   the settled point -0.1 / +2.6 / -2.8 mV from rest, no fold-over (least ratio of adjacent
+*   legs 1.19 / 1.13 / 1.28); at 2 uA in, 352 / 324 / 337 mV fundamental and a crest of
+*   389 / 297 / 402 mV, both above their rows (doc/notes.md says why);
+*   crossing, bench cross: the trip is first reached at x = 1.93 (tt) and 2.28
+*   (slow_cold), none at fast_hot; the step from the code below 6.3 / 4.5 %;
+*   chain, bench tz: Tz(15) 125.0 / 128.4 / 121.4 dBohm, Tz(0) 113.2 / 115.9 / 110.1 dBohm,
 *   largest step 0.81 / 0.89 / 0.76 dB;
 *   least Vds - Vdsat at code 0 (bench vdsat): 196 / 135 / 102 mV;
 *   main current against 8x the replica's 10 us after a code 8 -> 7 step (bench step):
-*   -2.82 / -2.15 / -2.86 %, gain step 0.78 / 0.81 / 0.76 dB;
-*   replica loop margin, worse of codes 0 and 15 (bench stab): 75.2 / 74.6 / 75.9 deg.
+*   -2.82 / -2.14 / -2.86 %, gain step 0.78 / 0.81 / 0.76 dB;
+*   replica loop margin, worse of codes 0 and 15 (bench stab): 75.2 / 74.5 / 75.9 deg.
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en
 Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref azumo_out_core
 Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f f azumo_out_rep

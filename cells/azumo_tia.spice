@@ -23,8 +23,8 @@ XF in out vss azumo_tia_rf
 .subckt azumo_tia_rf a b vss
 XRF a b vss rppd w=1u l=153.5u
 * Cf about 24 fF (4u x 4u): zero near 165 MHz, -6 deg of Tz at 17.22 MHz. It was 10 fF until the
-* extracted chain read 201.2 deg at ff, 1.32 V, -40 C (bench tz, row 200); the extra lag
-* centres the chain's phase over the corners' ends.
+* extracted chain read 201.2 deg at ff, 1.32 V, -40 C (bench tz, row 200). The extra lag puts
+* it at 198.4 deg there, and the least phase over the ends is 177.7 deg (row 160).
 XCF a b cap_cmim w=4u l=4u
 .ends azumo_tia_rf
 

@@ -3,8 +3,10 @@
 The three sign-off corners pair slow transistors with low supply, cold and worst-case
 passives, and fast transistors with high supply, heat and best-case passives. The
 specification's ranges allow other pairings, so each block's shortest bench was run once at
-four of them, outside CI. The output stage (azumo_out and its benches tz, ltz, triplim, outls,
-step and vdsat) is left out here and will be rerun with its new design.
+four of them, outside CI, on the schematics and with the TIA's Cf at 10 fF (it is 24 fF now,
+and the whole-circuit benches simulate the chain extracted). The output stage (azumo_out and
+its benches tz, ltz, triplim, outls, step and vdsat) is left out here and will be rerun with
+its new design.
 
 | corner | transistors | VDD | temperature | rppd and cmim |
 |---|---|---|---|---|
@@ -123,7 +125,8 @@ The long transient benches (loop, start, ltz, triplim and the two decks of cross
 run with ngspice's KLU solver (`.options klu`) in place of its default sparse solver. Bench
 start ends at 250 us in place of 500 us, and the large-signal legs of cross measure the window
 from 4 to 6 us in place of 6 to 8 us. Each bench was run at tt before and after the change with
-`signoff sim signoff/azumo.toml BENCH --corner tt`, two runs at a time on the shared machine.
+`signoff sim signoff/azumo.toml BENCH --corner tt`, two runs at a time on the shared machine,
+while the configuration still simulated the chain's schematic.
 The times are the user CPU time of each run.
 
 | bench | CPU before (s) | CPU after (s) | figures before | figures after |

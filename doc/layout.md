@@ -83,7 +83,7 @@ LVS catches it.
 
 | block | size (um) | area (um2) |
 |---|---|---|
-| azumo_tia | 90.0 x 84.3 | 7,587 |
+| azumo_tia | 91.4 x 84.3 | 7,705 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
 | azumo_amp | | 148,368 |
 

@@ -318,8 +318,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   period: a steady ripple, not a settling. Fix: the nodes are read 10 ns before each rising
   clock edge, where the comparator reads them: settle 21 us at tt.
 - **Bench start ran into its 15-minute time-out at tt in CI.** Cause: the 480 clock cycles of
-  the 500 us run set its steps (115,000 of them, 801 s at tt beside one other run), and CI ran eight benches at
-  once. Fix: the run ends at 250 us, 50 us after the row's limit and over 20 time constants of
+  the 500 us run set its steps (115,000 of them, 801 s at tt beside one other run), and CI
+  ran eight benches at once. Fix: the run ends at 250 us, 50 us after the row's limit and over 20 time constants of
   the detector's hold, and uses KLU: 297 s at tt with the same figures.
 - **Bench stab stopped with "Too few parameters for subcircuit type azumo_out".** Cause: the
   output stage gained the port vbp for its PMOS source at x, and stab's two chains still
