@@ -4,7 +4,8 @@
 * Each step runs 12 us (pk settles with tau = 2 us from below, within 0.05 mV by 10 us) and
 * compares the mean of v(pk) - v(ref) over the last microsecond (17 cycles, so the 0.9 mV
 * ripple averages out). Ten steps over 100-300 mV resolve 0.2 mV.
-* Prints trip_mv and trip_err_pct (against 180 mV).
+* Prints trip_mv and trip_err_pct (against 189 mV). A step whose mean is not measured stops
+* the search and prints no trip, so the row fails rather than bisecting on a missing value.
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -25,6 +26,7 @@ XLN vss ref vss vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u p
 let lo = 0.1
 let hi = 0.3
 let k = 0
+let failed = 0
 while k lt 10
   let a = (lo + hi)/2
   alter @vs[sin] = [ 0.6 $&a 17.22e6 ]
@@ -32,6 +34,11 @@ while k lt 10
   let dd = v(pk) - v(ref)
   let dm = -999
   meas tran dm avg dd from=11u to=12u
+  if dm eq -999
+    let failed = 1
+    echo "trip: pk - ref not measured at step $&k"
+    break
+  end
   if dm gt 0
     let hi = a
   else
@@ -41,9 +48,11 @@ while k lt 10
   destroy
   let k = k + 1
 end
-let tripmv = 1000*(lo + hi)/2
-let triperr = 100*(tripmv - 180)/180
-echo "trip_mv = $&tripmv"
-echo "trip_err_pct = $&triperr"
+if failed eq 0
+  let tripmv = 1000*(lo + hi)/2
+  let triperr = 100*(tripmv - 189)/189
+  echo "trip_mv = $&tripmv"
+  echo "trip_err_pct = $&triperr"
+end
 .endc
 .end

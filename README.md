@@ -119,8 +119,9 @@ build/signoff/azumo/spec/values.csv.
     make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with an empty HOME it
-took 24 minutes and 170 CPU-minutes on 8 cores (the run whose figures the table gives), within
-the 200 CPU-minutes that a 2-core machine allows.
+took 24 minutes and 170 CPU-minutes on 8 cores (the run whose figures the table gives). A second
+run of the same circuits took 29 minutes and 203 CPU-minutes, over the 200 that a 2-core machine
+allows, with every bench about 20% slower (signoff/pending, ci_budget).
 
 ## Sign-off
 
