@@ -1,8 +1,9 @@
 # Azumo: build what the benches need, test, and sign off.
 #
 #   make        gm/ID tables (build/gmid), the calibration logic's Verilator library for
-#               d_cosim (build/vl/azumo_cal_cosim.so), the drawn core (build/layout) and its
-#               extracted netlist with the fingers folded (build/layout/azumo_amp.ext.spice)
+#               d_cosim (build/vl/azumo_cal_cosim.so), the behavioural model through OpenVAF
+#               (build/model/azumo_amp.osdi), the drawn core (build/layout) and its extracted
+#               netlist with the fingers folded (build/layout/azumo_amp.ext.spice)
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
 #   make plot   doc/azumo_amp_layout.png from the drawn core
@@ -19,9 +20,9 @@ STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
 CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
 
-.PHONY: all gmid vl layout extracted plot test sim crossings clean
+.PHONY: all gmid vl model layout extracted plot test sim crossings clean
 
-all: gmid vl layout extracted
+all: gmid vl model layout extracted
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -38,6 +39,12 @@ build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 	    --x-initial-edge \
 	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
+
+model: build/model/azumo_amp.osdi
+
+build/model/azumo_amp.osdi: model/azumo_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/azumo_amp.gds
 

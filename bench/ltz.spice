@@ -57,7 +57,7 @@ Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 
 .control
 op
 wrdata ltzrest.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 0.1n 8u 6u 0.5n
+tran 0.1n 8u 6u 1n
 wrdata ltz.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .endc
 .end

@@ -51,7 +51,7 @@ Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 
 .save v(d0) v(xl0.pk) v(xl0.ref) v(d1) v(xl1.pk) v(xl1.ref) v(d2) v(xl2.pk) v(xl2.ref) v(d3) v(xl3.pk) v(xl3.ref) v(d4) v(xl4.pk) v(xl4.ref) v(d5) v(xl5.pk) v(xl5.ref) 
 .options klu
 .control
-tran 0.1n 10u 8u 0.5n
+tran 0.1n 10u 8u 1n
 let ov0 = v(xl0.pk) - v(xl0.ref)
 let ov1 = v(xl1.pk) - v(xl1.ref)
 let ov2 = v(xl2.pk) - v(xl2.ref)

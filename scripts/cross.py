@@ -89,7 +89,7 @@ def main():
     # The legs run at the trip current, so their drives sit near 200 mV, where bench ltz's legs
     # (173 and 229 mV, full record at tt) are within 0.02 mV of their 8 us values by 6 us. The
     # last 2 us of a 6 us run are measured.
-    control = (f"tran 0.1n 6u 4u 0.5n\nwrdata cross.txt {' '.join(nodes)}\n")
+    control = (f"tran 0.1n 6u 4u 1n\nwrdata cross.txt {' '.join(nodes)}\n")
     body += f".save {' '.join(nodes)}\n"
     run("crosstran", deck("cross: one large-signal leg a code around the crossing", body, control))
 

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Command bench `agree`: the behavioural model against the drawn chain at full code.
+
+The model takes its parameters from the stages' block simulations (scripts/blocks.py), then
+the model and the extracted azumo_amp each run AC at f0 in the tz bench's fixture: 1 A into S
+through 698 kohm || 1 pF, and D loaded by 1 pF, the detector and the squarer.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blocks  # noqa: E402
+import cal  # noqa: E402
+import measure  # noqa: E402
+
+
+def fixture(name, amplifier):
+    """One test leg at code 15 around `amplifier`, an instance line with nodes s, d, th*."""
+    text = blocks.code_lines(name, 15)
+    text += (f"Iin{name} 0 {name}s dc 0 ac 1\nRsrc{name} {name}s {name}sx 698k\n"
+             f"Cblk{name} {name}sx 0 1u\nCsrc{name} {name}s 0 1p\n"
+             + amplifier.format(s=f"{name}s", d=f"{name}d",
+                                lines=" ".join(f"{name}th{i}" for i in range(14, -1, -1)))
+             + f"\nCd{name} {name}d 0 1p\n"
+             f"Xdet{name} vdd 0 {name}d vref {name}pk {name}ref en azumo_det\n"
+             f"Xsq{name} vdd 0 {name}d {name}clk en azumo_sq\n")
+    return text
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    z_tia, a_mid, a_out = blocks.stage_ac()
+    tz_db, phase_deg = {}, {}
+    for c in range(16):
+        tz = z_tia * a_mid * a_out[c]
+        tz_db[c] = 20 * math.log10(abs(tz))
+        phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
+
+    # The transistor leg has its own bias and reference: a 1 A test current in one leg would
+    # reach the other through the shared lines.
+    body = fixture("m", "N{s} vdd 0 {s} {d} {lines} vbn vbp en chain")
+    body += cal.model_line(tz_db, phase_deg, 0.2, 0.0)
+    body += "Xbiast vdd 0 en vbnt vbpt azumo_bias\nRreft vrefs vreft 1k\nCreft vreft 0 10p\n"
+    body += fixture("t", "Xamp{s} vdd 0 {s} {d} {lines} vbnt vbpt en azumo_amp").replace(
+        " vref tpk", " vreft tpk")
+    control = (f"pre_osdi {blocks.ROOT}/build/model/azumo_amp.osdi\n"
+               "ac lin 1 17.22meg 17.22meg\n"
+               + blocks.echo_complex("model", "v(md)") + blocks.echo_complex("chain", "v(td)"))
+    values = blocks.read_complex(blocks.run("agreeac", blocks.deck(
+        "agree: model against the extracted chain at code 15", body, control)))
+    if "model" not in values or "chain" not in values:
+        raise measure.MeasureError("agreeac: missing values")
+    model, chain = values["model"], values["chain"]
+    err_db = 20 * math.log10(abs(model) / abs(chain))
+    err_deg = (math.degrees(math.atan2((model / chain).imag, (model / chain).real)) + 180) % 360 - 180
+
+    print(f"tz_err_db = {err_db:.6g}")
+    print(f"phase_err_deg = {err_deg:.6g}")
+    print(f"tz_model_dbohm = {20 * math.log10(abs(model)):.6g}")
+    print(f"tz_chain_dbohm = {20 * math.log10(abs(chain)):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as err:
+        print(f"agree: {err}", file=sys.stderr)
+        sys.exit(1)
