@@ -32,6 +32,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   until the first clock edge applied the reset. Fix: the Verilator library is built with
   `--x-initial-edge`, so a reset input that starts low resets the logic at its first
   evaluation (a smoke run shows code 15 from the first output event on).
+- **The flow script found no antenna count after a clean route.** Cause: check_antennas writes
+  only the violating nets to `drt_antennas.log`, so the file is empty when clean, and its counts
+  (ANT-0001, ANT-0002) go to the route log. Fix: `flow/flow.py` reads the last counts from
+  `5_2_route.log` and checks the DRC report's markers against the router's last pass there.
 
 ## Bias, transimpedance stage, intermediate stage
 
