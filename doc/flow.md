@@ -6,7 +6,8 @@ and its constraints in `flow/constraint.sdc`. `flow/flow.py` runs the flow into 
 its own and then times the routed block in two OpenROAD sessions, one with the slow Liberty
 view (1.08 V, 125 C) and one with the fast view (1.32 V, -40 C). Both sessions read the kit's
 `sg13g2_stdcell` views, the committed SDC, propagated clocks and the flow's own extraction
-(`6_final.spef`), with a 5% derate (0.95 early, 1.05 late).
+(`6_final.spef`), with a 5% derate (0.95 early, 1.05 late). The platform's OpenRCX rules
+have one corner only, so both views use the same nominal wiring.
 
 ```
 python3 flow/flow.py /tmp/azumo_cal_flow        # or bench flow under signoff, into $SIGNOFF_DIR/orfs
