@@ -144,6 +144,37 @@ module azumo_cal_tb;
     end
   end
 
+  // Each decision against its rule: STEP steps down on 16 of 16 above, SETTLE locks on 8 of 16
+  int state_before;
+  int code_before;
+  int above_count;
+  int code_after;
+  int state_after;
+
+  always @(posedge clk) begin
+    if (checking && dut.rst_q && int'(dut.timer) == PERIOD - 1
+        && (int'(dut.state) == STEP || int'(dut.state) == SETTLE)) begin
+      state_before = int'(dut.state);
+      code_before = int'(code);
+      above_count = $countones(dut.hist);
+      if (state_before == SETTLE) begin
+        code_after = (above_count >= 8 || code_before == 15) ? code_before : code_before + 1;
+        state_after = (above_count >= 8) ? LOCKED : SETTLE;
+      end else if (above_count == 16) begin
+        code_after = (code_before > 0) ? code_before - 1 : 0;
+        state_after = (code_before > 0) ? STEP : SETTLE;
+      end else begin
+        code_after = (code_before == 15) ? 15 : code_before + 1;
+        state_after = (code_before == 15) ? WAIT : SETTLE;
+      end
+      #1;
+      if (int'(code) != code_after || int'(dut.state) != state_after || lock != (state_after == LOCKED))
+        fail($sformatf("%s at code %0d with %0d of 16 above gave code %0d, lock %b, state %0d",
+                       state_before == STEP ? "STEP" : "SETTLE", code_before, above_count, code,
+                       lock, dut.state));
+    end
+  end
+
   // ---- Monitors of the logic's branches ----
   int settle_decisions = 0;
   int returns_to_wait = 0;
@@ -206,6 +237,16 @@ module azumo_cal_tb;
     if (!reached) fail($sformatf("state %0d not reached within 9 ms", state));
   endtask
 
+  // IDLE with the reset released lasts one clock, from rst_q's rise to the next edge.
+  task automatic wait_released(output bit reached);
+    reached = 1'b0;
+    for (int i = 0; i < 10 && !reached; i++) begin
+      @(posedge clk);
+      #300 reached = dut.rst_q && int'(dut.state) == IDLE;
+    end
+    if (!reached) fail("IDLE with the reset released not seen");
+  endtask
+
   task automatic wait_lock(longint limit, output bit locked);
     longint start = $time;
     while (!lock && $time - start < limit) #(CLOCK_NS);
@@ -245,6 +286,28 @@ module azumo_cal_tb;
     if (locked) hold_locked();
     end_case($sformatf("x(15) %0.2f, %0.1f dB a code: %s (crossing at code %0d)",
                        gain_full, step_db, lock_summary(), expected));
+  endtask
+
+  // Code 15 settles 2 sigma above the target, the least margin that row settle_margin leaves:
+  // a decision at 15 sometimes sees a sample below and goes back to WAIT, and the logic must
+  // still lock at 15 in time. Within 1 sigma there is no bound, since WAIT and STEP have no
+  // majority rule.
+  task automatic margin_at_15(string name);
+    bit locked;
+    real low = 1.0;
+    real high = 4.0;
+    begin_case(name);
+    for (int i = 0; i < 40; i++) begin
+      loop.gain_full = 0.5 * (low + high);
+      if (loop.settled(15) > loop.target + 2.0 * loop.sigma) high = loop.gain_full;
+      else low = loop.gain_full;
+    end
+    expected_code = 15;
+    set_en(1'b1);
+    wait_lock(9 * MS, locked);
+    if (locked) hold_locked();
+    end_case($sformatf("x(15) %0.3f settles at %0.1f mV: %0d returns to WAIT, %s", loop.gain_full,
+                       1e3 * loop.settled(15), returns_to_wait, lock_summary()));
   endtask
 
   // No code reaches the target: the logic waits at code 15 and never locks.
@@ -307,7 +370,7 @@ module azumo_cal_tb;
     bit reached = 1'b1;
     begin_case(name);
     set_en(1'b1);
-    if (state == IDLE) @(posedge dut.rst_q);
+    if (state == IDLE) wait_released(reached);
     else wait_state(state, reached);
     repeat (clocks_in) @(posedge clk);
     #300 rst_n = 1'b0;
@@ -349,6 +412,31 @@ module azumo_cal_tb;
     end
     end_case($sformatf("p 0.5 from the first SETTLE, five runs: SETTLE decisions%s, lock within %0.2f ms",
                        counts, real'(longest) / MS));
+  endtask
+
+  // The loop gain sags 6 dB from the first SETTLE on, so every code up to 15 fails, and the
+  // code must stay at 15. The gain comes back just after a failed decision at 15, so the next
+  // one finds the amplitude settled there and locks.
+  task automatic sag_in_settle(string name);
+    bit locked;
+    bit reached;
+    int at_15 = 0;
+    begin_case(name);
+    judge_code = 1'b0;
+    expected_code = 15;
+    set_en(1'b1);
+    wait_state(SETTLE, reached);
+    loop.drift_db = -6.0;
+    for (int i = 0; i < 9000 && at_15 < 2; i++) begin
+      @(posedge clk);
+      #300;
+      if (code == 4'd15 && int'(dut.state) == SETTLE && dut.timer == '0) at_15++;
+    end
+    if (at_15 < 2) fail("SETTLE did not reach code 15 and fail there");
+    loop.drift_db = 0.0;
+    wait_lock(9 * MS, locked);
+    end_case($sformatf("gain 6 dB down from the first SETTLE until a decision at 15 failed: %0d SETTLE decisions, %s",
+                       settle_decisions, lock_summary()));
   endtask
 
   // R21: code 9 settles 0.2% under the target with x 1.12, relaxing in about 80 us, so it still
@@ -393,12 +481,21 @@ module azumo_cal_tb;
                        1e6 * sink, 1e6 * bias_start, returns_to_wait, lock_summary()));
   endtask
 
+  // The cases take about 110 ms; a logic that hangs one fails here.
+  initial begin
+    #(400 * MS);
+    fail("the cases ran past 400 ms");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
   initial begin
     calibrate("cal_fast", 1.9, 0.8);
     calibrate("cal_typical", 2.5, 0.8);
     calibrate("cal_slow", 3.6, 0.8);
     calibrate("cal_fine_steps", 3.6, 0.6);
     calibrate("cal_code_0", 3.6, 0.3);
+    margin_at_15("margin_at_15");
     short_of_target("short_of_target");
     en_pulse("en_pulse_long", 1000);
     en_pulse("en_pulse_short", 30);
@@ -409,6 +506,7 @@ module azumo_cal_tb;
     reset_in("reset_in_settle", SETTLE, 100);
     reset_in("reset_in_locked", LOCKED, 100);
     at_threshold("at_threshold");
+    sag_in_settle("sag_in_settle");
     overshoot("overshoot");
     supply_kick("supply_kick", 200e-6, 20e-6, 2.5, 1'b0);
     supply_kick("supply_kick_long", 800e-6, 400e-6, 1.9, 1'b1);
