@@ -1,11 +1,4 @@
-// azumo_cal_cosim: wrapper of azumo_cal for ngspice's d_cosim (Verilator library built by
-// ngspice's vlnggen script). vlnggen reorders ports, so the wrapper has one input vector and
-// one output vector:
-//   din[0] clk, din[1] rst_n, din[2] en, din[3] above
-//   dout[14:0] th_n (th inverted), dout[18:15] code, dout[19] lock
-// The gain lines leave inverted and kit inverters at the crossing restore them: an XSPICE
-// bridge holds 0 from the operating point until the logic's first event, which through the
-// inverters is code 15, the reset state. d_cosim's vectors are listed most significant first.
+// d_cosim wrapper of azumo_cal with one input and one output vector, since vlnggen reorders ports.
 `timescale 1ns/1ps
 module azumo_cal_cosim (
     input  wire [3:0]  din,
@@ -18,5 +11,9 @@ module azumo_cal_cosim (
       .clk(din[0]), .rst_n(din[1]), .en(din[2]), .above(din[3]),
       .code(code), .lock(lock), .th(th)
   );
+
+  // The gain lines leave inverted and kit inverters at the crossing restore them. An XSPICE
+  // bridge holds 0 from the operating point until the logic's first event, which through the
+  // inverters is code 15, the reset state. The deck lists each vector most significant bit first.
   assign dout = {lock, code, ~th};
 endmodule
