@@ -72,6 +72,17 @@ module azumo_cal_tb;
     return lines;
   endfunction
 
+  function automatic string state_name(int state);
+    case (state)
+      IDLE:    return "IDLE";
+      WAIT:    return "WAIT";
+      STEP:    return "STEP";
+      SETTLE:  return "SETTLE";
+      LOCKED:  return "LOCKED";
+      default: return "unknown state";
+    endcase
+  endfunction
+
   function automatic int lowest_above();
     for (int c = 0; c < 16; c++) if (loop.settled(c) >= loop.target) return c;
     return 16;
@@ -169,9 +180,9 @@ module azumo_cal_tb;
       end
       #1;
       if (int'(code) != code_after || int'(dut.state) != state_after || lock != (state_after == LOCKED))
-        fail($sformatf("%s at code %0d with %0d of 16 above gave code %0d, lock %b, state %0d",
-                       state_before == STEP ? "STEP" : "SETTLE", code_before, above_count, code,
-                       lock, dut.state));
+        fail($sformatf("%s at code %0d with %0d of 16 above gave code %0d, lock %b, %s",
+                       state_name(state_before), code_before, above_count, code, lock,
+                       state_name(int'(dut.state))));
     end
   end
 
@@ -234,7 +245,7 @@ module azumo_cal_tb;
     longint start = $time;
     while (int'(dut.state) != state && $time - start < 9 * MS) #(CLOCK_NS);
     reached = (int'(dut.state) == state);
-    if (!reached) fail($sformatf("state %0d not reached within 9 ms", state));
+    if (!reached) fail($sformatf("%s not reached within 9 ms", state_name(state)));
   endtask
 
   // IDLE with the reset released lasts one clock, from rst_q's rise to the next edge.
