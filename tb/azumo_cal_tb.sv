@@ -9,7 +9,7 @@ module azumo_cal_tb;
   localparam longint US = 1000;
   localparam longint MS = 1_000_000;
   localparam longint LOCK_LIMIT = 8 * MS;
-  localparam int BLANKING = (BLANK + 16 + PERIOD) * CLOCK_NS;
+  localparam int FIRST_STEP_NS = (BLANK + 16 + PERIOD) * CLOCK_NS;
 
   // azumo_cal's state encoding, for the monitors
   localparam int IDLE = 0;
@@ -116,7 +116,7 @@ module azumo_cal_tb;
           fail($sformatf("code %0d or lock %b moved after lock", code, lock));
         if (code != last_code && !moved) begin
           moved = 1'b1;
-          if ($time - released_at < longint'(BLANKING))
+          if ($time - released_at < longint'(FIRST_STEP_NS))
             fail($sformatf("first step %0d us after release, inside the blanking",
                            ($time - released_at) / US));
         end
@@ -236,11 +236,6 @@ module azumo_cal_tb;
     #300 en = value;
   endtask
 
-  task automatic set_rst_n(logic value);
-    @(posedge clk);
-    #300 rst_n = value;
-  endtask
-
   task automatic wait_state(int state, output bit reached);
     longint start = $time;
     while (int'(dut.state) != state && $time - start < 9 * MS) #(CLOCK_NS);
@@ -328,11 +323,12 @@ module azumo_cal_tb;
     set_en(1'b1);
     #(9 * MS);
     if (lock || moved || code != 4'd15) fail("code left 15 or lock rose below the target");
-    end_case($sformatf("x(15) 1.30 settles at %0.1f mV: code %0d, lock %b after 9 ms",
-                       1e3 * loop.settled(15), code, lock));
+    end_case($sformatf("x(15) %0.2f settles at %0.1f mV: code %0d, lock %b after 9 ms",
+                       loop.gain_full, 1e3 * loop.settled(15), code, lock));
   endtask
 
-  // R10: en falls after lock and returns; the hold node discharges while en is low.
+  // en falls after lock and returns. The hold node discharges while en is low, and the
+  // oscillation decays with the amplifier off.
   task automatic en_pulse(string name, int low_us);
     bit locked;
     int first;
@@ -350,7 +346,8 @@ module azumo_cal_tb;
     end_case($sformatf("en low %0d us after lock at code %0d: %s", low_us, first, lock_summary()));
   endtask
 
-  // R12: the clock stops after lock, en pulses low; lock and code must reset with no edge.
+  // The clock stops after lock and en pulses low: lock and code must reset with no edge, and
+  // stay reset when en returns before the clock does.
   task automatic stopped_clock(string name);
     bit locked;
     int first;
@@ -394,7 +391,7 @@ module azumo_cal_tb;
     end_case($sformatf("rst_n low %0d clocks into the state: %s", clocks_in, lock_summary()));
   endtask
 
-  // R11: from the first SETTLE on, the comparator's threshold sits on the reading (p = 0.5).
+  // From the first SETTLE on, the comparator's threshold sits on the reading (p = 0.5).
   // Each SETTLE then locks with p = 0.6 and a failed one raises the code, so the time to lock
   // stays short. Five runs with their own noise.
   task automatic at_threshold(string name);
@@ -450,7 +447,7 @@ module azumo_cal_tb;
                        settle_decisions, lock_summary()));
   endtask
 
-  // R21: code 9 settles 0.2% under the target with x 1.12, relaxing in about 80 us, so it still
+  // Code 9 settles 0.2% under the target with x 1.12, relaxing in about 80 us, so it still
   // shows 16 samples above after 256 clocks. The logic steps to 8, and climbs back through
   // SETTLE at 9 to lock at 10.
   task automatic overshoot(string name);
@@ -470,7 +467,7 @@ module azumo_cal_tb;
                        1e3 * loop.settled(9), lowest_code, settle_decisions, lock_summary()));
   endtask
 
-  // R10: the supply ramp leaves the hold node at 450 mV, bleeding slowly until the bias is up,
+  // The supply ramp leaves the hold node at 450 mV, bleeding slowly until the bias is up,
   // while the oscillation regrows from the noise floor. In the long one both outlast the
   // blanking, so the first decision at code 15 finds the hold fallen and the amplitude still
   // small, and the logic must go back to WAIT.
