@@ -82,17 +82,20 @@ comes later.
      - serious
      - Hold node discharged while en is low; 512 clocks of blanking; 16 consecutive samples
        above; increments saturate at 15.
-     - ``rtl/azumo_cal.sv``; the logic bench is pending (``logic_bench``).
+     - bench ``logic`` (cases en_pulse_long, en_pulse_short, supply_kick, supply_kick_long),
+       row ``logic_bench``.
    * - R11
      - SETTLE can wait forever near the threshold.
      - serious
      - Step down only on 16 of 16 above; lock on 8 of 16; a failed SETTLE raises the code.
-     - ``rtl/azumo_cal.sv``; pending ``logic_bench`` and ``frozen``.
+     - bench ``logic`` (cases at_threshold, sag_in_settle), row ``logic_bench``; ``frozen``
+       is pending.
    * - R12
      - en does nothing while the clock is stopped.
      - serious
      - en low asserts the asynchronous reset with rst_n; release is synchronous.
-     - ``rtl/azumo_cal.sv``; pending ``logic_bench`` and ``logic_reset``.
+     - bench ``logic`` (case stopped_clock and the Icarus reset test), rows ``logic_bench``
+       and ``logic_reset``.
    * - R13
      - The TIA's transimpedance is 0.3 dB short at A = 18.
      - minor
@@ -182,7 +185,8 @@ comes later.
      - minor
      - The crossing sits at x >= 1.4, where relaxation takes <= 20 us; the overshoot stays a
        sequence that the logic bench expects.
-     - bench ``cross``, row ``cross_x``; the logic bench and the ``lock`` row are pending.
+     - bench ``cross``, row ``cross_x``; bench ``logic`` (case overshoot), row
+       ``logic_bench``; the ``lock`` row is pending.
    * - R22
      - The code-step check assumed a 1 us gate time constant, where 1 Mohm with 8.6 pF is
        8.6 us and leaves 3% of a step after 10 us.

@@ -447,7 +447,7 @@ module azumo_cal_tb;
                        settle_decisions, lock_summary()));
   endtask
 
-  // Code 9 settles 0.2% under the target with x 1.12, relaxing in about 80 us, so it still
+  // Code 9 settles 0.2% under the target with x 1.12, relaxing in about 90 us, so it still
   // shows 16 samples above after 256 clocks. The logic steps to 8, and climbs back through
   // SETTLE at 9 to lock at 10.
   task automatic overshoot(string name);

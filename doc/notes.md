@@ -32,6 +32,19 @@ Each entry: what failed, its cause, its fix. Newest last.
   until the first clock edge applied the reset. Fix: the Verilator library is built with
   `--x-initial-edge`, so a reset input that starts low resets the logic at its first
   evaluation (a smoke run shows code 15 from the first output event on).
+- **The logic bench took two minutes of CPU to build, into 57 MB of C++.** Cause: Verilator
+  inlines functions and unrolls their loops, so the loop model's bisection (50 passes over a
+  16-node describing function) was copied into every place that called it. Fix: the two
+  functions carry `/*verilator no_inline_task*/` and take all they use as arguments (a
+  non-inlined function may not read module variables). The build is now 0.45 MB and takes
+  13 to 17 s.
+- **The logic bench hung on a copy whose en did not reset the logic.** Cause: case
+  reset_in_idle waited for the reset flip-flops' output to rise, and it had risen already.
+  Fix: every wait of the bench has a limit, and a watchdog at 400 ms of simulated time counts
+  a failure and prints the figure.
+- **The supply-kick case started with the detector's hold at 106 mV, not 450 mV.** Cause: the
+  stale hold was set before en rose, and the model discharges the hold while en is low. Fix:
+  the hold is set just after en rises.
 
 ## Bias, transimpedance stage, intermediate stage
 
