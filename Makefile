@@ -1,12 +1,14 @@
 # Azumo: build what the benches need, test, and sign off.
 #
 #   make        gm/ID tables (build/gmid), the calibration logic's Verilator library for
-#               d_cosim (build/vl/azumo_cal_cosim.so), the behavioural model through OpenVAF
-#               (build/model/azumo_amp.osdi), the drawn core (build/layout) and its extracted
-#               netlist with the fingers folded (build/layout/azumo_amp.ext.spice)
+#               d_cosim (build/vl/azumo_cal_cosim.so), the drawn core (build/layout) and its
+#               extracted netlist with the fingers folded (build/layout/azumo_amp.ext.spice)
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make sim    the whole-circuit bench (loop) at tt, printing its figures
 #   make plot   doc/azumo_amp_layout.png from the drawn core
+#   make cross  the trip's crossing (scripts/cross.py) and the trip on the chain's own limited
+#               wave (bench/triplim.spice) on transistor legs of the extracted chain at the three
+#               corners, not run by CI (CI takes both from bench cal)
 #   make crossings   each block's shortest bench at the crossings between the sign-off corners
 #               (crossings/azumo_crossings.toml, not run by CI); CROSSING_BENCHES adds benches
 
@@ -20,9 +22,9 @@ STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
 CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
 
-.PHONY: all gmid vl model layout extracted plot test sim crossings clean
+.PHONY: all gmid vl layout extracted plot test sim cross crossings clean
 
-all: gmid vl model layout extracted
+all: gmid vl layout extracted
 
 gmid: build/gmid/nmos_tt.csv
 
@@ -39,12 +41,6 @@ build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 	    --x-initial-edge \
 	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
-
-model: build/model/azumo_amp.osdi
-
-build/model/azumo_amp.osdi: model/azumo_amp.va
-	mkdir -p build/model
-	openvaf $< -o $@
 
 layout: build/layout/azumo_amp.gds
 
@@ -77,6 +73,9 @@ test: all
 
 sim: all
 	signoff sim signoff/azumo.toml loop --corner tt
+
+cross: all
+	signoff sim crossings/azumo_crossings.toml cross triplim --corner tt,slow_cold,fast_hot -j 2
 
 # Mismatch samples are left out (--samples 0); at most two simulations run at once.
 crossings: all

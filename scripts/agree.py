@@ -45,7 +45,7 @@ def main():
     body += "Xbiast vdd 0 en vbnt vbpt azumo_bias\nRreft vrefs vreft 1k\nCreft vreft 0 10p\n"
     body += fixture("t", "Xamp{s} vdd 0 {s} {d} {lines} vbnt vbpt en azumo_amp").replace(
         " vref tpk", " vreft tpk")
-    control = (f"pre_osdi {blocks.ROOT}/build/model/azumo_amp.osdi\n"
+    control = (f"pre_osdi {blocks.compile_model()}\n"
                "ac lin 1 17.22meg 17.22meg\n"
                + blocks.echo_complex("model", "v(md)") + blocks.echo_complex("chain", "v(td)"))
     values = blocks.read_complex(blocks.run("agreeac", blocks.deck(

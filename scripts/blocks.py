@@ -19,9 +19,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LINES = " ".join(f"th{i}" for i in range(14, -1, -1))
 
 # Linear output amplitudes (V, fundamental at D) of the describing-function legs, about the
-# settled points of x = 1.4 and 2.6. The output stage alone settles within 0.01 mV by 4 us.
+# settled points of x = 1.4 and 2.6. The output stage alone is within 0.2% of its 4 us
+# describing function by 3 us.
 DF_LEVELS = (0.3, 0.6)
-DF_STOP = 4e-6
+DF_STOP = 3e-6
 DF_CYCLES = 17
 
 
@@ -37,6 +38,16 @@ def deck(title, body, control, klu=True, bias=True):
             + "Ven ens 0 {vdd}\nXben en ens vdd 0 sg13g2_buf_1\n"
             + ("Xbias vdd 0 en vbn vbp azumo_bias\n" if bias else "")
             + body + ".control\n" + control + ".endc\n.end\n")
+
+
+def compile_model():
+    """The behavioural model through OpenVAF, into the run folder; returns the library's path."""
+    source = os.path.join(ROOT, "model", "azumo_amp.va")
+    done = subprocess.run(["openvaf", source, "-o", "azumo_amp.osdi"], capture_output=True,
+                          text=True)
+    if done.returncode != 0 or not os.path.isfile("azumo_amp.osdi"):
+        raise measure.MeasureError(f"openvaf failed: {done.stdout[-300:]} {done.stderr[-300:]}")
+    return os.path.abspath("azumo_amp.osdi")
 
 
 def run(name, text):
@@ -62,16 +73,19 @@ def code_lines(prefix, code):
     return "\n".join(text) + "\n"
 
 
-def out_copy(prefix, code, source):
+def out_copy(prefix, code, source, own_bias=False):
     """The output stage alone at `code`, fed from `source` through 300 ohm (about the mid's
-    output resistance) and loaded at D as in the chain. Each copy has its own enable buffer and
-    bias block, as in the circuit: copies on shared lines couple through the replica's
-    mirrors (the gain of one copy read 50 dB with sixteen on one bias block)."""
+    output resistance) and loaded at D as in the chain. A copy in its limit gets its own enable
+    buffer and bias block, as in the circuit, since its large swing reaches the shared lines
+    through the precharge switch and the replica's mirrors."""
     lines = " ".join(f"{prefix}th{i}" for i in range(14, -1, -1))
-    en = f"{prefix}en"
-    bias = f"{prefix}vbn {prefix}vbp"
-    return (code_lines(prefix, code) + f"X{prefix}ben {en} ens vdd 0 sg13g2_buf_1\n"
-            + f"X{prefix}bias vdd 0 {en} {bias} azumo_bias\n"
+    text = code_lines(prefix, code)
+    en, bias = "en", "vbn vbp"
+    if own_bias:
+        en, bias = f"{prefix}en", f"{prefix}vbn {prefix}vbp"
+        text += (f"X{prefix}ben {en} ens vdd 0 sg13g2_buf_1\n"
+                 f"X{prefix}bias vdd 0 {en} {bias} azumo_bias\n")
+    return (text
             + f"V{prefix}s {prefix}src 0 dc 0.6 {source}\nR{prefix}s {prefix}src {prefix}a 300\n"
             + f"X{prefix}o vdd 0 {prefix}a {prefix}d {lines} {bias} {en} azumo_out\n"
             + f"C{prefix}d {prefix}d 0 1p\n"
@@ -154,7 +168,7 @@ def stage_df(a_out15):
     gain = abs(a_out15)
     body = ""
     for n, level in enumerate(DF_LEVELS):
-        body += out_copy(f"l{n}", 15, f"SIN(0.6 {level / gain:.6g} 17.22meg)")
+        body += out_copy(f"l{n}", 15, f"SIN(0.6 {level / gain:.6g} 17.22meg)", own_bias=True)
     nodes = " ".join(f"v(l{n}a) v(l{n}d)" for n in range(len(DF_LEVELS)))
     body += f".save {nodes}\n"
     start = DF_STOP - DF_CYCLES / measure.F0_HZ

@@ -25,6 +25,7 @@ HARMONICS = 7
 TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
 RUN_STOP = 8.5e-3
 AFTER_LOCK = 0.5e-3
+TRIP_TARGET = 0.2     # the trip of the crossing figures, as bench cross had it
 EN_AT = 1e-6
 DET_TAU = 2e-6
 VREST = 0.6     # the model's D at rest
@@ -143,6 +144,10 @@ def comparator_offset():
     """The comparator's input offset (V), bench cmpoff's bisection under this run's models."""
     with open(os.path.join(blocks.ROOT, "bench", "cmpoff.spice")) as handle:
         deck = handle.read().split("\n", 1)[1]
+    # a 1 ns step, twice the bench's, read the same offsets on two mismatch samples at tt
+    deck = deck.replace("tran 0.1n 1.9u 0 0.5n", "tran 0.1n 1.9u 0 1n")
+    if "tran 0.1n 1.9u 0 1n" not in deck:
+        raise measure.MeasureError("bench/cmpoff.spice: its tran line has changed")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = f"* cal: comparator offset\n.include {header}\n.include {netlist}\n{deck}"
@@ -235,9 +240,9 @@ adcode [d_lock d_c3 d_c2 d_c1 d_c0] [lock c3 c2 c1 c0] dacb
 
 .save v(env) v(lock) v(c3) v(c2) v(c1) v(c0)
 .control
-pre_osdi {blocks.ROOT}/build/model/azumo_amp.osdi
+pre_osdi {blocks.compile_model()}
 stop when v(lock) > 0.6
-tran 1u {stop} 0 {1 / (50 * measure.F0_HZ):.6g}
+tran 1u {stop} 0 {1 / (40 * measure.F0_HZ):.6g}
 let last = length(time) - 1
 let tl = -1
 if v(lock)[last] gt 0.6
@@ -295,13 +300,24 @@ def main():
     trip, slope = trip_search(limited_wave(legs), offset)
     noise = comparator_noise()
     sigma = noise / slope
-    lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, k), trip, sigma,
-                                   args.library, args.stop)
-
     full = settled(10 ** (tz_db[15] / 20), vs, k)
+
+    # Code 15 settling more than five noise sigmas under the trip can never give the 16
+    # samples above in a row that WAIT needs, so the logic stays there and never locks. The
+    # transient is then not run (it would take the whole 8.5 ms), and neither lock nor frozen
+    # figures are printed, so both rows fail.
+    if full < trip - 5 * sigma:
+        print(f"cal: code 15 settles at {full * 1e3:.1f} mV, under the trip of {trip * 1e3:.1f} "
+              "mV: the logic cannot leave WAIT, so there is no lock and no frozen code; the "
+              "calibration transient is not run", file=sys.stderr)
+        lock = frozen = code = None
+    else:
+        lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, k), trip, sigma,
+                                       args.library, args.stop)
+
+    amplitude = {c: settled(10 ** (tz_db[c] / 20), vs, k) for c in range(16)}
+    crossing = [c for c in range(1, 16) if amplitude[c] >= TRIP_TARGET > amplitude[c - 1]]
     figures = {
-        "frozen_mv": 1e3 * frozen,
-        "frozen_code": code,
         "trip_mv": 1e3 * trip,
         "cmp_offset_mv": 1e3 * offset,
         "noise_mv": 1e3 * sigma,
@@ -311,9 +327,19 @@ def main():
         "vs_mv": 1e3 * vs,
         "k_limit": k,
     }
+    if crossing:
+        c = crossing[0]
+        figures["x_cross"] = 10 ** (tz_db[c] / 20) / measure.RM_OHM
+        figures["step_cross_pct"] = 100 * (amplitude[c] / amplitude[c - 1] - 1)
+        figures["code_cross"] = c
+    else:
+        print("cal: no code's settled amplitude reaches 200 mV", file=sys.stderr)
+    if frozen is not None:
+        figures["frozen_mv"] = 1e3 * frozen
+        figures["frozen_code"] = code
     if lock is not None:
         figures["lock_ms"] = 1e3 * lock
-    else:
+    elif frozen is not None:
         print(f"cal: no lock within {args.stop * 1e3:g} ms", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -42,6 +42,15 @@ def figure(values):
     return text[0] if text[0] == text[1] else f"{text[0]}-{text[1]}"
 
 
+# Benches that judge something other than transistor netlists
+OTHER_VIEWS = {
+    "cal": "model from the stages' schematics; detector and comparator schematics",
+    "agree": "model against the extracted chain",
+    "logic": "RTL (Verilator, Icarus)",
+    "flow": "routed logic (OpenROAD)",
+}
+
+
 def chain_benches(config):
     benches = set()
     for bench in tomllib.loads(Path(config).read_text()).get("bench", []):
@@ -99,7 +108,12 @@ def main():
             status = "met (stretch)" if row.get("stretch") else "met"
         else:
             status = "**open** (pending)" if listed else "**missed**"
-        view = "extracted chain" if bench in chain else ", ".join(sorted(views[key]))
+        if bench in OTHER_VIEWS:
+            view = OTHER_VIEWS[bench]
+        elif bench in chain:
+            view = "extracted chain"
+        else:
+            view = ", ".join(sorted(views[key]))
         about = row.get("about", "")
         print(f"| {about} (`{key}`) | {limit_text(row)} | {' | '.join(cells)} | "
               f"{row.get('unit', '')} | {view} | {status} |")
