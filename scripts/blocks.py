@@ -18,10 +18,12 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LINES = " ".join(f"th{i}" for i in range(14, -1, -1))
 
-# Linear output amplitudes (V, fundamental at D) of the describing-function legs, about the
-# settled points of x = 1.4 and 2.6. The output stage alone is within 0.2% of its 4 us
-# describing function by 3 us.
-DF_LEVELS = (0.3, 0.6)
+# The describing-function legs sit at the linear output amplitudes (V, fundamental at D) where
+# x = 1.4 settles near 200 mV and where code 15 settles near 235 mV, so that the fit
+# interpolates over the codes that calibration visits. The output stage alone is within 0.2%
+# of its 4 us describing function by 3 us.
+DF_LOW = 0.28
+DF_SETTLED = 0.235
 DF_STOP = 3e-6
 DF_CYCLES = 17
 
@@ -162,23 +164,28 @@ def fit_limit(levels, gains):
     return best[1], best[2], math.sqrt(best[0] / len(levels))
 
 
-def stage_df(a_out15):
+def df_levels(x15):
+    """Linear output amplitudes of the two legs, for a full-code loop gain x15."""
+    return (DF_LOW, max(0.45, DF_SETTLED * x15))
+
+
+def stage_df(a_out15, levels):
     """Describing function of the output stage at code 15: copies driven by sines whose
-    linear output would be DF_LEVELS. Returns [(linear amplitude, fundamental at D / it)]."""
+    linear output would be `levels`. Returns [(linear amplitude, fundamental at D / it)]."""
     gain = abs(a_out15)
     body = ""
-    for n, level in enumerate(DF_LEVELS):
+    for n, level in enumerate(levels):
         body += out_copy(f"l{n}", 15, f"SIN(0.6 {level / gain:.6g} 17.22meg)", own_bias=True)
-    nodes = " ".join(f"v(l{n}a) v(l{n}d)" for n in range(len(DF_LEVELS)))
+    nodes = " ".join(f"v(l{n}a) v(l{n}d)" for n in range(len(levels)))
     body += f".save {nodes}\n"
     start = DF_STOP - DF_CYCLES / measure.F0_HZ
     control = (f"tran 0.1n {DF_STOP} {start * 0.98:.6g} 1.45n\n"
                f"wrdata blocks_df.txt {nodes}\n")
     run("blocks_df", deck("blocks: output stage in its limit", body, control))
 
-    t, columns = measure.load("blocks_df.txt", 2 * len(DF_LEVELS))
+    t, columns = measure.load("blocks_df.txt", 2 * len(levels))
     points = []
-    for n in range(len(DF_LEVELS)):
+    for n in range(len(levels)):
         linear = gain * abs(measure.fundamental(t, columns[2 * n], measure.F0_HZ, start, DF_STOP))
         out = abs(measure.fundamental(t, columns[2 * n + 1], measure.F0_HZ, start, DF_STOP))
         points.append((linear, out / linear, (t, columns[2 * n + 1], start, DF_STOP)))

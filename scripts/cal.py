@@ -1,13 +1,18 @@
 #!/usr/bin/env python3
-"""Command bench `cal`: calibration of the behavioural model with the logic, one corner and
+"""Command bench `cal`: the behavioural model calibrating with the logic, one corner and
 mismatch sample a run.
 
 The stages' block simulations give the model its transimpedance, phase and soft limit
-(scripts/blocks.py). The transistor detector and comparator, under this sample's mismatch, are
-bisected with the output stage's own limited wave for the fundamental at D where `above` flips,
-and .noise on the comparator's sampled inputs gives its noise. The resonator, the model, a
-detector that reads the fundamental at D against that trip with seeded noise, and the logic
-through d_cosim then run from enable until 8.5 ms.
+(scripts/blocks.py). Under this sample's mismatch, the comparator's offset comes from bench
+cmpoff's bisection, and the transistor detector is driven with the output stage's own limited
+wave until pk - ref reaches that offset: the trip, as a fundamental at D. .noise on the
+comparator's sampled inputs gives its noise. The resonator, the model, a detector that reads
+the fundamental at D against that trip with seeded noise, and the logic through d_cosim then
+run from enable until 0.5 ms after lock (8.5 ms at most).
+
+    python3 scripts/cal.py [--library SO] [--stop SECONDS] [--kick AMPERES]
+
+The options serve `make calrun`'s comparison, with the logic built for shorter periods.
 """
 
 import argparse
@@ -25,7 +30,7 @@ HARMONICS = 7
 TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
 RUN_STOP = 8.5e-3
 AFTER_LOCK = 0.5e-3
-TRIP_TARGET = 0.2     # the trip of the crossing figures, as bench cross had it
+TRIP_TARGET = 0.2     # target of the crossing figures (V)
 EN_AT = 1e-6
 DET_TAU = 2e-6
 VREST = 0.6     # the model's D at rest
@@ -48,7 +53,7 @@ def model_parameters():
         tz = z_tia * a_mid * a_out[c]
         tz_db[c] = 20 * math.log10(abs(tz))
         phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
-    legs = blocks.stage_df(a_out[15])
+    legs = blocks.stage_df(a_out[15], blocks.df_levels(10 ** (tz_db[15] / 20) / measure.RM_OHM))
     vs, k, _ = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
     return tz_db, phase_deg, vs, k, legs
 
@@ -144,10 +149,6 @@ def comparator_offset():
     """The comparator's input offset (V), bench cmpoff's bisection under this run's models."""
     with open(os.path.join(blocks.ROOT, "bench", "cmpoff.spice")) as handle:
         deck = handle.read().split("\n", 1)[1]
-    # a 1 ns step, twice the bench's, read the same offsets on two mismatch samples at tt
-    deck = deck.replace("tran 0.1n 1.9u 0 0.5n", "tran 0.1n 1.9u 0 1n")
-    if "tran 0.1n 1.9u 0 1n" not in deck:
-        raise measure.MeasureError("bench/cmpoff.spice: its tran line has changed")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     text = f"* cal: comparator offset\n.include {header}\n.include {netlist}\n{deck}"
@@ -292,6 +293,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--library", default=os.path.join(blocks.ROOT, "build/vl/azumo_cal_cosim.so"))
     parser.add_argument("--stop", type=float, default=RUN_STOP)
+    parser.add_argument("--kick", type=float, default=2.65e-10)
     args = parser.parse_args()
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -313,7 +315,7 @@ def main():
         lock = frozen = code = None
     else:
         lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, k), trip, sigma,
-                                       args.library, args.stop)
+                                       args.library, args.stop, args.kick)
 
     amplitude = {c: settled(10 ** (tz_db[c] / 20), vs, k) for c in range(16)}
     crossing = [c for c in range(1, 16) if amplitude[c] >= TRIP_TARGET > amplitude[c - 1]]

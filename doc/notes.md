@@ -422,3 +422,37 @@ Each entry: what failed, its cause, its fix. Newest last.
   added about 2 degrees of lead. Fix: the TIA's Cf from 10 to 24 fF (4 x 4 um), which lags
   Tz by about 3.5 degrees more for 0.03 dB: 198.4 there and 177.7 degrees at least
   (slow_cold), with pm_tia at 65.5-69.2 degrees (benches tz and stab, three corners).
+
+## Model and calibration bench
+
+- **The first model oscillated near 300 MHz through the feedthrough.** Cause: its phase lead at
+  f0 was a flat cos/sin mix of the sense current and its derivative, so the gain kept rising
+  with frequency and the 2 fF Cft closed a loop above unity. Fix: the phase is a band-pass of
+  Q = 1 detuned from f0 (model/azumo_amp.va), which rolls off on both sides as the chain does.
+- **One output-stage copy read 50 dB of gain in the block AC run.** Cause: the chain in the same
+  deck took its 1 A test current, and its nodes at 10^5 V reached the copies through the
+  shared reference and enable lines (the detector's and the precharge switch's capacitance).
+  Fix: the chain gets its own bias, enable and reference lines and a 1 uA test current; the
+  copy then reads 5.51, the value of the output stage alone.
+- **The calibration transient stopped with "timestep too small" at 2 us, then at 0.7 ms.**
+  Cause: the detector's stand-in took the square root of a tank's energy, whose derivative is
+  unbounded near zero, and trrandom's steps hit the same node. Fix: a lock-in at f0 (two
+  products with cos and sin, each low-passed at 0.5 us) reads the fundamental, and the
+  comparator's noise is a seeded PWL. The run then goes to lock.
+- **The limited-wave trip with the clocked comparator in the loop cost 90 s a sample.** Cause:
+  eight bisection steps of 12 us each with the comparator and its kit cells. Fix: the
+  comparator's offset comes from bench cmpoff's bisection, and the detector alone (with the
+  comparator's input pair as its load, as in bench trip) is driven by the secant rule until
+  pk - ref reaches that offset, in three runs. The clocked comparator's kickback (0.5 to
+  1.4 mV on pk, bench det's header) is therefore not in this trip.
+- **The loop bench at T/300 saved no time.** A run at tt with a maximum step of T/300 took the
+  same 13 minutes as at T/500 (the solver's own step control binds), and moved the frequency
+  by -22.5 ppm (-24.9 against -2.4 ppm). The bench stays at T/500.
+- **At fast_hot the model never leaves WAIT.** Code 15 settles at 197 mV on the model (bench
+  cal, nominal run), under the 202 mV trip, so the logic waits for 16 samples above that never
+  come. This is row tz_margin's shortfall (x(15) about 1.65 at fast_hot against the 1.9 that the
+  margin needs) seen through the logic, and it stays listed.
+- **A comparator decision stopped the solver at slow_cold.** Bench cal first ran bench cmpoff's
+  bisection at a 1 ns step (twice the bench's), which read the same offsets on two samples at
+  tt, but sample 10 at slow_cold stopped with "timestep too small" at the clock buffer on its
+  second decision (clean-clone run). Fix: cal runs the deck exactly as bench cmpoff has it.
