@@ -7,14 +7,14 @@
 // bridge holds 0 from the operating point until the logic's first event, which through the
 // inverters is code 15, the reset state. d_cosim's vectors are listed most significant first.
 `timescale 1ns/1ps
-module azumo_cal_cosim (
+module azumo_cal_cosim #(parameter int BLANK = 512, parameter int PERIOD = 256) (
     input  wire [3:0]  din,
     output wire [19:0] dout
 );
   wire [3:0]  code;
   wire        lock;
   wire [14:0] th;
-  azumo_cal u_cal (
+  azumo_cal #(.BLANK(BLANK), .PERIOD(PERIOD)) u_cal (
       .clk(din[0]), .rst_n(din[1]), .en(din[2]), .above(din[3]),
       .code(code), .lock(lock), .th(th)
   );
