@@ -23,6 +23,11 @@ Product code of the Azumo benches. A deck writes its nodes with `wrdata FILE v1 
                                               settle_us: the latest time that any of the N
                                               columns is more than TOL volts from its end value
                                               (sampled at OFFSET + k PERIOD, when given)
+    python3 scripts/measure.py calrun DRIVE SLOW
+                                              the calibration run: frozen_code, lock_us,
+                                              frozen_mv, the code against time and the
+                                              detector's trip; DRIVE holds v(d), SLOW the
+                                              detector's pk and ref, above, lock and the code
 
 and prints `name = number` lines. Every function raises MeasureError on input that it can't
 measure (too few cycles, a missing column, a line that does not parse); the command then
@@ -454,8 +459,106 @@ def settle_time(path, columns, tol, period=None, offset=0.0):
     return latest
 
 
+def code_changes(t, code, hold=0.5e-6):
+    """(time, code) at the start and at each change of the code, a level rounded to the nearest
+    whole number. A level that holds for less than `hold` seconds is taken for an edge."""
+    t = np.asarray(t, float)
+    level = np.rint(np.asarray(code, float)).astype(int)
+    edges = np.nonzero(np.diff(level))[0] + 1
+    starts = np.concatenate(([0], edges))
+    ends = np.concatenate((t[edges], [np.inf]))
+    changes = []
+    for k, end in zip(starts, ends):
+        if end - t[k] < hold:
+            continue
+        if not changes or changes[-1][1] != level[k]:
+            changes.append((float(t[k]), int(level[k])))
+    if not changes:
+        raise MeasureError("the code never holds")
+    return changes
+
+
+def first_rise(t, x, level):
+    """Time at which x first rises through level, interpolated; None if it never does."""
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    idx = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    if idx.size == 0:
+        return None
+    k = idx[0]
+    return float(t[k] + (level - x[k]) / (x[k + 1] - x[k]) * (t[k + 1] - t[k]))
+
+
+def calrun_record(drive_path, slow_path, vdd, plateau_end=5e-6):
+    """The calibration run's waveforms, code changes and plateaus. `drive_path` holds v(d);
+    `slow_path` holds pk, ref, above, lock and the code (number of gain lines high) on a uniform
+    grid. Each code's plateau is read over its last `plateau_end` seconds: the fundamental at D,
+    the detector's pk - ref and the share of time that `above` is high."""
+    t, (d,) = load(drive_path, 1)
+    ts, (pk, ref, above, lock, code) = load(slow_path, 5)
+    changes = code_changes(ts, code)
+    t_end = min(t[-1], ts[-1])
+    span = round(plateau_end * F0_HZ) / F0_HZ
+    plateaus = []
+    ends = [c[0] for c in changes[1:]] + [t_end]
+    for (start, level), end in zip(changes, ends):
+        if end - start < span:
+            continue
+        amplitude = abs(fundamental(t, d, F0_HZ, end - span, end))
+        excess = mean_over(ts, pk - ref, end - span, end)
+        high = mean_over(ts, (above > vdd / 2).astype(float), end - span, end)
+        plateaus.append((start, end, level, amplitude, excess, high))
+    return {"t": t, "d": d, "ts": ts, "lock": lock, "t_end": t_end,
+            "changes": changes, "plateaus": plateaus}
+
+
+def calrun_figures(record, vdd, window=10e-6):
+    """Figures of the calibration run from its record. Enable is at t = 0. frozen_mv is the
+    fundamental at D over the last `window` of the run, frozen_drift_mv its change from the
+    window before, both after lock. The trip is where pk - ref crosses zero against the
+    plateaus' fundamentals, when two plateaus straddle it."""
+    t, d, t_end, changes = record["t"], record["d"], record["t_end"], record["changes"]
+    t_lock = first_rise(record["ts"], record["lock"], vdd / 2)
+    if t_lock is None:
+        raise MeasureError("lock never rises")
+    after = [c for c in changes if c[0] > t_lock]
+    if after:
+        raise MeasureError(f"the code moves after lock: {after[0][1]} at {after[0][0] * 1e6:.2f} us")
+    if t_end - 2 * window < t_lock:
+        raise MeasureError(f"lock at {t_lock * 1e6:.1f} us leaves less than two windows in the run")
+    span = round(window * F0_HZ) / F0_HZ
+    last = abs(fundamental(t, d, F0_HZ, t_end - span, t_end))
+    before = abs(fundamental(t, d, F0_HZ, t_end - 2 * span, t_end - span))
+    figures = {
+        "frozen_code": changes[-1][1],
+        "lock_us": t_lock * 1e6,
+        "frozen_mv": last * 1e3,
+        "frozen_drift_mv": (last - before) * 1e3,
+    }
+    ordered = sorted((p[3], p[4]) for p in record["plateaus"])
+    if len(ordered) > 1:
+        try:
+            figures["trip_mv"] = trip_from_legs(*zip(*ordered)) * 1e3
+        except MeasureError:
+            pass
+    return figures
+
+
+def calrun_report(record):
+    """Lines of the code against time and of each plateau, for the run's log."""
+    lines = ["code against time (us):"]
+    lines += [f"  {start * 1e6:8.2f}  {level:2d}" for start, level in record["changes"]]
+    lines.append("plateaus, read over the last 5 us of each:")
+    lines.append("  from (us)  to (us)  code  D (mV)  pk - ref (mV)  above (%)")
+    for start, end, level, amplitude, excess, high in record["plateaus"]:
+        lines.append(f"  {start * 1e6:9.2f} {end * 1e6:8.2f}  {level:4d}  {amplitude * 1e3:6.1f}"
+                     f"  {excess * 1e3:13.2f}  {high * 100:9.0f}")
+    return lines
+
+
 def main(argv):
-    shapes = {"loop": (3,), "ltz": (4, 5), "triplim": (4,), "settle": (5, 7), "cross": (6, 7)}
+    shapes = {"loop": (3,), "ltz": (4, 5), "triplim": (4,), "settle": (5, 7), "cross": (6, 7),
+              "calrun": (4,)}
     if len(argv) < 2 or len(argv) not in shapes.get(argv[1], ()):
         print(__doc__)
         return 2
@@ -477,6 +580,11 @@ def main(argv):
             figures = ltz_figures(path, argv[3].split(","), rest_path=rest)
         elif argv[1] == "triplim":
             figures = ltz_figures(path, argv[3].split(","), with_trip=True)
+        elif argv[1] == "calrun":
+            # The code's record is printed first, so a run that never locks still shows it.
+            record = calrun_record(path, here(argv[3]), vdd)
+            print("\n".join(calrun_report(record)))
+            figures = calrun_figures(record, vdd)
         elif argv[1] == "cross":
             trip = float(argv[6]) if len(argv) == 7 else 0.2
             figures = cross_figures(path, here(argv[3]), argv[4].split(","), argv[5], trip)

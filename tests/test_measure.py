@@ -367,3 +367,81 @@ def test_upward_peak_is_one_sided():
     assert measure.upward_peak(t, lopsided, 0, end) == pytest.approx(0.85 - mean, rel=1e-6)
     assert measure.upward_peak(t, 1.6 - lopsided, 0, end) == pytest.approx(mean - lopsided.min(), rel=1e-6)
     assert measure.upward_peak(t, x, 0, end) == pytest.approx(0.1, rel=2e-3)
+
+
+CALRUN_CODES = [(0.0, 15), (12e-6, 14), (24e-6, 13), (36e-6, 12), (48e-6, 11), (60e-6, 12)]
+
+
+def calrun_amplitude(code):
+    return 0.237 * 0.94 ** (15 - code)
+
+
+def calrun_files(tmp_path, lock_at=72e-6, end=95e-6, moves_after_lock=False):
+    """A calibration run with a 190 mV trip: codes 15 to 11 and back to 12, amplitudes
+    237 mV * 0.94 per code down, pk - ref half the amplitude's excess over the trip."""
+    codes = list(CALRUN_CODES)
+    if moves_after_lock:
+        codes.append((lock_at + 5e-6, 13))
+    t = np.arange(int(end * F * 40) + 1) / (F * 40)
+    level = np.zeros_like(t)
+    for start, code in codes:
+        level[t >= start] = code
+    amplitude = calrun_amplitude(level)
+    d = 0.6 + amplitude * np.sin(2 * math.pi * F * t)
+    ts = np.arange(0, end, 10e-9)
+    code = np.interp(ts, t, level)
+    # A short wrong level on one edge, as the gain lines' sum may read while they switch
+    code[(ts >= 24e-6) & (ts < 24.02e-6)] = 11.6
+    excess = 0.5 * (calrun_amplitude(np.rint(code)) - 0.19)
+    pk = 0.7 + excess
+    ref = np.full_like(ts, 0.7)
+    above = np.where(excess > 0, 1.2, 0.0)
+    lock = np.where(ts >= lock_at, 1.2, 0.0)
+    drive = tmp_path / "calrun_d.txt"
+    slow = tmp_path / "calrun_slow.txt"
+    np.savetxt(drive, np.column_stack([t, d]))
+    np.savetxt(slow, np.column_stack([ts, pk, ts, ref, ts, above, ts, lock, ts, code]))
+    return drive, slow
+
+
+def test_calrun_code_lock_amplitude_and_trip(tmp_path):
+    drive, slow = calrun_files(tmp_path)
+    record = measure.calrun_record(drive, slow, 1.2)
+    figures = measure.calrun_figures(record, 1.2)
+    changes, plateaus = record["changes"], record["plateaus"]
+    assert [c for _, c in changes] == [15, 14, 13, 12, 11, 12]
+    assert [t for t, _ in changes] == pytest.approx([t for t, _ in CALRUN_CODES], abs=30e-9)
+    assert figures["frozen_code"] == 12
+    assert figures["lock_us"] == pytest.approx(72.0, abs=0.02)
+    # Linear interpolation at 40 samples a cycle reads a sine 0.2% low.
+    assert figures["frozen_mv"] == pytest.approx(calrun_amplitude(12) * 1e3, rel=3e-3)
+    assert abs(figures["frozen_drift_mv"]) < 0.05
+    assert figures["trip_mv"] == pytest.approx(190.0, rel=3e-3)
+    assert [p[2] for p in plateaus] == [15, 14, 13, 12, 11, 12]
+    assert [p[5] for p in plateaus] == pytest.approx([1, 1, 1, 1, 0, 1], abs=5e-3)
+    lines = measure.calrun_report(record)
+    assert [line.split()[1] for line in lines[1:7]] == ["15", "14", "13", "12", "11", "12"]
+
+
+def test_calrun_fails_without_lock_or_with_a_moving_code(tmp_path):
+    drive, slow = calrun_files(tmp_path, lock_at=1.0)
+    with pytest.raises(measure.MeasureError, match="lock never rises"):
+        measure.calrun_figures(measure.calrun_record(drive, slow, 1.2), 1.2)
+    drive, slow = calrun_files(tmp_path, moves_after_lock=True)
+    with pytest.raises(measure.MeasureError, match="moves after lock"):
+        measure.calrun_figures(measure.calrun_record(drive, slow, 1.2), 1.2)
+    drive, slow = calrun_files(tmp_path, lock_at=80e-6)
+    with pytest.raises(measure.MeasureError, match="two windows"):
+        measure.calrun_figures(measure.calrun_record(drive, slow, 1.2), 1.2)
+
+
+def test_calrun_command_prints_figures_and_the_code(tmp_path, monkeypatch, capsys):
+    drive, slow = calrun_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["measure.py", "calrun", str(drive), str(slow)]) == 0
+    out = capsys.readouterr().out
+    assert "frozen_code = 12" in out
+    assert "code against time (us):" in out
+    drive, slow = calrun_files(tmp_path, lock_at=1.0)
+    assert measure.main(["measure.py", "calrun", str(drive), str(slow)]) == 1
+    assert "code against time (us):" in capsys.readouterr().out
