@@ -8,6 +8,7 @@
 #   make plot   doc/azumo_amp_layout.png from the drawn core
 #   make crossings   each block's shortest bench at the crossings between the sign-off corners
 #               (crossings/azumo_crossings.toml, not run by CI); CROSSING_BENCHES adds benches
+#   make calrun the whole circuit calibrating on transistors at tt, short periods (not in CI)
 
 NGSPICE    ?= ngspice
 VLNGGEN    ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
@@ -19,7 +20,11 @@ STAGES     := azumo_amp azumo_tia azumo_mid azumo_out
 CROSSING_BENCHES ?= biasflat tzchain stab trip det cmp cmpoff sq cin
 CROSSING_CORNERS ?= slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst
 
-.PHONY: all gmid vl layout extracted plot test sim crossings clean
+# Blanking and step period of the calibration run, in clk_cal cycles (doc/calrun.md)
+CALRUN_BLANK  := 32
+CALRUN_PERIOD := 32
+
+.PHONY: all gmid vl vl_calrun layout extracted plot test sim crossings calrun clean
 
 all: gmid vl layout extracted
 
@@ -36,6 +41,16 @@ build/vl/azumo_cal_cosim.so: $(RTL) Makefile
 	cp $(RTL) build/vl/
 	cd build/vl && $(NGSPICE) -b $(abspath $(VLNGGEN)) -- --top-module azumo_cal_cosim \
 	    --x-initial-edge \
+	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
+	test -f $@
+
+vl_calrun: build/vl_calrun/azumo_cal_cosim.so
+
+build/vl_calrun/azumo_cal_cosim.so: $(RTL) Makefile
+	rm -rf build/vl_calrun && mkdir -p build/vl_calrun
+	cp $(RTL) build/vl_calrun/
+	cd build/vl_calrun && $(NGSPICE) -b $(abspath $(VLNGGEN)) -- --top-module azumo_cal_cosim \
+	    --x-initial-edge -GBLANK=$(CALRUN_BLANK) -GPERIOD=$(CALRUN_PERIOD) \
 	    azumo_cal.sv azumo_cal_cosim.v > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
 
@@ -75,6 +90,9 @@ sim: all
 crossings: all
 	signoff sim crossings/azumo_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j 2
+
+calrun: vl_calrun extracted
+	signoff sim calrun/azumo_calrun.toml calrun --corner tt
 
 clean:
 	rm -rf build

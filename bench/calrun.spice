@@ -1,0 +1,66 @@
+* calrun: the whole circuit calibrating on transistors, logic with a short blanking and step period
+*
+* Built as bench/loop.spice (resonator, azumo_core with the chain extracted, kit cells at each
+* crossing), with the logic from build/vl_calrun (`make vl_calrun`: BLANK 32 and PERIOD 32
+* clocks of 1 us). The resonator starts at 150 mV on D (kick 19.9 uA, 7.5 times the loop
+* bench's), below the trip and near the full-code amplitude, so the blanking covers the growth.
+* Maximum step T/100 (580.7 ps) keeps the 300 us run to tens of CPU-minutes; its error on the
+* amplitude is in doc/calrun.md.
+* Figures from scripts/measure.py calrun: frozen_code, lock_us, frozen_mv, the code against time
+* and the trip read from pk and ref at the end of each code's period.
+.include resonator.spice
+.include ../cells/azumo_core.spice
+
+Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
+* Bench logic sources through kit buffers: en high from the start, rst_n released after 0.2 us,
+* clk_cal 1 MHz with 0.2 ns edges
+Ven ens 0 {vdd}
+Vrst rsts 0 PWL(0 0 0.2u 0 0.2002u {vdd})
+Vclk clks 0 PULSE(0 {vdd} 0.5u 0.2n 0.2n 0.4998u 1u)
+Xben en ens vdd 0 sg13g2_buf_1
+Xbrst rst_n rsts vdd 0 sg13g2_buf_1
+Xbclk clk_cal clks vdd 0 sg13g2_buf_1
+
+Xres d s resonator kick=19.9u
+Xcore vdd 0 s d vref clk_cal en th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 above clk_out azumo_core
+Cclk clk_out 0 0.2p
+
+* Calibration logic, vectors most significant bit first
+aadc [above en rst_n clk_cal] [d_above d_en d_rst d_clk] adcb
+.model adcb adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p
+acal [d_above d_en d_rst d_clk] [d_lock d_c3 d_c2 d_c1 d_c0 d_thn14 d_thn13 d_thn12 d_thn11 d_thn10 d_thn9 d_thn8 d_thn7 d_thn6 d_thn5 d_thn4 d_thn3 d_thn2 d_thn1 d_thn0 ] null cal
+.model cal d_cosim simulation="$ROOT/build/vl_calrun/azumo_cal_cosim.so"
+adac [d_thn14 d_thn13 d_thn12 d_thn11 d_thn10 d_thn9 d_thn8 d_thn7 d_thn6 d_thn5 d_thn4 d_thn3 d_thn2 d_thn1 d_thn0 d_lock] [thn14 thn13 thn12 thn11 thn10 thn9 thn8 thn7 thn6 thn5 thn4 thn3 thn2 thn1 thn0 lock] dacb
+.model dacb dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+Xi0 th0 thn0 vdd 0 sg13g2_inv_1
+Xi1 th1 thn1 vdd 0 sg13g2_inv_1
+Xi2 th2 thn2 vdd 0 sg13g2_inv_1
+Xi3 th3 thn3 vdd 0 sg13g2_inv_1
+Xi4 th4 thn4 vdd 0 sg13g2_inv_1
+Xi5 th5 thn5 vdd 0 sg13g2_inv_1
+Xi6 th6 thn6 vdd 0 sg13g2_inv_1
+Xi7 th7 thn7 vdd 0 sg13g2_inv_1
+Xi8 th8 thn8 vdd 0 sg13g2_inv_1
+Xi9 th9 thn9 vdd 0 sg13g2_inv_1
+Xi10 th10 thn10 vdd 0 sg13g2_inv_1
+Xi11 th11 thn11 vdd 0 sg13g2_inv_1
+Xi12 th12 thn12 vdd 0 sg13g2_inv_1
+Xi13 th13 thn13 vdd 0 sg13g2_inv_1
+Xi14 th14 thn14 vdd 0 sg13g2_inv_1
+Rlock lock 0 1meg
+
+.save v(d) v(xcore.pk) v(xcore.ref) v(above) v(lock) v(vdd)
++ v(th14) v(th13) v(th12) v(th11) v(th10) v(th9) v(th8) v(th7) v(th6) v(th5) v(th4) v(th3) v(th2) v(th1) v(th0)
+.options klu
+.control
+tran 10n 300u 0 580.7p
+wrdata calrun_d.txt v(d)
+* The slow nodes go out on a 10 ns grid, with the code as the number of gain lines high.
+linearize v(xcore.pk) v(xcore.ref) v(above) v(lock) v(vdd) v(th14) v(th13) v(th12) v(th11) v(th10) v(th9) v(th8) v(th7) v(th6) v(th5) v(th4) v(th3) v(th2) v(th1) v(th0)
+let code = (v(th14) + v(th13) + v(th12) + v(th11) + v(th10) + v(th9) + v(th8) + v(th7) + v(th6) + v(th5) + v(th4) + v(th3) + v(th2) + v(th1) + v(th0)) / v(vdd)
+wrdata calrun_slow.txt v(xcore.pk) v(xcore.ref) v(above) v(lock) code
+.endc
+.end
