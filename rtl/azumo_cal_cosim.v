@@ -1,13 +1,13 @@
 // d_cosim wrapper of azumo_cal with one input and one output vector, since vlnggen reorders ports.
 `timescale 1ns/1ps
-module azumo_cal_cosim (
+module azumo_cal_cosim #(parameter int BLANK = 512, parameter int PERIOD = 256) (
     input  wire [3:0]  din,
     output wire [19:0] dout
 );
   wire [3:0]  code;
   wire        lock;
   wire [14:0] th;
-  azumo_cal u_cal (
+  azumo_cal #(.BLANK(BLANK), .PERIOD(PERIOD)) u_cal (
       .clk(din[0]), .rst_n(din[1]), .en(din[2]), .above(din[3]),
       .code(code), .lock(lock), .th(th)
   );
