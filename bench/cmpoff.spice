@@ -2,7 +2,7 @@
 * inn at 0.55 V, inp = inn + d through 1 kohm onto 10 pF each; clk (kit buffer) rises at
 * 0.5 us and 1.5 us, so each trial decides twice, the first time against the opposite sign
 * (-10 mV), which also exposes a memory of the last decision; `above` is read at 1.9 us.
-* Ten steps over -10..+10 mV resolve 20 uV. Prints cmp_offset_mv (inp - inn where the
+* Eight steps over -5..+5 mV (eight sigma) resolve 40 uV. Prints cmp_offset_mv (inp - inn where the
 * decision flips).
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -18,10 +18,10 @@ XDUT vdd vss inp inn clk above azumo_cmp
 XL q1 above vdd vss sg13g2_buf_1
 .save v(above) v(clk)
 .control
-let lo = -0.01
-let hi = 0.01
+let lo = -0.005
+let hi = 0.005
 let k = 0
-while k lt 10
+while k lt 8
   let d = (lo + hi)/2
   let vp2 = 0.55 + d
   alter @vp[pwl] = [ 0 0.54 1.05u 0.54 1.06u $&vp2 ]

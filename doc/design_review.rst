@@ -44,10 +44,10 @@ comes later.
      - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
      - serious
      - sigma(offset) <= 1.7 mV; each follower WL >= 30 um2.
-     - bench ``cmpoff``, row ``cmp_offset`` (sigma over 10 mismatch samples at every corner,
-       1.0 mV since R19); bench ``trip``, row ``trip_mismatch`` (every sample); the whole-loop
-       figure is the pending
-       ``frozen`` row (``cal`` bench).
+     - bench ``cal`` (bench ``cmpoff``'s deck in each run), row ``cmp_offset`` (sigma over 10
+       mismatch samples at every corner, 1.0 mV since R19); bench ``trip``, row
+       ``trip_mismatch`` (every sample); bench ``cal``, rows ``frozen`` and ``lock`` with each
+       sample's detector and comparator.
    * - R5
      - A binary degeneration array steps 12-40% a code.
      - serious
@@ -88,8 +88,8 @@ comes later.
      - SETTLE can wait forever near the threshold.
      - serious
      - Step down only on 16 of 16 above; lock on 8 of 16; a failed SETTLE raises the code.
-     - bench ``logic`` (cases at_threshold, sag_in_settle), row ``logic_bench``; ``frozen``
-       is pending.
+     - bench ``logic`` (cases at_threshold, sag_in_settle), row ``logic_bench``; bench ``cal``
+       (seeded comparator noise), rows ``frozen`` and ``lock``.
    * - R12
      - en does nothing while the clock is stopped.
      - serious
@@ -117,16 +117,17 @@ comes later.
      - serious
      - Bisect the trip with azumo_amp driven into limiting, feeding the transistor detector,
        and record the fundamental at D as the trip; the cal bench takes that trip.
-     - bench ``triplim``, row ``trip_limited`` (184-216 mV); the ``cal`` bench that uses it is
-       pending.
+     - bench ``cal``, row ``trip_limited`` (184-216 mV, every mismatch sample): the output
+       stage's own limited wave on the transistor detector, less the comparator's offset. The
+       chain's wave on the detector is bench ``triplim`` (``make cross``, not in CI).
    * - S3
      - The highest allowed trip (216 mV) can lie above the lowest settled code-15 amplitude:
        saturated drive is the limit for very large x, not the amplitude at x = 1.7.
      - serious
      - Budget the least settled code-15 amplitude at least 3% above the highest trip; the
        cal bench prints that margin at the 3-sigma trip.
-     - bench ``ltz``, row ``settle_margin`` (>= 223 mV); the margin print of ``cal`` is
-       pending.
+     - bench ``ltz``, row ``settle_margin`` (>= 223 mV); bench ``cal`` prints ``margin_mv``,
+       the settled code-15 amplitude less the sample's trip and three noise sigmas.
    * - R14
      - The output stage limits one-sided: at the settled point D swings +123 / -301 mV about a
        mean 73 mV above rest, the fundamental folds over past 0.15 uA, and the positive-peak
@@ -136,7 +137,7 @@ comes later.
        current times rppd, with the cut-off room beyond them; a pseudo-resistor whose gate
        follows the midpoint of its terminals; a slow servo that holds the mean of D.
      - bench ``ltz``, rows ``mean_shift``, ``no_fold_over``, ``settle_margin``; bench
-       ``triplim``, row ``trip_limited``.
+       ``cal``, row ``trip_limited``.
    * - R15
      - The replica loop of the output stage has no stability row, and its gain moves with the
        switched replica array.
@@ -156,7 +157,9 @@ comes later.
      - blocker
      - Calibration must cross the trip at x >= 1.4 with a step <= 12%, and x(15) >= 1.9, so
        Tz(15) within 122.5-128 dBohm at every corner.
-     - bench ``cross``, rows ``cross_x``, ``cross_step``; bench ``tz``, row ``tz_margin``.
+     - bench ``cal`` (the model at every mismatch sample), rows ``cross_x``, ``cross_step``
+       (transistor legs: bench ``cross``, ``make cross``, not in CI); bench ``tz``, row
+       ``tz_margin``.
    * - R18
      - A two-slope limit never saturates: at x = 2.14 its crest passes the cut-off room.
      - serious
@@ -170,8 +173,8 @@ comes later.
        followers of 64 um2, comparator pair of 96 um2 with its gates sampled so that its
        kickback stays off the hold nodes.
      - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (183.3-194.7 mV, every
-       corner); bench ``triplim``, row ``trip_limited``; bench ``cmpoff``, row ``cmp_offset``
-       (sigma <= 1.0 mV, every corner).
+       corner); bench ``cal``, rows ``trip_limited`` and ``cmp_offset`` (sigma <= 1.0 mV,
+       every corner).
    * - R20
      - Read as a PMOS source at D, the plan's source beside RL leaves saturation on the crest
        and pulls the crest down by up to 46 mV.

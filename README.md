@@ -116,12 +116,12 @@ build/signoff/azumo/spec/values.csv.
     make test     # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make sim      # the whole-circuit loop bench at tt, printing its figures
     make plot     # doc/azumo_amp_layout.png from the drawn core
+    make cross    # the trip's crossing and the trip on the chain's own wave, on transistor legs
+    make calrun   # the whole circuit calibrating on transistors at tt, short periods (doc/calrun.md)
     make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
+    python3 scripts/plots.py       # the datasheet's curves from the last `signoff run`
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with an empty HOME it
-took 24 minutes and 170 CPU-minutes on 8 cores (the run whose figures the table gives). A second
-run of the same circuits took 29 minutes and 203 CPU-minutes, over the 200 that a 2-core machine
-allows, with every bench about 20% slower (signoff/pending, ci_budget).
+CI (`.ci/run`) installs what it uses and runs `make test`. CITIME
 
 ## Sign-off
 
@@ -133,11 +133,17 @@ what is not met or not built yet, with its best figure and reason.
 
 ## Layout of the repository
 
-`cells/` blocks (hand-written SPICE), `rtl/` logic, `bench/` ngspice decks (the resonator
-model in `bench/resonator.spice`), `layout/` the drawn core's gdstk script and its plot,
-`scripts/` gm/ID tables (`gmid.py`), the measurements that benches call (`measure.py`), the
-crossing bench (`cross.py`), the folding of the extracted fingers (`merge_fingers.py`) and the
-results table (`results_table.py`), `tests/` pytest and the planted faults (`tests/faults/`),
-`signoff/` configurations, limits and the pending list, `crossings/` the configuration of the
-corners' crossings (not run by CI), `doc/` the design review table (`design_review.rst`), the
-design notes (`notes.md`), the layout (`layout.md`) and the crossings (`crossings.md`).
+`cells/` blocks (hand-written SPICE), `rtl/` logic, `model/` the chain's behavioural model
+(Verilog-A for OpenVAF), `bench/` ngspice decks (the resonator model in
+`bench/resonator.spice`), `tb/` the logic's Verilator bench and Icarus reset test, `flow/` the
+logic's OpenROAD flow settings and script, `layout/` the drawn core's gdstk script and its
+plot, `scripts/` gm/ID tables (`gmid.py`), the measurements that benches call (`measure.py`),
+the model's block simulations (`blocks.py`) and its command benches (`cal.py`, `agree.py`), the
+transistor crossing bench (`cross.py`), the folding of the extracted fingers
+(`merge_fingers.py`), the results table (`results_table.py`) and the datasheet's curves
+(`plots.py`), `tests/` pytest and the planted faults (`tests/faults/`), `signoff/`
+configurations, limits and the pending list, `crossings/` and `calrun/` configurations that CI
+does not run, `doc/` the datasheet (`datasheet.md`), the design review table
+(`design_review.rst`), the design notes (`notes.md`), the logic (`logic.md`), its flow
+(`flow.md`), the layout (`layout.md`), the calibration on transistors (`calrun.md`) and the
+crossings (`crossings.md`).

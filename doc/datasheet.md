@@ -85,4 +85,16 @@ CALRUN
 
 ## Not run
 
-NOTRUN
+- The model is judged against the transistors on its full-code transimpedance (row
+  model_agree) and, for the limit, by the plot above against bench ltz's nominal legs. Its
+  describing function is fitted at code 15 and checked at codes 11 and 6 at tt only.
+- The calibration rows rest on the model. The one calibration on transistors is `make calrun`
+  at tt with shortened periods; it is not run at the other corners or under mismatch.
+- The trip in bench cal comes from the output stage's wave alone, driven into the detector
+  through 100 ohm, with the comparator's offset from its own bisection. The clocked
+  comparator's kickback onto the hold node (0.5 to 1.4 mV of pk, bench det) is not in it.
+  The chain's own wave on the detector is bench triplim, which `make cross` runs outside CI.
+- The comparator's noise is the sampled noise of its input switches and the detector in front
+  (.noise while it tracks); the latch's own noise is not included. It is an estimate.
+- The logic's flow is judged at the kit's slow and fast Liberty views with the flow's one
+  extraction corner (doc/flow.md).
