@@ -98,7 +98,7 @@ crossings: all
 	    --samples 0 -j 2
 
 calrun: vl_calrun extracted
-	signoff sim calrun/azumo_calrun.toml calrun --corner tt
+	signoff sim calrun/azumo_calrun.toml calrun calmodel --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -56,16 +56,10 @@ def main():
     err_db = 20 * math.log10(abs(model) / abs(chain))
     err_deg = (math.degrees(math.atan2((model / chain).imag, (model / chain).real)) + 180) % 360 - 180
 
-    print(f"tz_err_db = {err_db:.6g}")
-    print(f"phase_err_deg = {err_deg:.6g}")
-    print(f"tz_model_dbohm = {20 * math.log10(abs(model)):.6g}")
-    print(f"tz_chain_dbohm = {20 * math.log10(abs(chain)):.6g}")
-    return 0
+    return {"tz_err_db": err_db, "phase_err_deg": err_deg,
+            "tz_model_dbohm": 20 * math.log10(abs(model)),
+            "tz_chain_dbohm": 20 * math.log10(abs(chain))}
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as err:
-        print(f"agree: {err}", file=sys.stderr)
-        sys.exit(1)
+    blocks.bench_main("agree", main)

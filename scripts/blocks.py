@@ -10,6 +10,7 @@ and the soft limit's two parameters are fitted to the describing function that t
 import math
 import os
 import subprocess
+import sys
 
 import numpy as np
 
@@ -190,3 +191,16 @@ def stage_df(a_out15, levels):
         out = abs(measure.fundamental(t, columns[2 * n + 1], measure.F0_HZ, start, DF_STOP))
         points.append((linear, out / linear, (t, columns[2 * n + 1], start, DF_STOP)))
     return points
+
+
+def bench_main(name, main):
+    """Run a command bench's main(): print its figures, and exit non-zero on a measurement or
+    simulation that failed."""
+    try:
+        figures = main()
+    except measure.MeasureError as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        sys.exit(1)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    sys.exit(0)

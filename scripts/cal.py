@@ -266,6 +266,8 @@ wrdata calrun.txt v(env) v(lock) v(c3) v(c2) v(c1) v(c0)
 .end
 """
     words = blocks.run("calmodel", text)
+    if "d_cosim failed" in words:
+        raise measure.MeasureError("calmodel: d_cosim did not load the logic, see calmodel.log")
     for line in words.splitlines():
         parts = line.split()
         if parts[:1] == ["result"] and len(parts) == 4:
@@ -295,6 +297,9 @@ def main():
     parser.add_argument("--stop", type=float, default=RUN_STOP)
     parser.add_argument("--kick", type=float, default=2.65e-10)
     args = parser.parse_args()
+    args.library = os.path.abspath(args.library)
+    if not os.path.isfile(args.library):
+        raise measure.MeasureError(f"{args.library}: no such library (make vl)")
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
 
     tz_db, phase_deg, vs, k, legs = model_parameters()
@@ -343,14 +348,8 @@ def main():
         figures["lock_ms"] = 1e3 * lock
     elif frozen is not None:
         print(f"cal: no lock within {args.stop * 1e3:g} ms", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as err:
-        print(f"cal: {err}", file=sys.stderr)
-        sys.exit(1)
+    blocks.bench_main("cal", main)

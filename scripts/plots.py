@@ -53,7 +53,9 @@ def tz_code(spec, out):
         codes, tz, phase = code_table(read(f"{spec}/tz/{corner}/run.log"))
         top.plot(codes, tz, marker="o", ms=3, label=corner)
         bottom.plot(codes, phase, marker="o", ms=3, label=corner)
-    top.axhspan(121, 128, color="0.9")
+    top.axhspan(122.5, 128, color="0.9")
+    top.axhline(121, color="0.5", ls="--", lw=1)
+    top.axhline(116, color="0.5", ls=":", lw=1)
     top.set_ylabel("transimpedance (dBohm)")
     bottom.axhspan(160, 200, color="0.9")
     bottom.set_ylabel("phase (deg)")
@@ -66,9 +68,9 @@ def tz_code(spec, out):
 
 def limit(spec, out):
     fig, axis = plt.subplots(figsize=(6, 3.8))
-    current = np.geomspace(0.03e-6, 3e-6, 60)
+    current = np.geomspace(0.04e-6, 2.2e-6, 60)
     for n, corner in enumerate(CORNERS):
-        found = figures(read(f"{spec}/ltz/{corner}/run.log"))
+        found = figures(read(f"{spec}/ltz/{corner}/post.log"))
         drive = [found[f"ltz_vd_mv_{k}"] for k in range(len(LTZ_CURRENTS))]
         color = f"C{n}"
         axis.plot([i * 1e6 for i in LTZ_CURRENTS], drive, "o", color=color,

@@ -45,7 +45,71 @@ The clock comes from an AC-coupled self-biased inverter and a kit buffer on d.
 
 ## Results
 
-RESULTS
+Every row of `signoff/azumo.toml` from one clean-clone run of `.ci/run` (`make test` with an
+empty HOME, at commit f29635a), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives
+worst case) and fast_hot (ff, 1.32 V, 85 C, passives best case). A range spans the 10 fixed-seed
+mismatch samples of a row that has them, or the supply and temperature ends for the rows named
+ends. The view column says what was simulated: "extracted chain" is azumo_amp from its layout
+(capacitance only) with the other blocks as schematics, "model" is `model/azumo_amp.va` with its
+parameters from the stages' schematics at the same corner and sample. The table is written by
+`python3 scripts/results_table.py signoff/azumo.toml`; open rows are on `signoff/pending`.
+
+| row | limit | tt | slow_cold | fast_hot | unit | view | status |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 17.22 MHz, full code, both port capacitances (transistors; extracted once drawn) (`tz_full`) | >= 121 | 125 | 128.4 | 121.4 | dBohm | extracted chain | met |
+| Transimpedance at 17.22 MHz, lowest code (transistors; extracted once drawn) (`tz_low`) | <= 116 | 113.2 | 115.9 | 110.1 | dBohm | extracted chain | met |
+| Amplifier phase at 17.22 MHz, least over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_min`) | >= 160 | 188.4 | 177.7 | 194.3 | deg | extracted chain | met |
+| Amplifier phase at 17.22 MHz, greatest over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_max`) | <= 200 | 191.9 | 183.2 | 196.8 | deg | extracted chain | met |
+| Closed loop at full code from a tenth of target: envelope growth over 400 cycles (whole circuit, transistors) (`loop_growth`) | >= 5 | 200.7 | 167.4 | 121.3 | % | extracted chain | met |
+| Closed loop at full code: frequency over the last 100 cycles against 17.22 MHz (whole circuit, transistors) (`loop_freq`) | +-300 | -2.393 | -103.5 | 19.11 | ppm | extracted chain | met |
+| Drive amplitude after calibration, target 200 mV peak (model with logic; detector and comparator offsets from transistor mismatch samples) (`frozen`) | 160-240 | 196.2-216 | 188.3-215.2 | 198.7-204.3 | mV | model from the stages' schematics; detector and comparator schematics | **open** (pending), 6 runs without a figure |
+| Enable to lock (model with logic, mismatch samples) (`lock`) | <= 8 | 1.556-2.58 | 1.3-3.348 | 1.3-1.556 | ms | model from the stages' schematics; detector and comparator schematics | **open** (pending), 6 runs without a figure |
+| Supply current, mean over the last 100 cycles of the closed loop (whole circuit, transistors) (`idd`) | <= 1.5 | 1.323 |  |  | mA | extracted chain | met |
+| Input-referred noise current at 17.22 MHz, full code: an estimate from .noise on the schematic (`noise`) | <= 1 | 0.9059 |  |  | pA/rtHz | extracted chain | met (stretch) |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock_tt`) | >= 90 | 100.2 |  |  | % | extracted chain | met |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | extracted chain | met |
+| Phase margin of the transimpedance stage's loop, with its real source and load (transistors) (`pm_tia`) | >= 45 | 67.35 | 69.2 | 65.53 | deg | schematic | met |
+| Phase margin of the intermediate amplifier's T-network loop, with its real source and load (transistors) (`pm_mid`) | >= 45 | 54.84 | 56.68 | 54.65 | deg | schematic | met |
+| Phase margin of the squarer's self-biased inverter loop (transistors) (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | schematic | met |
+| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | 16.99 | 18.99 | 13.99 | us | extracted chain | met |
+| Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 | -0.2575 | -0.342 | -0.1875 | dB | model against the extracted chain | met |
+| Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0 | 0 |  |  |  | RTL (Verilator, Icarus) | met |
+| Unknown output bits after reset, in Icarus (`logic_reset`) | 0 | 0 |  |  |  | RTL (Verilator, Icarus) | met |
+| Routing, DRC and antenna violations of the logic through the kit's stock OpenROAD flow (`flow_route`) | 0 | 0 |  |  |  | routed logic (OpenROAD) | met |
+| Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate (`flow_slack_slow`) | >= 0 | 0.2916 |  |  | ns | routed logic (OpenROAD) | met |
+| Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate (`flow_slack_fast`) | >= 0 | 0.1233 |  |  | ns | routed logic (OpenROAD) | met |
+| Series resonance of the resonator model against 17.22 MHz (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | configured | met |
+| Detector trip amplitude by bisection with a sine, 189 mV +- 3%, where the chain's limited wave trips at a 200 mV fundamental (R3, R19) (`trip_sine`) | 183.3-194.7 | 188.2 | 188.2 | 190.5 | mV | schematic | met |
+| Largest transimpedance step between adjacent codes at 17.22 MHz (R5) (`code_step`) | <= 0.8 | 0.8136 | 0.8938 | 0.7613 | dB | extracted chain | **open** (pending) |
+| Least transimpedance step between adjacent codes: the code is monotonic (R5) (`code_monotonic`) | >= 0.05 | 0.6945 | 0.7088 | 0.6558 | dB | extracted chain | met |
+| Saturated drive at D (fundamental, 2 uA input), flat over supply and temperature (R6; second review, case 1) (`sat_drive`) | 230-260 | 351.6 | 323.6 | 336.8 | mV | extracted chain | **open** (pending) |
+| Settled full-code amplitude from the describing function, at least 3% above the highest trip allowed, 216 mV (second review, case 3) (`settle_margin`) | >= 223 | 236.7 | 239 | 197.8 | mV | extracted chain | **open** (pending) |
+| Mean of D less its rest level at the settled full-code point: the limit is symmetric (second review, case 1) (`mean_shift`) | +-20 | -0.1437 | 2.622 | -2.814 | mV | extracted chain | met |
+| Least ratio of adjacent legs' fundamentals at D, full code: the drive never falls as the input rises (second review, case 1) (`no_fold_over`) | >= 1 | 1.186 | 1.128 | 1.284 |  | extracted chain | met |
+| Largest excursion of D from its mean at any drive up to 2 uA, full code: the limit has a ceiling (R18) (`crest`) | <= 240 | 389.1 | 297.2 | 402.7 | mV | extracted chain | **open** (pending) |
+| Small-signal loop gain of the lowest code whose settled amplitude reaches the 200 mV trip, on the model from the stages' block simulations (R17) (`cross_x`) | >= 1.4 | 1.571-2.296 | 1.889-2.772 | 1.514-1.671 |  | model from the stages' schematics; detector and comparator schematics | **open** (pending), 7 runs without a figure |
+| Step in settled amplitude from that code to the code below, on the model (R17) (`cross_step`) | <= 12 | 3.603-9.407 | 2.327-5.693 | 6.378-12.26 | % | model from the stages' schematics; detector and comparator schematics | **open** (pending), 7 runs without a figure |
+| Full-code transimpedance inside the band that puts x(15) at 1.9-3.6 (R17) (`tz_margin`) | 122.5-128 | 125 | 128.4 | 121.4 | dBohm | extracted chain | **open** (pending) |
+| Full-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_full_ends`) | 122.5-128 | 123.4-126.7 | 126-129.4 | 120.6-124 | dBohm | extracted chain | **open** (pending) |
+| Lowest-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_low_ends`) | <= 116 | 112.3-114 | 114.7-116.3 | 109.7-111.5 | dBohm | extracted chain | **open** (pending) |
+| Least amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_min_ends`) | >= 160 | 185.3-188.5 | 177.7-182.1 | 192.2-195.2 | deg | extracted chain | met |
+| Largest amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_max_ends`) | <= 200 | 189.2-192.3 | 183-186.4 | 194.7-198.4 | deg | extracted chain | met |
+| Largest code step at both supply and both temperature ends of each corner (R23) (`code_step_ends`) | <= 0.8 | 0.7633-0.933 | 0.7771-0.9556 | 0.7499-0.915 | dB | extracted chain | **open** (pending) |
+| Phase margin of the output stage's replica loop, the worse of codes 0 and 15 (R15) (`pm_rep`) | >= 45 | 75.17 | 74.55 | 75.91 | deg | schematic | met |
+| Least Vds - Vdsat in the output stack at code 0 (R7) (`headroom`) | >= 100 | 196.3 | 134.9 | 102 | mV | schematic | met |
+| Output stage current against 8x the replica's, 10 us after one code step (R8) (`code_step_current`) | +-3 | -2.821 | -2.145 | -2.857 | % | schematic | met |
+| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | -2.816 | -1.648 | -3.837 | mV | extracted chain | met |
+| First-cycle motional current of the loop against 28.7 nA, a tenth of target (R1) (`kick_current`) | +-5 | -0.005749 | 0.03359 | -0.08446 | % | extracted chain | met |
+| Detector trip as the fundamental at D, with the output stage's own limited wave on the transistor detector, less the comparator's offset (second review, case 2) (`trip_limited`) | 184-216 | 192.3-201.4 | 186.2-212.6 | 196.2-206.9 | mV | model from the stages' schematics; detector and comparator schematics | met |
+| Detector trip by bisection with a sine, 189 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 183.3-194.7 | 186.7-189.4 | 186.8-189.3 | 189.2-191.6 | mV | schematic | met |
+| Comparator input offset, standard deviation over the mismatch samples (R4, R19) (`cmp_offset`) | <= 1 | 0.594 | 0.6034 | 0.5967 | mV | model from the stages' schematics; detector and comparator schematics | met |
+| Comparator decision time at 1 mV overdrive (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | schematic | met |
+| Wrong comparator decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | schematic | met |
+| Squarer output swing from a 20 mV peak input, share of the supply (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | schematic | met |
+| Squarer duty cycle from a 200 mV peak input (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | schematic | met |
+| Squarer input capacitance at 17.22 MHz, a load on D (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | schematic | met |
+| Detector hold node settled after an 8% amplitude step, inside one relaxation time of the loop (`det_settle`) | <= 37 | 8.59 | 12.53 | 5.342 | us | schematic | met |
+
 
 ## Curves
 
@@ -77,7 +141,38 @@ level at every code, and at tt legs at codes 11 and 6 gave the same describing f
 against the linear output within 0.8% (a run of scripts/blocks.py's legs at those codes,
 outside the benches).
 
-MODEL
+The model's full-code transimpedance lies 0.19 to 0.34 dB under the extracted chain's (row
+model_agree: -0.26 / -0.34 / -0.19 dB at tt / slow_cold / fast_hot, bench agree), and its phase
+2 to 3 degrees under it: the stage schematics lack the layout's wiring. Against bench ltz's
+legs on the extracted chain at nominal mismatch (second figure), the model follows the
+fundamental at D within a few percent up to 0.6 uA of drive, which covers every settled point
+that calibration visits. Beyond that it overstates the drive: its limit keeps the slope k that
+the fit found near the settled points, and at 2 uA it reads about twice the chain's 324 to
+352 mV.
+
+Bench cal runs each sample in this order: the block simulations and the fit; bench cmpoff's
+bisection of the comparator's offset; the detector (transistors) driven with the output stage's
+limited wave, made of its first seven harmonics, until pk - ref reaches that offset (the trip,
+as a fundamental at D); .noise on the comparator's sampled inputs (0.07 to 0.13 mV of
+amplitude, one sigma); then the transient. In the transient a lock-in at f0 reads the
+fundamental at D with the detector's 2 us time constant, compares it with the trip plus a
+seeded Gaussian value a microsecond, and hands `above` to the logic through d_cosim. The run
+ends 0.5 ms after lock. Where code 15 settles more than five noise sigmas under the trip, the
+logic can't leave WAIT: bench cal then skips the transient and prints neither frozen nor lock
+figure, so both rows fail for that sample.
+
+| corner | frozen amplitude (mV) | frozen code | worst lock (ms) | settled code 15 less trip and 3 sigma (mV) |
+|---|---|---|---|---|
+| tt | 196.2 to 216.0 | 10 to 14 | 2.58 | 23.0 to 47.6 |
+| slow_cold | 188.3 to 215.2 | 7 to 15 | 3.35 | 6.6 to 57.4 |
+| fast_hot | 198.7 to 204.3 (4 samples) | 14, 15 | 1.56 | -29.7 to 16.9 |
+
+At fast_hot six of the ten samples never lock: their code 15 settles at 174.6 to 196.7 mV, under
+trips of 199.9 to 206.9 mV. The full-code transimpedance there is 121.0 to 121.4 dBohm on the
+model (x(15) about 1.65), under the 122.5 that the margin needs (row tz_margin,
+signoff/pending). Mismatch in the output stage's catches moves the limit itself: the settled
+code-15 amplitude spans 175 to 213 mV over the fast_hot samples and 218 to 249 mV at slow_cold.
+
 
 ## Calibration on transistors
 
