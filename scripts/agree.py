@@ -32,11 +32,7 @@ def fixture(name, amplifier):
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     z_tia, a_mid, a_out = blocks.stage_ac()
-    tz_db, phase_deg = {}, {}
-    for c in range(16):
-        tz = z_tia * a_mid * a_out[c]
-        tz_db[c] = 20 * math.log10(abs(tz))
-        phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
+    tz_db, phase_deg = blocks.chain_table(z_tia, a_mid, a_out)
 
     # The transistor leg has its own bias and reference: a 1 A test current in one leg would
     # reach the other through the shared lines.

@@ -121,6 +121,16 @@ def stage_ac():
     return values["z_tia"], values["a_mid"], {c: values[f"a_out{c}"] for c in range(16)}
 
 
+def chain_table(z_tia, a_mid, a_out):
+    """The model's transimpedance (dBohm) and phase (deg, in [0, 360)) at each code."""
+    tz_db, phase_deg = {}, {}
+    for c in range(16):
+        tz = z_tia * a_mid * a_out[c]
+        tz_db[c] = 20 * math.log10(abs(tz))
+        phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
+    return tz_db, phase_deg
+
+
 def echo_complex(name, expression):
     """Control lines that echo `value NAME RE IM` of a complex AC expression."""
     return (f"let re_{name} = real({expression})\nlet im_{name} = imag({expression})\n"

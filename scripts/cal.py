@@ -48,11 +48,7 @@ def model_line(tz_db, phase_deg, vs, k):
 def model_parameters():
     """Block simulations, then the model's parameters: (tz dBohm, phase deg, vs, k, legs)."""
     z_tia, a_mid, a_out = blocks.stage_ac()
-    tz_db, phase_deg = {}, {}
-    for c in range(16):
-        tz = z_tia * a_mid * a_out[c]
-        tz_db[c] = 20 * math.log10(abs(tz))
-        phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
+    tz_db, phase_deg = blocks.chain_table(z_tia, a_mid, a_out)
     legs = blocks.stage_df(a_out[15], blocks.df_levels(10 ** (tz_db[15] / 20) / measure.RM_OHM))
     vs, k, _ = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
     return tz_db, phase_deg, vs, k, legs

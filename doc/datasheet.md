@@ -176,7 +176,13 @@ code-15 amplitude spans 175 to 213 mV over the fast_hot samples and 218 to 249 m
 
 ## Calibration on transistors
 
-CALRUN
+`make calrun` runs the whole circuit on transistors at tt (bench calrun, `doc/calrun.md`) with
+the logic built for a 32-clock blanking and a 32-clock step period, starting from 150 mV at D,
+and the model through the same logic, start and 360 us run (bench calmodel, in
+`calrun/azumo_calrun.toml`). The model steps 15, 14, 13, 12, 11 every 32 us from 85 us on,
+finds code 11 at 194.8 mV under its 199.4 mV trip, returns to 12, and locks at 245 us with
+202.7 mV at D. `doc/calrun.md` gives the transistors' run beside it.
+
 
 ## Not run
 
