@@ -4,8 +4,7 @@
 * crossing), with the logic from build/vl_calrun (`make vl_calrun`: BLANK 32 and PERIOD 32
 * clocks of 1 us). The resonator starts at 150 mV on D (kick 19.9 uA, 7.5 times the loop
 * bench's), below the trip and near the full-code amplitude, so the blanking covers the growth.
-* Maximum step T/100 (580.7 ps) keeps the 300 us run to tens of CPU-minutes; its error on the
-* amplitude is in doc/calrun.md.
+* Maximum step T/100 (580.7 ps): the 360 us run took about two hours of CPU at tt.
 * Figures from scripts/measure.py calrun: frozen_code, lock_us, frozen_mv, the code against time
 * and the trip read from pk and ref at the end of each code's period.
 .include resonator.spice
@@ -56,7 +55,7 @@ Rlock lock 0 1meg
 + v(th14) v(th13) v(th12) v(th11) v(th10) v(th9) v(th8) v(th7) v(th6) v(th5) v(th4) v(th3) v(th2) v(th1) v(th0)
 .options klu
 .control
-tran 10n 300u 0 580.7p
+tran 10n 360u 0 580.7p
 wrdata calrun_d.txt v(d)
 * The slow nodes go out on a 10 ns grid, with the code as the number of gain lines high.
 linearize v(xcore.pk) v(xcore.ref) v(above) v(lock) v(vdd) v(th14) v(th13) v(th12) v(th11) v(th10) v(th9) v(th8) v(th7) v(th6) v(th5) v(th4) v(th3) v(th2) v(th1) v(th0)
