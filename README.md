@@ -65,9 +65,10 @@ via in the layout) are each caught by their row.
     make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
     python3 scripts/plots.py       # the datasheet's curves from the last `signoff run`
 
-CI (`.ci/run`) installs what it uses and runs `make test`. The run at f29635a took 38 minutes
-and 252 CPU-minutes on this 8-core machine, over the 200 CPU-minutes that CI may take; two runs
-of nearly the same work earlier the same day took 181 and 227 (signoff/pending, ci_budget).
+CI (`.ci/run`) installs what it uses and runs `make test`. On this 8-core machine, four
+clean-clone runs of nearly the same work took 181, 227, 252 (at f29635a, the figures above) and
+218 CPU-minutes (at b9b0d09, 33 minutes of wall time), against the 200 that CI may take
+(signoff/pending, ci_budget).
 
 ## Sign-off
 

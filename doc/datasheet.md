@@ -181,7 +181,10 @@ the logic built for a 32-clock blanking and a 32-clock step period, starting fro
 and the model through the same logic, start and 360 us run (bench calmodel, in
 `calrun/azumo_calrun.toml`). The model steps 15, 14, 13, 12, 11 every 32 us from 85 us on,
 finds code 11 at 194.8 mV under its 199.4 mV trip, returns to 12, and locks at 245 us with
-202.7 mV at D. `doc/calrun.md` gives the transistors' run beside it.
+202.7 mV at D. The transistors step once further, to code 10, return through two SETTLEs,
+and lock at 307.5 us on code 12 with 205.4 mV. Their trip on the chain's own wave, with the
+clocked comparator, is 193.7 mV, 5.7 mV under the model's, which is why the model stops one
+code earlier near the crossing (`doc/calrun.md`).
 
 
 ## Not run
