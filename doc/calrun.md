@@ -7,8 +7,9 @@ period of 32 clocks instead of 512 and 256 (`make vl_calrun`), so that a calibra
 growth. The maximum step is T/100. The same command then runs bench calmodel, which is bench
 cal's model and detector with the same logic, start and length.
 
-The transistors' run (bench calrun, tt, about 116 minutes of wall time beside a CI run) moves
-the code as below. Each figure is read over the last 5 us of its code.
+The transistors' run (bench calrun, tt, 116.7 CPU-minutes on a loaded machine) moves the code
+as below. A first run of 300 us (83.6 CPU-minutes) gave the same sequence and readings and
+ended 7.5 us before lock. Each figure is read over the last 5 us of its code.
 
 | from (us) | code | D (mV) | pk - ref (mV) | above (%) |
 |---|---|---|---|---|
@@ -38,5 +39,10 @@ comparator's kickback onto the hold node takes off about 2 mV more (0.5 to 1.4 m
 the header of cells/azumo_det.spice). Both make the model's frozen amplitude high by about
 one step near the crossing, which is inside the 160 to 240 mV row.
 
-Only tt was run, with the short periods and without mismatch. The numerical error of the T/100
-step on the amplitude is not recorded here.
+The amplitude relaxes after each step with a time constant of 24.5 us at code 15 and 33.5 us at
+code 10, longer than the 20 us that the timing budget takes near the crossing, so a 32-clock
+period decides on an amplitude that is still moving. Code 11 settles only about 1 mV above the
+transistors' trip, and with the product's 256-clock period the run would likely freeze there,
+near 195 mV; that was not run. At T/100 the amplitude reads 0.04 to 0.06% low against T/300
+(10 us runs at tt). Only tt was run, with the short periods, without mismatch and without
+comparator noise.
