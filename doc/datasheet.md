@@ -30,7 +30,9 @@ an intermediate stage with an R-C-R T network whose zero gives the chain its pha
 degenerated cascode whose source resistance is one of 16 steps of about 0.8 dB. With the
 resonator's 180 degrees the loop is positive at resonance. The output stage is also where the
 chain limits: two weak-inversion catches at the cascode's source hold its current swing, so the
-drive grows softly towards a ceiling instead of clipping on a rail. The settled amplitude at a
+drive compresses softly instead of clipping on a rail. The ceiling that was planned is not
+reached: at 2 uA of drive the fundamental at D is still rising (rows sat_drive and crest are
+open). The settled amplitude at a
 code is where the chain's large-signal transimpedance falls to the motional resistance.
 
 A source-follower peak detector compares the drive with a replica of vref, and a StrongARM
