@@ -192,7 +192,6 @@ def calibrate(card, trip, sigma, library, stop=RUN_STOP, kick=2.65e-10):
     header = os.environ["SIGNOFF_HEADER"]
     lines = " ".join(f"th{i}" for i in range(14, -1, -1))
     thn = " ".join(f"d_thn{i}" for i in range(14, -1, -1))
-    analog_th = " ".join(f"th{i}" for i in range(14, -1, -1))
     text = f"""* cal: resonator, behavioural chain, detector and comparator as trip and noise, logic
 .include {header}
 .include {blocks.ROOT}/bench/resonator.spice
@@ -230,7 +229,7 @@ acal [d_above d_en d_rst d_clk] [d_lock d_c3 d_c2 d_c1 d_c0 {thn}] null cal
 .model cal d_cosim simulation="{library}"
 * The wrapper hands the gain lines out inverted, so this bridge drives them back high for a 0.
 * Edges of 20 ns keep a code step from stopping the solver at the stiff drive node.
-adac [{thn}] [{analog_th}] dacn
+adac [{thn}] [{lines}] dacn
 .model dacn dac_bridge out_low={{vdd}} out_high=0 t_rise=20n t_fall=20n
 adcode [d_lock d_c3 d_c2 d_c1 d_c0] [lock c3 c2 c1 c0] dacb
 .model dacb dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
