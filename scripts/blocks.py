@@ -2,7 +2,7 @@
 
 The stages run from their schematics in cells/ under the corner and mismatch sample of the
 calling bench. One AC run gives the TIA's transimpedance and the mid's gain, loaded by their
-next stages, and the output stage's gain at every code. One transient drives three copies of
+next stages, and the output stage's gain at every code. One transient drives two copies of
 the output stage at code 15 with sines at the input amplitudes that put the stage in its limit,
 and the soft limit's two parameters are fitted to the describing function that they show.
 """
@@ -64,6 +64,10 @@ def run(name, text):
         words = log.read()
     if done.returncode != 0 or "rror" in words.replace("Error: no such vector", ""):
         raise measure.MeasureError(f"{name}: ngspice failed, see {name}.log")
+    # a failed operating point turns silently into a transient one and leaves latches
+    # undecided, so it voids the run
+    if "transient op" in words.lower():
+        raise measure.MeasureError(f"{name}: the operating point fell back to a transient one")
     return words
 
 
