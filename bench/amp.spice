@@ -8,9 +8,12 @@
 .include ../cells/azumo_bias.spice
 
 Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
 Ven ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
-Xbias vdd 0 en vbn vbp azumo_bias
+Xbias vdd 0 en vref vbn vbp azumo_bias
 
 * gain lines, all high at code 15
 Vcode code 0 {vdd}

@@ -4,7 +4,10 @@
 * l=1u from vbp. R is a 38-square rppd (about 10 kohm) of the same kind, measured with 1 V:
 * i_r_vbn = I(vbn unit) * R in volts, the figure that must stay flat over the corners.
 Vdd vdd 0 pwl 0 0 10u {vdd}
-Xb vdd 0 vdd vbn vbp azumo_bias
+Vref vrefs 0 pwl 0 0 10u 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
+Xb vdd 0 vdd vref vbn vbp azumo_bias
 XTN dn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vdn dn 0 0.5
 XTP dp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -8,6 +8,9 @@
 * The gain lines and en come from kit buffers, set by the sources Vth0..Vth14 that the
 * control section alters for each code.
 Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Vth0 tc0 0 dc {vdd}
@@ -40,7 +43,7 @@ Vth13 tc13 0 dc {vdd}
 Xtb13 th13 tc13 vdd 0 sg13g2_buf_1
 Vth14 tc14 0 dc {vdd}
 Xtb14 th14 tc14 vdd 0 sg13g2_buf_1
-Xb vdd 0 en vbn vbp azumo_bias
+Xb vdd 0 en vref vbn vbp azumo_bias
 Vin vi 0 dc 0 ac 1 sin(0 10m 17.22meg)
 Rsrc vi in 1k
 Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out

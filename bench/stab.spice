@@ -23,7 +23,7 @@ Cref vref 0 10p
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 * bias of the reference chain below
-Xb vdd 0 vdd vbn vbp azumo_bias
+Xb vdd 0 vdd vref vbn vbp azumo_bias
 
 * gain lines from kit buffers, all at one code
 .subckt codelines vdd th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 params: level=0
@@ -46,7 +46,7 @@ Xb14 th14 c vdd 0 sg13g2_buf_1
 .ends codelines
 
 * chain 1, code 15
-Xb15 vdd 0 en vbn15 vbp15 azumo_bias
+Xb15 vdd 0 en vref vbn15 vbp15 azumo_bias
 Xc15 vdd h14 h13 h12 h11 h10 h9 h8 h7 h6 h5 h4 h3 h2 h1 h0 codelines level={vdd}
 * sense port: 1 pF to ground and the resonator's 698 kohm at resonance (DC-blocked by 1 uF,
 * as the motional branch is at DC)
@@ -72,7 +72,7 @@ XD vdd 0 d vref pk ref en azumo_det
 XQ vdd 0 d clk en azumo_sq
 
 * chain 2, code 0
-Xb00 vdd 0 en vbn00 vbp00 azumo_bias
+Xb00 vdd 0 en vref vbn00 vbp00 azumo_bias
 Xc00 vdd l14 l13 l12 l11 l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 codelines level=0
 Cs0 s0 0 1p
 Rs0 s0 sr0 698k

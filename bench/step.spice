@@ -8,6 +8,9 @@
 * The device probes read the stage schematic's instance names, which the flat extracted
 * netlist does not keep, so the bench includes azumo_out itself.
 Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Vst stin 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0)
@@ -27,7 +30,7 @@ Xbuf11 th11 0 vdd 0 sg13g2_buf_1
 Xbuf12 th12 0 vdd 0 sg13g2_buf_1
 Xbuf13 th13 0 vdd 0 sg13g2_buf_1
 Xbuf14 th14 0 vdd 0 sg13g2_buf_1
-Xb vdd 0 en vbn vbp azumo_bias
+Xb vdd 0 en vref vbn vbp azumo_bias
 Vin vi 0 dc 0 sin(0 5m 17.22meg)
 Rsrc vi in 1k
 Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out

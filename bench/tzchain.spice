@@ -6,7 +6,10 @@
 * 0.3 pF cmim + 100 fF estimated wire. Both stages invert: the chain's phase is nominally 0;
 * the T network and the input high-pass make it lead (target +20 to +26 deg).
 Vdd vdd 0 {vdd}
-Xb vdd 0 vdd vbn vbp azumo_bias
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
+Xb vdd 0 vdd vref vbn vbp azumo_bias
 Iin 0 s dc 0 ac 1
 Cs s 0 1p
 Rs s sr 698k

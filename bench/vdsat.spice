@@ -7,6 +7,9 @@
 * stage's output) from a 0 V source; out loaded with 1 pF + 0.3 pF of cmim. The device probes
 * read the stage schematic's instance names, which the flat extracted netlist does not keep.
 Vdd vdd 0 {vdd}
+Vref vrefs 0 0.8
+Rref vrefs vref 1k
+Cref vref 0 10p
 Vens ens 0 {vdd}
 Xben en ens vdd 0 sg13g2_buf_1
 Xth0 th0 0 vdd 0 sg13g2_buf_1
@@ -24,7 +27,7 @@ Xth11 th11 0 vdd 0 sg13g2_buf_1
 Xth12 th12 0 vdd 0 sg13g2_buf_1
 Xth13 th13 0 vdd 0 sg13g2_buf_1
 Xth14 th14 0 vdd 0 sg13g2_buf_1
-Xb vdd 0 en vbn vbp azumo_bias
+Xb vdd 0 en vref vbn vbp azumo_bias
 Vin vi 0 dc 0 ac 0
 Rsrc vi in 1k
 Xdut vdd 0 in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_out

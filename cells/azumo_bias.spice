@@ -11,7 +11,7 @@
 *   at tt and 1.08 / 1.32 V: -3.1% / +2.7%. vbp unit 10.4 / 6.6 / 14.9 uA (constant gm).
 *   Bias cell supply current 42 / 33 / 53 uA. en low (a scratch run, not kept): vbp at vdd,
 *   vbn below 1 uV, supply current below 3 uA at every corner.
-.subckt azumo_bias vdd vss en vbn vbp
+.subckt azumo_bias vdd vss en vref vbn vbp
 * en inverter (kit cell at the logic crossing)
 Xinv enb en vdd vss sg13g2_inv_1
 

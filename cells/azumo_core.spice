@@ -12,7 +12,7 @@
 * file holds wiring only, so that a drawn azumo_amp replaces its schematic here unchanged.
 
 .subckt azumo_core vdd vss s d vref clk_cal en th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 above clk_out
-Xbias vdd vss en vbn vbp azumo_bias
+Xbias vdd vss en vref vbn vbp azumo_bias
 Xamp vdd vss s d th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en azumo_amp
 Xdet vdd vss d vref pk ref en azumo_det
 Xcmp vdd vss pk ref clk_cal above azumo_cmp

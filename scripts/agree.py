@@ -40,7 +40,7 @@ def main():
     # The limit's vs and k do not enter the small-signal response, so the AC run needs no
     # large-signal legs; any values serve.
     body += cal.model_line(tz_db, phase_deg, 0.2, 0.0)
-    body += "Xbiast vdd 0 en vbnt vbpt azumo_bias\nRreft vrefs vreft 1k\nCreft vreft 0 10p\n"
+    body += "Xbiast vdd 0 en vreft vbnt vbpt azumo_bias\nRreft vrefs vreft 1k\nCreft vreft 0 10p\n"
     body += fixture("t", "Xamp{s} vdd 0 {s} {d} {lines} vbnt vbpt en azumo_amp").replace(
         " vref tpk", " vreft tpk")
     control = (f"pre_osdi {blocks.compile_model()}\n"

@@ -39,7 +39,7 @@ def deck(title, body, control, klu=True, bias=True):
             + (".options klu\n" if klu else "")
             + "Vdd vdd 0 {vdd}\nVref vrefs 0 0.8\nRref vrefs vref 1k\nCref vref 0 10p\n"
             + "Ven ens 0 {vdd}\nXben en ens vdd 0 sg13g2_buf_1\n"
-            + ("Xbias vdd 0 en vbn vbp azumo_bias\n" if bias else "")
+            + ("Xbias vdd 0 en vref vbn vbp azumo_bias\n" if bias else "")
             + body + ".control\n" + control + ".endc\n.end\n")
 
 
@@ -91,7 +91,7 @@ def out_copy(prefix, code, source, own_bias=False):
     if own_bias:
         en, bias = f"{prefix}en", f"{prefix}vbn {prefix}vbp"
         text += (f"X{prefix}ben {en} ens vdd 0 sg13g2_buf_1\n"
-                 f"X{prefix}bias vdd 0 {en} {bias} azumo_bias\n")
+                 f"X{prefix}bias vdd 0 {en} vref {bias} azumo_bias\n")
     return (text
             + f"V{prefix}s {prefix}src 0 dc 0.6 {source}\nR{prefix}s {prefix}src {prefix}a 300\n"
             + f"X{prefix}o vdd 0 {prefix}a {prefix}d {lines} {bias} {en} azumo_out\n"
@@ -106,7 +106,7 @@ def stage_ac():
     # The chain has its own bias, enable and reference lines, and a test current of 1 uA: at
     # 1 A its detector reached the copies' through the shared reference.
     body = (code_lines("k", 15) + "Xbenk enk ens vdd 0 sg13g2_buf_1\n"
-            + "Xbiask vdd 0 enk vbnk vbpk azumo_bias\nRrefk vrefs vrefk 1k\nCrefk vrefk 0 10p\n"
+            + "Xbiask vdd 0 enk vrefk vbnk vbpk azumo_bias\nRrefk vrefs vrefk 1k\nCrefk vrefk 0 10p\n"
             + "Iin 0 s dc 0 ac 1u\nRsrc s sx 698k\nCblk sx 0 1u\nCsrc s 0 1p\n"
             + "Xtia vdd 0 s n1 vbpk azumo_tia\nXmid vdd 0 n1 n2 vbpk azumo_mid\n"
             + "Xout vdd 0 n2 d " + " ".join(f"kth{i}" for i in range(14, -1, -1))
