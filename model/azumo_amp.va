@@ -49,7 +49,7 @@ module azumo_amp_model(vdd, vss, in, out, th14, th13, th12, th11, th10, th9, th8
 
   // soft limit: level at D (V) and the slope left above it
   parameter real vs = 0.195 from (0:inf);
-  parameter real k = 0.0 from [0:1);
+  parameter real k = 0.0 from (-1:1);
 
   parameter real f0 = 17.22e6 from (0:inf);
   parameter real vrest = 0.6;      // D at rest (V)

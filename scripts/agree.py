@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench `agree`: the behavioural model against the drawn chain at full code.
-
-The model takes its parameters from the stages' block simulations (scripts/blocks.py), then
-the model and the extracted azumo_amp each run AC at f0 in the tz bench's fixture: 1 A into S
-through 698 kohm || 1 pF, and D loaded by 1 pF, the detector and the squarer.
-"""
+"""Command bench `agree`: the behavioural model against the drawn chain at full code."""
 
 import math
 import os
@@ -31,8 +26,9 @@ def fixture(name, amplifier):
 
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    z_tia, a_mid, a_out = blocks.stage_ac()
-    tz_db, phase_deg = blocks.chain_table(z_tia, a_mid, a_out)
+    control, _ = blocks.chain_ac(blocks.supply())
+    words = blocks.run("blocks_ac", cal.chain_deck("agree: the chain at every code", control))
+    tz_db, phase_deg = blocks.chain_table(blocks.read_table(blocks.read_complex(words)))
 
     # The transistor leg has its own bias and reference: a 1 A test current in one leg would
     # reach the other through the shared lines.

@@ -1,14 +1,8 @@
-"""Block simulations that give the behavioural model (model/azumo_amp.va) its parameters.
-
-The stages run from their schematics in cells/ under the corner and mismatch sample of the
-calling bench. One AC run gives the TIA's transimpedance and the mid's gain, loaded by their
-next stages, and the output stage's gain at every code. One transient drives two copies of
-the output stage at code 15 with sines at the input amplitudes that put the stage in its limit,
-and the soft limit's two parameters are fitted to the describing function that they show.
-"""
+"""Block simulations of one chain a sample, and the soft limit fitted to its describing function."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -80,58 +74,86 @@ def code_lines(prefix, code):
     return "\n".join(text) + "\n"
 
 
-def out_copy(prefix, code, source, own_bias=False):
-    """The output stage alone at `code`, fed from `source` through 300 ohm (about the mid's
-    output resistance) and loaded at D as in the chain. A copy in its limit gets its own enable
-    buffer and bias block, as in the circuit, since its large swing reaches the shared lines
-    through the precharge switch and the replica's mirrors."""
-    lines = " ".join(f"{prefix}th{i}" for i in range(14, -1, -1))
-    text = code_lines(prefix, code)
-    en, bias = "en", "vbn vbp"
-    if own_bias:
-        en, bias = f"{prefix}en", f"{prefix}vbn {prefix}vbp"
-        text += (f"X{prefix}ben {en} ens vdd 0 sg13g2_buf_1\n"
-                 f"X{prefix}bias vdd 0 {en} vref {bias} azumo_bias\n")
-    return (text
-            + f"V{prefix}s {prefix}src 0 dc 0.6 {source}\nR{prefix}s {prefix}src {prefix}a 300\n"
-            + f"X{prefix}o vdd 0 {prefix}a {prefix}d {lines} {bias} {en} azumo_out\n"
-            + f"C{prefix}d {prefix}d 0 1p\n"
-            + f"X{prefix}det vdd 0 {prefix}d vref {prefix}pk {prefix}ref {en} azumo_det\n"
-            + f"X{prefix}sq vdd 0 {prefix}d {prefix}clk {en} azumo_sq\n")
+def supply(header=None):
+    """The run's supply (V), from the `.param vdd=` line of the bench's header."""
+    path = header or os.environ["SIGNOFF_HEADER"]
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", line)
+            if found:
+                return float(found.group(1))
+    raise measure.MeasureError(f"{path}: no .param vdd line")
 
 
-def stage_ac():
-    """TIA and mid in a chain at code 15 (their real loads), and the output stage alone at
-    every code. Returns (z_tia, a_mid, {code: a_out}), complex at f0."""
-    # The chain has its own bias, enable and reference lines, and a test current of 1 uA: at
-    # 1 A its detector reached the copies' through the shared reference.
-    body = (code_lines("k", 15) + "Xbenk enk ens vdd 0 sg13g2_buf_1\n"
-            + "Xbiask vdd 0 enk vrefk vbnk vbpk azumo_bias\nRrefk vrefs vrefk 1k\nCrefk vrefk 0 10p\n"
-            + "Iin 0 s dc 0 ac 1u\nRsrc s sx 698k\nCblk sx 0 1u\nCsrc s 0 1p\n"
-            + "Xtia vdd 0 s n1 vbpk azumo_tia\nXmid vdd 0 n1 n2 vbpk azumo_mid\n"
-            + "Xout vdd 0 n2 d " + " ".join(f"kth{i}" for i in range(14, -1, -1))
-            + " vbnk vbpk enk azumo_out\n"
-            + "XCW1 n1 0 cparasitic c=5f\nXCW2 n2 0 cparasitic c=5f\n"
-            + "Cd d 0 1p\nXdet vdd 0 d vrefk pk ref enk azumo_det\nXsq vdd 0 d clk enk azumo_sq\n")
-    body += "".join(out_copy(f"o{c}", c, "ac 1") for c in range(16))
-    control = "ac lin 1 17.22meg 17.22meg\n"
-    control += echo_complex("z_tia", "v(n1) / 1u") + echo_complex("a_mid", "v(n2) / v(n1)")
-    control += "".join(echo_complex(f"a_out{c}", f"v(o{c}d) / v(o{c}a)") for c in range(16))
-    values = read_complex(run("blocks_ac", deck("blocks: stage gains at f0", body, control)))
-    names = ["z_tia", "a_mid"] + [f"a_out{c}" for c in range(16)]
-    missing = [name for name in names if name not in values]
+# One chain a sample: the stages, its own bias, the bench's source at S and the loads at D
+CHAIN = (code_lines("", 15)
+         + "Iin 0 s dc 0 ac 1 sin(0 1n 17.22meg)\nRsrc s sx 698k\nCblk sx 0 1u\nCsrc s 0 1p\n"
+         + f"Xtia vdd 0 s n1 vbp azumo_tia\nXmid vdd 0 n1 n2 vbp azumo_mid\n"
+         + f"Xout vdd 0 n2 d {LINES} vbn vbp en azumo_out\n"
+         + "XCW1 n1 0 cparasitic c=5f\nXCW2 n2 0 cparasitic c=5f\n"
+         + "Cd d 0 1p\nXdet vdd 0 d vref pk ref en azumo_det\nXsq vdd 0 d clk en azumo_sq\n"
+         + ".save v(d)\n")
+
+
+def set_code(code, vdd, previous=None):
+    """Control lines that move the chain's gain lines to `code` (only those that change)."""
+    lines = ""
+    for i in range(15):
+        level = vdd if code > i else 0.0
+        if previous is None or (previous > i) != (code > i):
+            lines += f"alter vc{i} dc = {level:g}\n"
+    return lines
+
+
+def drive(amplitude):
+    """Control line that sets the sine at S (A peak)."""
+    return f"alter @iin[sin] = [ 0 {amplitude:.6g} 17.22meg ]\n"
+
+
+def chain_ac(vdd, codes=range(16)):
+    """Control lines of one AC run at f0 a code, echoing `value tzC RE IM` (ohm)."""
+    control, previous = "", 15
+    for code in codes:
+        control += set_code(code, vdd, previous) + "ac lin 1 17.22meg 17.22meg\n"
+        control += echo_complex(f"tz{code}", "v(d)") + "destroy\n"
+        previous = code
+    return control, previous
+
+
+def chain_legs(legs, vdd, previous, stop=None):
+    """Control lines of a transient a leg, each `(name, code, amplitude)`, written to NAME.txt
+    (time, v(d)) over the last DF_CYCLES cycles."""
+    stop = stop or DF_STOP
+    start = stop - DF_CYCLES / measure.F0_HZ
+    control = ""
+    for name, code, amplitude in legs:
+        control += set_code(code, vdd, previous) + drive(amplitude)
+        control += f"tran 0.1n {stop} {start * 0.98:.6g} 1n\nwrdata {name}.txt v(d)\ndestroy\n"
+        previous = code
+    return control
+
+
+def read_table(values, codes=range(16)):
+    """{code: complex transimpedance} from the echoed values; a missing code raises."""
+    missing = [c for c in codes if f"tz{c}" not in values]
     if missing:
-        raise measure.MeasureError(f"blocks_ac: no value for {', '.join(missing)}")
-    return values["z_tia"], values["a_mid"], {c: values[f"a_out{c}"] for c in range(16)}
+        raise measure.MeasureError(f"no transimpedance at codes {missing}")
+    return {c: values[f"tz{c}"] for c in codes}
 
 
-def chain_table(z_tia, a_mid, a_out):
+def leg_wave(name, stop=None):
+    """(t, d, t0, t1) of a leg's record, over the last DF_CYCLES cycles."""
+    stop = stop or DF_STOP
+    t, (d,) = measure.load(f"{name}.txt", 1)
+    return t, d, stop - DF_CYCLES / measure.F0_HZ, stop
+
+
+def chain_table(tz):
     """The model's transimpedance (dBohm) and phase (deg, in [0, 360)) at each code."""
     tz_db, phase_deg = {}, {}
-    for c in range(16):
-        tz = z_tia * a_mid * a_out[c]
-        tz_db[c] = 20 * math.log10(abs(tz))
-        phase_deg[c] = math.degrees(math.atan2(tz.imag, tz.real)) % 360
+    for c, value in tz.items():
+        tz_db[c] = 20 * math.log10(abs(value))
+        phase_deg[c] = math.degrees(math.atan2(value.imag, value.real)) % 360
     return tz_db, phase_deg
 
 
@@ -166,17 +188,30 @@ def describing(amplitude, vs, k, points=256):
     return float(2 * np.mean(out * np.sin(phi)) / amplitude)
 
 
+VS_GRID = (0.10, 0.40, 0.005)
+K_GRID = (-0.20, 0.60, 0.01)
+
+
 def fit_limit(levels, gains):
     """vs and k whose describing function is nearest (least squares in dB) to `gains` at the
-    linear amplitudes `levels`."""
-    best = None
-    for vs in np.arange(0.10, 0.40, 0.0025):
-        for k in np.arange(0.0, 0.60, 0.005):
-            err = sum((20 * math.log10(describing(a, vs, k) / g)) ** 2
-                      for a, g in zip(levels, gains))
-            if best is None or err < best[0]:
-                best = (err, float(vs), float(k))
-    return best[1], best[2], math.sqrt(best[0] / len(levels))
+    linear amplitudes `levels`, on a grid and then on a grid ten times finer about the best.
+    Returns (vs, k, rms residual in dB). A best point on the coarse grid's edge means that the
+    grid does not hold the fit, so it raises."""
+    def error(vs, k):
+        return sum((20 * math.log10(max(describing(a, vs, k), 1e-9) / g)) ** 2
+                   for a, g in zip(levels, gains))
+
+    def search(vs_values, k_values):
+        return min((error(vs, k), float(vs), float(k)) for vs in vs_values for k in k_values)
+
+    vs_axis = np.arange(VS_GRID[0], VS_GRID[1] + VS_GRID[2] / 2, VS_GRID[2])
+    k_axis = np.arange(K_GRID[0], K_GRID[1] + K_GRID[2] / 2, K_GRID[2])
+    _, vs, k = search(vs_axis, k_axis)
+    if vs in (vs_axis[0], vs_axis[-1]) or k in (k_axis[0], k_axis[-1]):
+        raise measure.MeasureError(f"limit fit on its grid's edge: vs {vs:.4f} V, k {k:.3f}")
+    err, vs, k = search(vs + VS_GRID[2] * np.arange(-1, 1.05, 0.1),
+                        k + K_GRID[2] * np.arange(-1, 1.05, 0.1))
+    return vs, k, math.sqrt(err / len(levels))
 
 
 def df_levels(x15):
@@ -184,27 +219,38 @@ def df_levels(x15):
     return (DF_LOW, max(0.45, DF_SETTLED * x15))
 
 
-def stage_df(a_out15, levels):
-    """Describing function of the output stage at code 15: copies driven by sines whose
-    linear output would be `levels`. Returns [(linear amplitude, fundamental at D / it)]."""
-    gain = abs(a_out15)
-    body = ""
-    for n, level in enumerate(levels):
-        body += out_copy(f"l{n}", 15, f"SIN(0.6 {level / gain:.6g} 17.22meg)", own_bias=True)
-    nodes = " ".join(f"v(l{n}a) v(l{n}d)" for n in range(len(levels)))
-    body += f".save {nodes}\n"
-    start = DF_STOP - DF_CYCLES / measure.F0_HZ
-    control = (f"tran 0.1n {DF_STOP} {start * 0.98:.6g} 1.45n\n"
-               f"wrdata blocks_df.txt {nodes}\n")
-    run("blocks_df", deck("blocks: output stage in its limit", body, control))
+def settled(tz_ohm, vs, k, rm=measure.RM_OHM):
+    """Fundamental at D where the model's describing function meets the loop, Tz N(U) = Rm,
+    by bisection on U over 0.1 mV to 10 V; 0 when the loop gain is 1 or less. A root that the
+    interval does not hold raises."""
+    x = tz_ohm / rm
+    if x <= 1:
+        return 0.0
+    low, high = 1e-4, 10.0
+    if describing(low, vs, k) * x <= 1 or describing(high, vs, k) * x > 1:
+        raise measure.MeasureError(f"settled point outside 0.1 mV..10 V at x = {x:.3f}")
+    for _ in range(60):
+        mid = math.sqrt(low * high)
+        if describing(mid, vs, k) * x > 1:
+            low = mid
+        else:
+            high = mid
+    return low * describing(low, vs, k)
 
-    t, columns = measure.load("blocks_df.txt", 2 * len(levels))
-    points = []
-    for n in range(len(levels)):
-        linear = gain * abs(measure.fundamental(t, columns[2 * n], measure.F0_HZ, start, DF_STOP))
-        out = abs(measure.fundamental(t, columns[2 * n + 1], measure.F0_HZ, start, DF_STOP))
-        points.append((linear, out / linear, (t, columns[2 * n + 1], start, DF_STOP)))
-    return points
+
+def linear_for(fundamental, vs, k):
+    """Linear amplitude U whose output fundamental U N(U) is `fundamental`, by bisection over
+    0.1 mV to 10 V; a target beyond the limit's reach raises."""
+    low, high = 1e-4, 10.0
+    if high * describing(high, vs, k) < fundamental or low * describing(low, vs, k) > fundamental:
+        raise measure.MeasureError(f"no drive gives {fundamental * 1e3:.1f} mV on this limit")
+    for _ in range(60):
+        mid = math.sqrt(low * high)
+        if mid * describing(mid, vs, k) < fundamental:
+            low = mid
+        else:
+            high = mid
+    return high
 
 
 def bench_main(name, main):

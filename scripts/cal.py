@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench `cal`: the behavioural model calibrating with the logic, one corner and
-mismatch sample a run.
-
-The stages' block simulations give the model its transimpedance, phase and soft limit
-(scripts/blocks.py). Under this sample's mismatch, the comparator's offset comes from bench
-cmpoff's bisection, and the transistor detector is driven with the output stage's own limited
-wave until pk - ref reaches that offset: the trip, as a fundamental at D. .noise on the
-comparator's sampled inputs gives its noise. The resonator, the model, a detector that reads
-the fundamental at D against that trip with seeded noise, and the logic through d_cosim then
-run from enable until 0.5 ms after lock (8.5 ms at most).
-
-    python3 scripts/cal.py [--library SO] [--stop SECONDS] [--kick AMPERES]
-
-The options serve `make calrun`'s comparison, with the logic built for shorter periods.
-"""
+"""Command bench `cal`: the behavioural model calibrating with the logic, one corner and sample."""
 
 import argparse
 import math
@@ -28,6 +14,8 @@ import measure  # noqa: E402
 
 HARMONICS = 7
 TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
+TRIP_RUN = 12e-6
+TRIP_EDGES = 4
 RUN_STOP = 8.5e-3
 AFTER_LOCK = 0.5e-3
 TRIP_TARGET = 0.2     # target of the crossing figures (V)
@@ -35,6 +23,9 @@ EN_AT = 1e-6
 DET_TAU = 2e-6
 VREST = 0.6     # the model's D at rest
 W0 = 2 * math.pi * measure.F0_HZ
+# Maximum step of the calibration transient, in periods of f0. A twentieth reads the settled
+# and frozen amplitudes 0.65% under a fortieth, with the same codes and lock time (doc/notes.md).
+CAL_STEP_PERIODS = 20
 
 
 def model_line(tz_db, phase_deg, vs, k):
@@ -45,46 +36,83 @@ def model_line(tz_db, phase_deg, vs, k):
     return ".model chain azumo_amp_model " + " ".join(words) + "\n"
 
 
-def model_parameters():
-    """Block simulations, then the model's parameters: (tz dBohm, phase deg, vs, k, legs)."""
-    z_tia, a_mid, a_out = blocks.stage_ac()
-    tz_db, phase_deg = blocks.chain_table(z_tia, a_mid, a_out)
-    legs = blocks.stage_df(a_out[15], blocks.df_levels(10 ** (tz_db[15] / 20) / measure.RM_OHM))
-    vs, k, _ = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
-    return tz_db, phase_deg, vs, k, legs
+def chain_deck(title, control):
+    """A deck around this sample's one chain: its own bias, source at S and loads at D."""
+    return blocks.deck(title, blocks.CHAIN, control)
 
 
-def limited_wave(legs):
-    """Harmonics of the leg whose fundamental at D lies nearest the 200 mV target, each as
-    (amplitude over the fundamental's, phase in radians with the fundamental's at zero)."""
-    level, gain, wave = min(legs, key=lambda leg: abs(leg[0] * leg[1] - 0.2))
-    t, d, t0, t1 = wave
+def model_parameters(vdd):
+    """The chain at every code (AC), then at code 15 in its limit at two drives.
+    Returns (tz {code: complex}, legs [(linear amplitude, fundamental over it)])."""
+    control, previous = blocks.chain_ac(vdd)
+    words = blocks.run("blocks_ac", chain_deck("cal: the chain at every code", control))
+    tz = blocks.read_table(blocks.read_complex(words))
+
+    gain = abs(tz[15])
+    levels = blocks.df_levels(gain / measure.RM_OHM)
+    legs = [(f"df{n}", 15, level / gain) for n, level in enumerate(levels)]
+    control = blocks.chain_ac(vdd, codes=[15])[0] + blocks.chain_legs(legs, vdd, 15)
+    words = blocks.run("blocks_df", chain_deck("cal: the chain in its limit", control))
+    check_draw(tz[15], blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+
+    points = []
+    for (name, _, _), level in zip(legs, levels):
+        t, d, t0, t1 = blocks.leg_wave(name)
+        points.append((level, abs(measure.fundamental(t, d, measure.F0_HZ, t0, t1)) / level))
+    return tz, points
+
+
+def check_draw(first, again):
+    """Each run of the chain parses the same netlist under the same seed, so it is the same
+    die; a transimpedance that differs between runs means a new draw, which voids the sample."""
+    if abs(again / first - 1) > 1e-6:
+        raise measure.MeasureError(f"the chain's code-15 transimpedance moved between runs "
+                                   f"({abs(first):.6g} against {abs(again):.6g} ohm)")
+
+
+def trip_wave(tz, vs, k, code, vdd, target=TRIP_TARGET):
+    """The chain's own wave at D at `code`, driven so that its fundamental lies near `target`:
+    its mean and harmonics, each as (amplitude over the fundamental's, phase in radians with
+    the fundamental's at zero)."""
+    amplitude = blocks.linear_for(target, vs, k) / abs(tz[code])
+    control = (blocks.chain_ac(vdd, codes=[15])[0]
+               + blocks.chain_legs([("tripleg", code, amplitude)], vdd, 15))
+    words = blocks.run("tripleg", chain_deck("cal: the chain's wave at the trip", control))
+    check_draw(tz[15], blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+    t, d, t0, t1 = blocks.leg_wave("tripleg")
     first = measure.fundamental(t, d, measure.F0_HZ, t0, t1)
     terms = []
     for n in range(1, HARMONICS + 1):
         h = measure.fundamental(t, d, n * measure.F0_HZ, t0, t1)
         phase = math.atan2(h.imag, h.real) - n * math.atan2(first.imag, first.real)
         terms.append((abs(h) / abs(first), phase))
-    return terms
+    return measure.mean_over(t, d, t0, t1), abs(first), terms
 
 
-def trip_search(terms, offset):
-    """The fundamental at D where pk - ref reaches the comparator's offset, with the limited
-    wave through 100 ohm on the transistor detector, by the secant rule. The comparator's input
-    pair loads pk and ref as in bench trip. Returns the trip (V) and the slope of pk - ref
-    against the fundamental there (V/V)."""
+def trip_search(mean, terms, offset):
+    """The fundamental at D where pk - ref, as the clocked comparator samples it, reaches the
+    comparator's offset, by the secant rule. The wave is the chain's own through 100 ohm onto
+    the D port's capacitance; the comparator loads pk and ref and kicks back into them, and its
+    offset is bench cmpoff's. Returns the trip (V) and the slope of pk - ref against the
+    fundamental there (V/V)."""
+    # The comparator decides on each rising edge of clk, every microsecond over the last
+    # 6 us, and the figure is pk - ref 10 ns before each of the last four edges, averaged.
+    # pk settles from below with tau = 2 us; the clock starts late only to save the
+    # comparator's edges, whose regeneration takes the solver's finest steps.
+    clock_at = TRIP_RUN - (TRIP_EDGES + 2) * 1e-6 + 0.5e-6
+    edges = [TRIP_RUN - 0.5e-6 - 10e-9 - n * 1e-6 for n in range(TRIP_EDGES)]
     wave = " + ".join(f"{a:.5f}*cos({n + 1}*w0*time + {p:.5f})"
                       for n, (a, p) in enumerate(terms))
-    body = (f".param amp=0.2 w0={2 * math.pi * measure.F0_HZ:.8g}\n"
-            f"Bw w 0 V = 0.9 + amp*({wave})\n"
+    body = (f".param w0={W0:.8g}\nVamp amp 0 0.2\n"
+            f"Bw w 0 V = {mean:.5f} + v(amp)*({wave})\n"
             "Rw w in 100\nXCD in 0 cap_cmim w=25.8u l=25.8u\n"
             "Xdet vdd 0 in vref pk ref en azumo_det\n"
-            "XLP 0 pk 0 0 sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u\n"
-            "XLN 0 ref 0 0 sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u\n"
+            f"Vck ck0 0 PULSE(0 {{vdd}} {clock_at:.6g} 0.2n 0.2n 0.4998u 1u)\n"
+            "Xckb clk ck0 vdd 0 sg13g2_buf_1\n"
+            "Xcmp vdd 0 pk ref clk above azumo_cmp\nXab q1 above vdd 0 sg13g2_buf_1\n"
             ".save v(pk) v(ref)\n")
-    # pk settles from below with tau = 2 us: 12 us runs, the mean of the last microsecond
-    # The loop's vectors live in the first plot: each run's plot is destroyed before they are
-    # updated, and the measured mean crosses over in a string variable.
+    sample = "".join(f"meas tran s{n} find dd at={at:.6g}\nlet sum = sum + s{n}\n"
+                     for n, at in enumerate(edges))
     control = f"""let a0 = {TRIP_FIRST[0]}
 let a1 = {TRIP_FIRST[1]}
 let g0 = 0
@@ -92,19 +120,14 @@ let g1 = 0
 let a = a0
 let k = 0
 while k lt {TRIP_STEPS}
-  alterparam amp = $&a
-  reset
-  tran 1.45n 12u 0 1.45n
+  alter vamp dc = $&a
+  tran 0.5n {TRIP_RUN:.6g} 0 1.45n
   let dd = v(pk) - v(ref)
-  let dm = -999
-  meas tran dm avg dd from=11u to=12u
+  let sum = 0
+{sample}  let dm = sum / {TRIP_EDGES}
   set mean = "$&dm"
   destroy
   let dm = $mean
-  if dm lt -900
-    echo "trip: pk - ref not measured at step $&k"
-    quit 1
-  end
   echo "step $&a $&dm"
   if k eq 0
     let g0 = dm
@@ -120,7 +143,7 @@ while k lt {TRIP_STEPS}
   let k = k + 1
 end
 """
-    words = blocks.run("caltrip", blocks.deck("cal: detector trip on the limited wave",
+    words = blocks.run("caltrip", blocks.deck("cal: detector and comparator on the chain's wave",
                                               body, control, klu=False, bias=False))
     steps = []
     for line in words.splitlines():
@@ -187,8 +210,9 @@ def noise_pwl(sigma, stop, step=1e-6, edge=10e-9):
 
 
 def calibrate(card, trip, sigma, library, stop=RUN_STOP, kick=2.65e-10):
-    """The calibration transient, until 0.5 ms after lock. Returns (lock time or None,
-    fundamental at D over the last 20 us, the code then)."""
+    """The calibration transient, until 0.5 ms after lock, its record on a 1 us grid in
+    calrun.txt (.options interp). Returns measure.cal_outcome's lock time from enable, frozen
+    amplitude and code."""
     header = os.environ["SIGNOFF_HEADER"]
     lines = " ".join(f"th{i}" for i in range(14, -1, -1))
     thn = " ".join(f"d_thn{i}" for i in range(14, -1, -1))
@@ -208,14 +232,16 @@ Xres d s resonator kick={kick}
 N1 vdd 0 s d {lines} vbn vbp ens chain
 {card}
 * Detector: a lock-in at f0 reads the fundamental at D, which then settles with the detector's
-* hold time constant. It is an instrument of the bench, not a circuit of the IP.
+* hold time constant. It is an instrument of the bench, not a circuit of the IP. Its arms pass
+* 1.6 MHz, since the integration's own frequency shift (0.8% at a twentieth of a period) puts
+* the oscillation that far from the reference; at 0.3 MHz the arms read it 5% low.
 Vrest rest 0 {VREST}
 Bi xi 0 V = (v(d) - v(rest))*cos({W0:.9g}*time)
 Ri xi yi 1k
-Ci yi 0 0.5n
+Ci yi 0 0.1n
 Bq xq 0 V = (v(d) - v(rest))*sin({W0:.9g}*time)
 Rq xq yq 1k
-Cq yq 0 0.5n
+Cq yq 0 0.1n
 Benv envr 0 V = 2*sqrt(v(yi)^2 + v(yq)^2 + 1e-10)
 Renv envr env 1k
 Cenv env 0 {DET_TAU / 1e3}
@@ -238,24 +264,14 @@ adcode [d_lock d_c3 d_c2 d_c1 d_c0] [lock c3 c2 c1 c0] dacb
 .control
 pre_osdi {blocks.compile_model()}
 stop when v(lock) > 0.6
-tran 1u {stop} 0 {1 / (40 * measure.F0_HZ):.6g}
+tran 1u {stop} 0 {1 / (CAL_STEP_PERIODS * measure.F0_HZ):.6g}
 let last = length(time) - 1
-let tl = -1
 if v(lock)[last] gt 0.6
-  let tl = time[last]
-  let tend = tl + {AFTER_LOCK}
+  let tend = time[last] + {AFTER_LOCK}
   delete all
   stop when time > $&tend
   resume
 end
-let last = length(time) - 1
-let t1 = time[last]
-let t0 = t1 - 20u
-let fr = -1
-meas tran fr avg v(env) from=$&t0 to=$&t1
-let code = (v(c3)[last] gt 0.6)*8 + (v(c2)[last] gt 0.6)*4
-let code = code + (v(c1)[last] gt 0.6)*2 + (v(c0)[last] gt 0.6)
-echo "result $&tl $&fr $&code"
 wrdata calrun.txt v(env) v(lock) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end
@@ -263,27 +279,9 @@ wrdata calrun.txt v(env) v(lock) v(c3) v(c2) v(c1) v(c0)
     words = blocks.run("calmodel", text)
     if "d_cosim failed" in words:
         raise measure.MeasureError("calmodel: d_cosim did not load the logic, see calmodel.log")
-    for line in words.splitlines():
-        parts = line.split()
-        if parts[:1] == ["result"] and len(parts) == 4:
-            lock, frozen, code = (float(x) for x in parts[1:])
-            return (lock - EN_AT if lock > 0 else None), frozen, int(code)
-    raise measure.MeasureError("calmodel: no result line")
-
-
-def settled(tz_ohm, vs, k):
-    """Fundamental at D where the model's describing function meets the loop: Tz N(U) = Rm."""
-    x = tz_ohm / measure.RM_OHM
-    if x <= 1:
-        return 0.0
-    low, high = 1e-4, 10.0
-    for _ in range(60):
-        mid = math.sqrt(low * high)
-        if blocks.describing(mid, vs, k) * x > 1:
-            low = mid
-        else:
-            high = mid
-    return low * blocks.describing(low, vs, k)
+    t, columns = measure.load("calrun.txt", 6)
+    return measure.cal_outcome(t, columns[0], columns[1], columns[2:], blocks.supply(header),
+                               EN_AT, AFTER_LOCK)
 
 
 def main():
@@ -296,13 +294,20 @@ def main():
     if not os.path.isfile(args.library):
         raise measure.MeasureError(f"{args.library}: no such library (make vl)")
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = blocks.supply()
 
-    tz_db, phase_deg, vs, k, legs = model_parameters()
+    tz, legs = model_parameters(vdd)
+    tz_db, phase_deg = blocks.chain_table(tz)
+    vs, k, residual = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
+    amplitude = {c: blocks.settled(abs(tz[c]), vs, k) for c in range(16)}
+    crossing = [c for c in range(1, 16) if amplitude[c] >= TRIP_TARGET > amplitude[c - 1]]
+    trip_code = crossing[0] if crossing else 15
+
     offset = comparator_offset()
-    trip, slope = trip_search(limited_wave(legs), offset)
-    noise = comparator_noise()
-    sigma = noise / slope
-    full = settled(10 ** (tz_db[15] / 20), vs, k)
+    mean, first, terms = trip_wave(tz, vs, k, trip_code, vdd)
+    trip, slope = trip_search(mean, terms, offset)
+    sigma = comparator_noise() / slope
+    full = amplitude[15]
 
     # Code 15 settling more than five noise sigmas under the trip can never give the 16
     # samples above in a row that WAIT needs, so the logic stays there and never locks. The
@@ -317,10 +322,10 @@ def main():
         lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, k), trip, sigma,
                                        args.library, args.stop, args.kick)
 
-    amplitude = {c: settled(10 ** (tz_db[c] / 20), vs, k) for c in range(16)}
-    crossing = [c for c in range(1, 16) if amplitude[c] >= TRIP_TARGET > amplitude[c - 1]]
     figures = {
         "trip_mv": 1e3 * trip,
+        "trip_wave_mv": 1e3 * first,
+        "trip_code": trip_code,
         "cmp_offset_mv": 1e3 * offset,
         "noise_mv": 1e3 * sigma,
         "settled15_mv": 1e3 * full,
@@ -328,10 +333,11 @@ def main():
         "tz15_dbohm": tz_db[15],
         "vs_mv": 1e3 * vs,
         "k_limit": k,
+        "fit_residual_db": residual,
     }
     if crossing:
         c = crossing[0]
-        figures["x_cross"] = 10 ** (tz_db[c] / 20) / measure.RM_OHM
+        figures["x_cross"] = abs(tz[c]) / measure.RM_OHM
         figures["step_cross_pct"] = 100 * (amplitude[c] / amplitude[c - 1] - 1)
         figures["code_cross"] = c
     else:
@@ -341,8 +347,9 @@ def main():
         figures["frozen_code"] = code
     if lock is not None:
         figures["lock_ms"] = 1e3 * lock
-    elif frozen is not None:
-        print(f"cal: no lock within {args.stop * 1e3:g} ms", file=sys.stderr)
+    elif code is not None:
+        print(f"cal: no lock within {args.stop * 1e3:g} ms, so no frozen amplitude",
+              file=sys.stderr)
     return figures
 
 

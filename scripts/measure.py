@@ -556,6 +556,28 @@ def calrun_report(record):
     return lines
 
 
+def cal_outcome(t, env, lock, bits, vdd, en_at, after_lock, window=20e-6):
+    """Lock time from enable, frozen amplitude and final code of a calibration record on a
+    uniform grid (env, the lock flag and the code's bits, most significant first). The frozen
+    amplitude is the mean of env over the last `window`, and only once lock has risen and held
+    over that window; without lock it is None, so that a run that never locks gives no frozen
+    figure. A locked run that ends short of `after_lock` past lock raises."""
+    t = np.asarray(t, float)
+    code = 0
+    for bit in bits:
+        code = 2 * code + int(np.asarray(bit, float)[-1] > vdd / 2)
+    t_lock = first_rise(t, lock, vdd / 2)
+    if t_lock is None:
+        return None, None, code
+    if t[-1] < t_lock + after_lock - 2e-6:
+        raise MeasureError(f"the record ends {(t[-1] - t_lock) * 1e6:.1f} us after lock, "
+                           f"short of {after_lock * 1e6:.0f} us")
+    held = np.asarray(lock, float)[t >= t[-1] - window]
+    if t_lock > t[-1] - window or np.any(held < vdd / 2):
+        return t_lock - en_at, None, code
+    return t_lock - en_at, mean_over(t, env, t[-1] - window, t[-1]), code
+
+
 def main(argv):
     shapes = {"loop": (3,), "ltz": (4, 5), "triplim": (4,), "settle": (5, 7), "cross": (6, 7),
               "calrun": (4,)}

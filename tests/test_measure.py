@@ -445,3 +445,39 @@ def test_calrun_command_prints_figures_and_the_code(tmp_path, monkeypatch, capsy
     drive, slow = calrun_files(tmp_path, lock_at=1.0)
     assert measure.main(["measure.py", "calrun", str(drive), str(slow)]) == 1
     assert "code against time (us):" in capsys.readouterr().out
+
+
+def cal_record(lock_at=None, end=1.2e-3, amp=0.21, drop_at=None):
+    t = np.arange(0, end + 0.5e-6, 1e-6)
+    env = np.where(t > 0.3e-3, amp, amp * t / 0.3e-3)
+    lock = np.zeros_like(t) if lock_at is None else np.where(t >= lock_at, 1.2, 0.0)
+    if drop_at is not None:
+        lock = np.where(t >= drop_at, 0.0, lock)
+    bits = [np.full_like(t, 1.2 * b) for b in (1, 1, 0, 0)]
+    return t, env, lock, bits
+
+
+def test_cal_outcome_locks_and_reads_the_frozen_amplitude():
+    t, env, lock, bits = cal_record(lock_at=0.7e-3, amp=0.21)
+    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    assert abs(lock_time - (0.7e-3 - 1e-6)) < 1.5e-6
+    assert abs(frozen - 0.21) < 1e-9
+    assert code == 12
+
+
+def test_cal_outcome_gives_no_frozen_figure_without_lock():
+    t, env, lock, bits = cal_record(lock_at=None)
+    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    assert lock_time is None and frozen is None and code == 12
+
+
+def test_cal_outcome_gives_no_frozen_figure_when_lock_falls():
+    t, env, lock, bits = cal_record(lock_at=0.6e-3, drop_at=1.19e-3)
+    _, frozen, _ = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    assert frozen is None
+
+
+def test_cal_outcome_fails_on_a_record_short_of_the_settle():
+    t, env, lock, bits = cal_record(lock_at=1.0e-3, end=1.2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
