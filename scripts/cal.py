@@ -281,7 +281,7 @@ wrdata calrun.txt v(env) v(lock) v(c3) v(c2) v(c1) v(c0)
         raise measure.MeasureError("calmodel: d_cosim did not load the logic, see calmodel.log")
     t, columns = measure.load("calrun.txt", 6)
     return measure.cal_outcome(t, columns[0], columns[1], columns[2:], blocks.supply(header),
-                               EN_AT, AFTER_LOCK)
+                               EN_AT, AFTER_LOCK, stop)
 
 
 def main():

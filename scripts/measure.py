@@ -556,12 +556,13 @@ def calrun_report(record):
     return lines
 
 
-def cal_outcome(t, env, lock, bits, vdd, en_at, after_lock, window=20e-6):
+def cal_outcome(t, env, lock, bits, vdd, en_at, after_lock, stop, window=20e-6):
     """Lock time from enable, frozen amplitude and final code of a calibration record on a
     uniform grid (env, the lock flag and the code's bits, most significant first). The frozen
     amplitude is the mean of env over the last `window`, and only once lock has risen and held
     over that window; without lock it is None, so that a run that never locks gives no frozen
-    figure. A locked run that ends short of `after_lock` past lock raises."""
+    figure. A locked run that ends short of `after_lock` past lock, and short of its `stop`,
+    raises."""
     t = np.asarray(t, float)
     code = 0
     for bit in bits:
@@ -569,7 +570,7 @@ def cal_outcome(t, env, lock, bits, vdd, en_at, after_lock, window=20e-6):
     t_lock = first_rise(t, lock, vdd / 2)
     if t_lock is None:
         return None, None, code
-    if t[-1] < t_lock + after_lock - 2e-6:
+    if t[-1] < min(t_lock + after_lock, stop) - 2e-6:
         raise MeasureError(f"the record ends {(t[-1] - t_lock) * 1e6:.1f} us after lock, "
                            f"short of {after_lock * 1e6:.0f} us")
     held = np.asarray(lock, float)[t >= t[-1] - window]

@@ -459,7 +459,7 @@ def cal_record(lock_at=None, end=1.2e-3, amp=0.21, drop_at=None):
 
 def test_cal_outcome_locks_and_reads_the_frozen_amplitude():
     t, env, lock, bits = cal_record(lock_at=0.7e-3, amp=0.21)
-    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3, 8.5e-3)
     assert abs(lock_time - (0.7e-3 - 1e-6)) < 1.5e-6
     assert abs(frozen - 0.21) < 1e-9
     assert code == 12
@@ -467,17 +467,23 @@ def test_cal_outcome_locks_and_reads_the_frozen_amplitude():
 
 def test_cal_outcome_gives_no_frozen_figure_without_lock():
     t, env, lock, bits = cal_record(lock_at=None)
-    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    lock_time, frozen, code = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3, 8.5e-3)
     assert lock_time is None and frozen is None and code == 12
 
 
 def test_cal_outcome_gives_no_frozen_figure_when_lock_falls():
     t, env, lock, bits = cal_record(lock_at=0.6e-3, drop_at=1.19e-3)
-    _, frozen, _ = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+    _, frozen, _ = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3, 8.5e-3)
     assert frozen is None
 
 
 def test_cal_outcome_fails_on_a_record_short_of_the_settle():
     t, env, lock, bits = cal_record(lock_at=1.0e-3, end=1.2e-3)
     with pytest.raises(measure.MeasureError):
-        measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3)
+        measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3, 8.5e-3)
+
+
+def test_cal_outcome_accepts_a_record_cut_at_its_stop():
+    t, env, lock, bits = cal_record(lock_at=1.0e-3, end=1.2e-3)
+    lock_time, frozen, _ = measure.cal_outcome(t, env, lock, bits, 1.2, 1e-6, 0.5e-3, 1.2e-3)
+    assert abs(lock_time - 0.999e-3) < 1.5e-6 and abs(frozen - 0.21) < 1e-9

@@ -456,3 +456,23 @@ Each entry: what failed, its cause, its fix. Newest last.
   bisection at a 1 ns step (twice the bench's), which read the same offsets on two samples at
   tt, but sample 10 at slow_cold stopped with "timestep too small" at the clock buffer on its
   second decision (clean-clone run). Fix: cal runs the deck exactly as bench cmpoff has it.
+- **Each sample of the model was a patchwork of output-stage copies (R26).** Cause: bench cal
+  built one output stage a code and one with its own bias a limit leg, each a separate mismatch
+  draw. Fix: one chain a sample (the three stages from their schematics, with its own bias and
+  the detector and squarer at D), stepped through the codes by `alter` on the gain-line
+  sources and driven at S by `alter` on the sine's amplitude. The limit legs and the trip's
+  leg run in later decks of the same netlist under the same seed, which ngspice parses into
+  the same die; each of them repeats the code-15 AC point, and a difference of more than one
+  part in 10^6 voids the sample (tt, samples 1 and 2: the three runs agree to every printed
+  digit).
+- **The 3 us limit legs read a little low.** On the chain at tt (sample 1), the leg at a
+  280 mV linear amplitude reads 175.75 mV at 3 us and the same to 8 us, and the upper leg
+  228.64 mV at 3 us against 229.2 mV from 4 us on (0.26%). Running the upper leg on from the
+  end of the lower one, by stop, alter and resume, settled no faster (231.5 mV 1 us later,
+  228.4 at 2 us), so each leg starts from the operating point.
+- **At a twentieth of a period the lock-in read the amplitude 4.7% low.** Cause: trapezoidal
+  integration lowers the resonator's frequency by about (wh)^2/12, 0.8% at T/20, and the
+  lock-in's arms (0.5 us) attenuate the 140 kHz beat against f0. Fix: arms of 0.1 us
+  (1.6 MHz); then T/20 reads code 15 at 221.2 mV and the frozen amplitude at 211.0 mV against
+  222.7 and 212.4 mV at T/40, with the same codes and lock time (tt, sample 1, calmodel deck
+  rerun alone). The old 0.5 us arms at T/40 read 0.65% low as well. The transient runs at T/20.
