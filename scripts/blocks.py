@@ -15,8 +15,8 @@ LINES = " ".join(f"th{i}" for i in range(14, -1, -1))
 
 # The describing-function legs sit at the linear output amplitudes (V, fundamental at D) where
 # x = 1.4 settles near 200 mV and where code 15 settles near 235 mV, so that the fit
-# interpolates over the codes that calibration visits. The output stage alone is within 0.2%
-# of its 4 us describing function by 3 us.
+# interpolates over the codes that calibration visits. Started from the operating point, a
+# 3 us leg of the chain reads its fundamental within 0.3% of its value at 8 us.
 DF_LOW = 0.28
 DF_SETTLED = 0.235
 DF_STOP = 3e-6
@@ -120,15 +120,16 @@ def chain_ac(vdd, codes=range(16)):
     return control, previous
 
 
-def chain_legs(legs, vdd, previous, stop=None):
+def chain_legs(legs, vdd, previous, stop=None, step=1e-9):
     """Control lines of a transient a leg, each `(name, code, amplitude)`, written to NAME.txt
-    (time, v(d)) over the last DF_CYCLES cycles."""
+    (time, v(d)) over the last DF_CYCLES cycles, at a maximum step of `step`."""
     stop = stop or DF_STOP
     start = stop - DF_CYCLES / measure.F0_HZ
     control = ""
     for name, code, amplitude in legs:
         control += set_code(code, vdd, previous) + drive(amplitude)
-        control += f"tran 0.1n {stop} {start * 0.98:.6g} 1n\nwrdata {name}.txt v(d)\ndestroy\n"
+        control += (f"tran 0.1n {stop} {start * 0.98:.6g} {step:.3g}\n"
+                    f"wrdata {name}.txt v(d)\ndestroy\n")
         previous = code
     return control
 

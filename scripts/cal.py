@@ -51,7 +51,8 @@ def model_parameters(vdd):
     gain = abs(tz[15])
     levels = blocks.df_levels(gain / measure.RM_OHM)
     legs = [(f"df{n}", 15, level / gain) for n, level in enumerate(levels)]
-    control = blocks.chain_ac(vdd, codes=[15])[0] + blocks.chain_legs(legs, vdd, 15)
+    # At a 2 ns step the legs' fundamentals read 0.2% under a 1 ns step, at half the time.
+    control = blocks.chain_ac(vdd, codes=[15])[0] + blocks.chain_legs(legs, vdd, 15, step=2e-9)
     words = blocks.run("blocks_df", chain_deck("cal: the chain in its limit", control))
     check_draw(tz[15], blocks.read_table(blocks.read_complex(words), codes=[15])[15])
 
