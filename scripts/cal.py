@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 HARMONICS = 7
 TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
-TRIP_RUN = 12e-6
+TRIP_RUN = 14e-6
 TRIP_EDGES = 4
 RUN_STOP = 8.5e-3
 AFTER_LOCK = 0.5e-3
@@ -96,11 +96,11 @@ def trip_search(mean, terms, offset):
     the D port's capacitance; the comparator loads pk and ref and kicks back into them, and its
     offset is bench cmpoff's. Returns the trip (V) and the slope of pk - ref against the
     fundamental there (V/V)."""
-    # The comparator decides on each rising edge of clk, every microsecond over the last
-    # 6 us, and the figure is pk - ref 10 ns before each of the last four edges, averaged.
-    # pk settles from below with tau = 2 us; the clock starts late only to save the
-    # comparator's edges, whose regeneration takes the solver's finest steps.
-    clock_at = TRIP_RUN - (TRIP_EDGES + 2) * 1e-6 + 0.5e-6
+    # The comparator decides on each rising edge of clk, from 0.5 us on, and the figure is
+    # pk - ref 10 ns before each of the last four edges, averaged. pk settles from below with
+    # tau = 2 us, and each decision kicks it up a little; by 10 us the sampled pk - ref stays
+    # within about 0.5 mV of its value over a 60 us run (tt, nominal).
+    clock_at = 0.5e-6
     edges = [TRIP_RUN - 0.5e-6 - 10e-9 - n * 1e-6 for n in range(TRIP_EDGES)]
     wave = " + ".join(f"{a:.5f}*cos({n + 1}*w0*time + {p:.5f})"
                       for n, (a, p) in enumerate(terms))
