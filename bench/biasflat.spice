@@ -1,15 +1,18 @@
 * biasflat: azumo_bias unit currents and I*R after a 10 us supply ramp
 * The supply and en ramp together from 0 to vdd in 10 us (en tied to vdd); figures at 100 us.
-* Test mirrors copy each unit into a fixed drain voltage: NMOS w=2u l=1u from vbn, PMOS w=4u
-* l=1u from vbp. R is a 38-square rppd (about 10 kohm) of the same kind, measured with 1 V:
-* i_r_vbn = I(vbn unit) * R in volts, the figure that must stay flat over the corners.
+* Test mirrors copy each unit: NMOS w=2u l=1u from vbn, its drain held at vbn by Edn, and PMOS
+* w=4u l=1u from vbp into 0.5 V. R is a 38-square rppd (about 10 kohm) of the same kind,
+* measured with 1 V: i_r_vbn = I(vbn unit) * R in volts, the figure that must stay flat.
+* The NMOS copy's drain follows vbn because at L = 1u a drain at 0.5 V reads 0.7 to 4.9 % above
+* the unit (slow_cold to fast_hot), which would hide the unit's own drift.
 Vdd vdd 0 pwl 0 0 10u {vdd}
 Vref vrefs 0 pwl 0 0 10u 0.8
 Rref vrefs vref 1k
 Cref vref 0 10p
 Xb vdd 0 vdd vref vbn vbp azumo_bias
 XTN dn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-Vdn dn 0 0.5
+Edn de 0 vbn 0 1
+Vdn dn de 0
 XTP dp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Vdp dp 0 0.5
 XRT rt 0 0 rppd w=1u l=38u

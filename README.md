@@ -11,14 +11,14 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
  resonator S ─┬─[azumo_tia]──[azumo_mid]──[azumo_out]──┬─ resonator D
              1pF  Rf 40k     Rin + R-C-R T   ▲ th[14:0]  ├─[azumo_det]──[azumo_cmp]── above ─┐
                                              │           └─[azumo_sq]── clk_out              │
- [azumo_bias] ── vbn (flat I*R), vbp (constant gm)       rtl/azumo_cal.sv ◄─ clk_cal, rst_n, en
+ [azumo_bias] ── vbn (vref/R), vbp (constant gm)         rtl/azumo_cal.sv ◄─ clk_cal, rst_n, en
                                                           └─► code[3:0], lock, th[14:0]
  azumo_amp = tia + mid + out (the drawn core); azumo_core = every analog block wired
 ```
 
 | block | file | what it is |
 |---|---|---|
-| azumo_bias | cells/azumo_bias.spice | constant-gm reference (vbp) and a current whose product with an rppd resistance is flat (vbn) |
+| azumo_bias | cells/azumo_bias.spice | constant-gm reference (vbp) and a current of vref/8 over a 38-square rppd, forced by an OTA (vbn), so that any I*R on vbn is a ratio of vref |
 | azumo_tia | cells/azumo_tia.spice | cascoded common source, PMOS load, 40 kohm rppd feedback |
 | azumo_mid | cells/azumo_mid.spice | cascoded common source, series input, R-C-R T network in shunt-shunt feedback |
 | azumo_out | cells/azumo_out.spice | AC-coupled degenerated cascode, 15 equal-ratio rppd segments, two replica-set weak-inversion catches at the cascode's source (the chain's one soft, symmetric limit), a mean servo, 1:8 replica bias through a pseudo-resistor whose gate follows the midpoint of its terminals |

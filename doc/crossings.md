@@ -35,7 +35,7 @@ Mismatch is left out (offsets are nominal).
 
 | bench | figure | limit | unit | tt | fast_hot | slow_cold | fast_hot_low | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|---|---|---|---|
-| biasflat | I(vbn) x R | flat (no row) | mV | 98.77 | 99.16 | 100.1 | 93.22 | 104.4 | 93.61 |
+| biasflat | I(vbn) x R | flat (no row) | mV | 99.73 | 99.75 | 99.71 | 99.78 | 99.65 | 99.8 |
 | biasflat | vbp unit current |  | uA | 10.38 | 14.9 | 6.639 | 13.69 | 11.14 | 9.691 |
 | tzchain | TIA transimpedance |  | dBohm | 91.81 | 91.03 | 92.47 | 91 | 90.92 | 92.63 |
 | tzchain | TIA open-loop gain |  |  | 31.87 | 29.88 | 30.77 | 27.59 | 32.18 | 32.53 |
@@ -72,25 +72,14 @@ TIA and mid phase margins at ss_passives_best (53.0 and 54.8 degrees) and the de
 sine trip at fast_hot_low (191.1 mV, 3.6 mV under the top of the 189 mV +-3% window before
 mismatch, whose spread over ten samples is about +-1.5 mV).
 
-The bias block's I(vbn) x R is not flat at the crossings. It holds within 1.3% over the three
-sign-off corners, but it moves -5.6% at fast_hot_low and +5.7% / -5.2% at ss_passives_best /
-ff_passives_worst. Scratch runs of biasflat at single crossings (not kept) split the causes:
-
-| corner | I(vbn) x R |
-|---|---|
-| ss, 1.2 V, 27 C, typical passives | 103.6 mV (+4.9%) |
-| ff, 1.2 V, 27 C, typical passives | 94.2 mV (-4.6%) |
-| tt, 1.08 V, 27 C | 95.8 mV (-3.1%) |
-| ff, 1.2 V, 85 C | 95.4 mV (-3.4%) |
-
-So the transistor corner alone moves it by about +-5% at room temperature, and the supply adds
-about 3% per 120 mV (the cell's header gives -3.1% / +2.7% at tt). The process term is what we
-expect of the CTAT share, a weak-inversion VGS over an rppd, whose threshold follows the
-corner. At the sign-off corners the process and temperature drifts happen to cancel. Anything set by vbn's current times rppd moves with it,
-and the output stage's limit level (Vs, budget +-2%) is the one that matters. No row of the
-benches above misses, so the block was not changed here; the item stands in
-`signoff/pending` (bias_flat_crossings) and must be rechecked with the new output stage's
-sat_drive at these crossings.
+The bias block's I(vbn) x R was not flat at the crossings in its first form: it held within
+1.3% over the three sign-off corners but moved -5.6% at fast_hot_low and +5.7% / -5.2% at
+ss_passives_best / ff_passives_worst, because its CTAT share (a weak-inversion VGS over an
+rppd) followed the transistor corner. vbn's current is now vref/8 over a 38-square rppd unit,
+forced by an OTA, and the biasflat row above (rerun with `make crossings
+CROSSING_BENCHES=biasflat` after the bench's test copy began to read the unit itself) stays
+within -0.08% / +0.07% of tt at every crossing. Anything set by vbn's current times rppd, such
+as the output stage's limit level, is then a ratio of vref, as the detector's trip is.
 
 The TIA and mid lose gain at fast_hot_low and ss_passives_best, but no more than at
 fast_hot: their transimpedance is 107.5 dBohm at both, against 107.6 at fast_hot. The TIA's

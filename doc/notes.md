@@ -92,6 +92,28 @@ Each entry: what failed, its cause, its fix. Newest last.
   corner (+-5% at room temperature), and the current moves about 3% per 120 mV of supply. At
   the sign-off corners process and temperature happen to cancel. Not fixed yet; listed in
   signoff/pending (bias_flat_crossings), details in doc/crossings.md.
+- **Fix of the entry above: vbn's current is now vref/8 over a 38-square rppd unit.** An OTA
+  holds 3/4 of vref across six such units and a cascoded mirror copies the current into the
+  vbn diode. Bench biasflat then reads 99.73 mV at tt and 99.65 to 99.80 mV at every corner,
+  end and crossing (within -0.08% / +0.07%).
+- **biasflat's NMOS test mirror read the drift of its own drain, not the unit's.** With its
+  drain at 0.5 V it read 0.7%, 3.0% and 4.9% above the vbn unit at slow_cold, tt and fast_hot
+  (a scratch run of the unit and one copy). Cause: at L = 1u the NMOS has gm/gds of only about
+  35, and the unit's VGS runs from 0.48 V (slow_cold) to 0.36 V (fast_hot). Fix: the copy's
+  drain follows vbn, so biasflat reads the unit's current. Note that the output stage's copies,
+  with their drains near 0.2 V, read 9.8%, 12.8% and 7.9% below the unit there (same scratch
+  run), so their own spread of about +-2.5% still lies between vref and the limit level.
+- **The first OTA had 1.2 mV of systematic offset at slow_cold and 1.0 mV at fast_hot.** Cause:
+  its tail came from the constant-gm core, whose current spans 0.64 to 1.43 times the forced
+  current over the corners, so its loads ran at another current density than the mirror whose
+  gate they drive. Fix: the tail copies vbn (plus a 0.26 uA core share that starts the OTA),
+  which gives -0.64 mV at slow_cold and +0.06 mV at fast_hot (scratch operating points), at most
+  0.11% of the forced 0.6 V.
+- **The mirror's drains sat only 0.12 V below vdd at slow_cold.** Cause: the first cascode bias
+  was a strong-inversion diode fed from the core, whose VSG drifts less than the cascodes' over
+  the corners. Fix: a diode at the cascodes' current density over a triode device, fed from
+  vbn, puts the drains 0.17 to 0.32 V below vdd over the corners and ends and leaves the forced
+  leg's cascode 0.18 V at ff, 1.08 V, 85 C (scratch operating points).
 
 ## Output stage
 
