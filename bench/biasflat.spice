@@ -1,10 +1,12 @@
 * biasflat: azumo_bias unit currents and I*R after a 10 us supply ramp
-* The supply and en ramp together from 0 to vdd in 10 us (en tied to vdd); figures at 100 us.
+* The supply and en ramp together from 0 to vdd in 10 us (en tied to vdd), vref from 0 to 0.8 V
+* with them; figures at 99 us.
 * Test mirrors copy each unit: NMOS w=2u l=1u from vbn, its drain held at vbn by Edn, and PMOS
 * w=4u l=1u from vbp into 0.5 V. R is a 38-square rppd (about 10 kohm) of the same kind,
 * measured with 1 V: i_r_vbn = I(vbn unit) * R in volts, the figure that must stay flat.
-* The NMOS copy's drain follows vbn because at L = 1u a drain at 0.5 V reads 0.7 to 4.9 % above
-* the unit (slow_cold to fast_hot), which would hide the unit's own drift.
+* The NMOS copy's drain follows vbn because at L = 1u a copy into 0.5 V reads 0.7% to 4.9%
+* above the unit from slow_cold to fast_hot (a scratch run of the unit and one copy), which
+* would hide the unit's own drift.
 Vdd vdd 0 pwl 0 0 10u {vdd}
 Vref vrefs 0 pwl 0 0 10u 0.8
 Rref vrefs vref 1k
@@ -37,5 +39,11 @@ echo "r_kohm = $&r_kohm"
 echo "i_r_vbn = $&i_r_vbn"
 echo "i_r_vbp = $&i_r_vbp"
 echo "idd_bias_ua = $&idd_bias_ua"
+* start-up: the last time that the vbn copy was more than 1% from its value at 99 us
+let vbn_err = abs(i(Vdn)/in_a - 1)
+settype notype vbn_err
+meas tran t_vbn_in when vbn_err=0.01 fall=LAST
+let vbn_settle_us = t_vbn_in*1e6
+echo "vbn_settle_us = $&vbn_settle_us"
 .endc
 .end

@@ -3,7 +3,7 @@
 * The supply ramps from 0 to vdd in 10 us, en rises with it through a kit buffer, the
 * calibration clock runs from 20 us. The resonator's ports are in place (1 pF each and the 2 fF
 * feedthrough) without its motional branch, so that nothing oscillates. After
-* 250 us, scripts/measure.py takes the last time that each of the twelve listed nodes was more
+* 100 us, scripts/measure.py takes the last time that each of the twelve listed nodes was more
 * than 2 mV from its final value, each read 10 ns before every rising edge of clk_cal (where
 * the comparator reads pk and ref: its kickback moves ref by about 2.5 mV after each decision
 * and is gone before the next): settle_us is the latest of them (row: <= 200 us). The nodes:
@@ -11,12 +11,15 @@
 * output stage's main gate, the drive port, the detector's hold, reference and follower gate,
 * and the squarer's input. gate_err_mv is the main gate less the replica gate at the end (R8:
 * within 5 mV). The gain lines are held at code 15 by kit buffers; the logic is not in this run.
-* The run ends 50 us after the row's 200 us. The slowest time constant is the detector's hold,
-* 10 pF against its follower's 4 uS at the 150 nA sink (about 2.3 us), so 50 us is over 20 of
-* them, and measure.py still fails a node that moves in the last 25 us. A 500 us run at tt gave
-* the same settle_us (16.99) and no node moved more than 1 uV after 50 us. In the clean-clone
-* run of .ci/run (chain extracted): 16.99 / 18.99 / 13.99 us and -2.82 / -1.65 / -3.84 mV at
-* tt / slow_cold / fast_hot.
+* The run ends at 100 us, so it can show settle_us up to 90 us: measure.py fails a node that
+* still moves in the last tenth of the record, and a design that settles later than that fails
+* the row rather than passing it. The slowest time constant is the detector's hold, 10 pF
+* against its follower's 4 uS at the 150 nA sink (about 2.3 us). The 250 us record that this run
+* replaces gave the same figures at tt, slow_cold and fast_hot (16.99 / 18.99 / 13.99 us, -2.74
+* / -1.64 / -3.73 mV) in 12.9 CPU-minutes at tt against 5.0 for this one, and in it no node
+* moved more than 0.6 uV after 50 us at tt, read at the clock's reading instants. A maximum step
+* of 250 ns in place of 50 ns saved nothing (12.1 CPU-minutes at tt, same figures), since the
+* clock's edges set the step.
 .include ../cells/azumo_core.spice
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vref vrefs 0 PWL(0 0 10u 0.8)
@@ -51,10 +54,10 @@ Cclk clk_out 0 0.2p
 * from stalling at a long step.
 .options method=gear reltol=1e-4 klu
 .control
-tran 50n 250u 0 50n
+tran 50n 100u 0 50n
 wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
-meas tran gmain find v(xcore.xamp.xout_xcore_gm) at=249u
-meas tran grep find v(xcore.xamp.xout_g) at=249u
+meas tran gmain find v(xcore.xamp.xout_xcore_gm) at=99u
+meas tran grep find v(xcore.xamp.xout_g) at=99u
 let gerr = (gmain - grep) * 1e3
 echo "gate_err_mv = $&gerr"
 .endc

@@ -64,7 +64,8 @@ XR3 r2 r3 vss rppd w=1u l=38u
 XR4 r3 r4 vss rppd w=1u l=38u
 XR5 r4 r5 vss rppd w=1u l=38u
 XR6 r5 vss vss rppd w=1u l=38u
-* Miller compensation across the forced leg, 1.35 pF with a 5.2 kohm zero resistor
+* Miller compensation across the forced leg, 1.35 pF and a 5.2 kohm zero resistor: 73 to 80
+* degrees of margin at the corners and their ends (bench biasstab)
 XCC p cz cap_cmim w=30u l=30u
 XRZ cz x vss rppd w=1u l=20u
 
@@ -76,8 +77,8 @@ XMNO vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 
 * cascode bias
 * A diode at the cascodes' density over a triode device puts the mirror's drains 0.17 to
-* 0.32 V below vdd, which leaves the forced leg's cascode 0.18 V at ff, 1.08 V, 85 C (operating points
-* at the corners and their ends).
+* 0.32 V below vdd, which leaves the forced leg's cascode 0.18 V at ff, 1.08 V, 85 C
+* (operating points at the corners and their ends).
 XMBN vcp vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBS vcp vgn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMBT bt vcp vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -364,6 +364,11 @@ Each entry: what failed, its cause, its fix. Newest last.
   output stage gained the port vbp for its PMOS source at x, and stab's two chains still
   called it with the old port list. Fix: both calls pass their chain's vbp. At tt the bench
   gives pm_tia 54.1, pm_mid 55.3, pm_sq 71.3 and pm_rep 75.1 degrees.
+- **A 250 ns maximum step did not make bench start cheaper (12.1 against 12.9 CPU-minutes at
+  tt, same figures).** Cause: the clock's edges, every 0.5 us from 20 us on, set the step, not
+  the maximum. Fix: the record ends at 100 us. The 250 us run showed no node moving more than
+  0.6 uV after 50 us at tt, and the 100 us run gives the same figures at tt, slow_cold and
+  fast_hot in 5.0 CPU-minutes at tt.
 
 ## Layout
 
