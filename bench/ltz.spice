@@ -2,7 +2,7 @@
 *
 * Six copies of the chain share one bias block, each driven at S by a 17.22 MHz sine current
 * of its own amplitude (0.05 to 2 uA peak) through the resonator's source impedance, and loaded
-* at D as in the tz bench (the 1 pF port, the detector, the squarer). After 8 us (the AC
+* at D as in the tz bench (the 1 pF port, the detector, the squarer). After 10 us (the AC
 * couplings settled), scripts/measure.py takes the fundamental of D over the last 34 cycles:
 * the chain's describing function. Figures: the drive and transimpedance at each amplitude;
 * settled_mv (where the large-signal transimpedance falls to Rm = 698 kohm, interpolated
@@ -12,6 +12,8 @@
 * least ratio of adjacent legs' fundamentals, under 1 for a fold-over); crest_max_mv (the
 * largest excursion of D from its mean in any leg).
 * Maximum step T/116: the figures are amplitudes, not frequencies.
+* The run ends at 10 us because at 8 us the 2 uA leg's crest still moved about 0.2% a
+* microsecond (slow_cold, the main gate's mean and the servo still settling).
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k
@@ -57,7 +59,7 @@ Xl5 vdd vbn vbp vref en d5 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 
 .control
 op
 wrdata ltzrest.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 0.1n 8u 6u 1n
+tran 0.1n 10u 8u 1n
 wrdata ltz.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) 
 .endc
 .end

@@ -234,15 +234,15 @@ XRPEB rpe rpen vdd 0 sg13g2_buf_1
 XRPLO rplo 0 vdd 0 sg13g2_buf_1
 XRPHI rphi rpen vdd 0 sg13g2_buf_1
 RRPS0 0 rpin0 1k
-XRPC0 vdd 0 rpin0 rpout0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo vbn vbp rpe rpg0 rpsr0 rppq0 rpcg0 rpref0 azumo_out_core
+XRPC0 vdd 0 rpin0 rpout0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo vbn vbp rpe rpg0 rpsr0 rppq0 rpcg0 rpcp0 rppf0 rpref0 azumo_out_core
 CRPL0 rpout0 0 1p
-XRPR0 vdd 0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo vbn rppq0 rpcg0 rpref0 rpg0 rpsr0 rpf0 rpfi0 azumo_out_rep
+XRPR0 vdd 0 rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rplo rppq0 rpcg0 rpcp0 rppf0 rpref0 rpg0 rpsr0 rpf0 rpfi0 azumo_out_rep
 VRPP0 rpfi0 rpf0 dc 0 ac 0
 IRPP0 0 rpfi0 dc 0 ac 0
 RRPS15 0 rpin15 1k
-XRPC15 vdd 0 rpin15 rpout15 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi vbn vbp rpe rpg15 rpsr15 rppq15 rpcg15 rpref15 azumo_out_core
+XRPC15 vdd 0 rpin15 rpout15 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi vbn vbp rpe rpg15 rpsr15 rppq15 rpcg15 rpcp15 rppf15 rpref15 azumo_out_core
 CRPL15 rpout15 0 1p
-XRPR15 vdd 0 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi vbn rppq15 rpcg15 rpref15 rpg15 rpsr15 rpf15 rpfi15 azumo_out_rep
+XRPR15 vdd 0 rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rphi rppq15 rpcg15 rpcp15 rppf15 rpref15 rpg15 rpsr15 rpf15 rpfi15 azumo_out_rep
 VRPP15 rpfi15 rpf15 dc 0 ac 0
 IRPP15 0 rpfi15 dc 0 ac 0
 .save v(rpf0) v(rpfi0) i(vrpp0) v(rpf15) v(rpfi15) i(vrpp15)

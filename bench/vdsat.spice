@@ -1,7 +1,8 @@
 * vdsat: output-stage headroom at code 0 (R7)
 .include ../cells/azumo_out.spice
 * Operating point of azumo_out at code 0 (all th low) with its bias; prints the least Vds - Vdsat
-* over the main stack (input device XM1, cascode XM2, and the PMOS source XMP at x). At code 0 the
+* over the main stack (input device XM1, NMOS cascode XM2, PMOS source XMP at x, fold source XMF
+* and PMOS cascode XM3). At code 0 the
 * segment switches are all off and the source path is the whole rppd chain, so no switch sits in
 * the path; the gain lines and en come from kit buffers. Input driven through 1 kohm (the mid
 * stage's output) from a 0 V source; out loaded with 1 pF + 0.3 pF of cmim. The device probes
@@ -37,7 +38,9 @@ XCL2 out 0 cap_cmim w=14.1u l=14.1u
 op
 let m_in = 1000*(abs(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
 let m_cas = 1000*(abs(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds]) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])
-let m_p = 1000*(abs(@n.xdut.xcore.xmp.nsg13_lv_pmos[vds]) - @n.xdut.xcore.xmp.nsg13_lv_pmos[vdss])
+let m_p = 1000*(abs(@n.xdut.xcore.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmp.nsg13_lv_pmos[vdss]))
+let m_f = 1000*(abs(@n.xdut.xcore.xmf.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xmf.nsg13_lv_pmos[vdss]))
+let m_c3 = 1000*(abs(@n.xdut.xcore.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm3.nsg13_lv_pmos[vdss]))
 let m_min = m_in
 if m_cas < m_min
   let m_min = m_cas
@@ -45,10 +48,18 @@ end
 if m_p < m_min
   let m_min = m_p
 end
+if m_f < m_min
+  let m_min = m_f
+end
+if m_c3 < m_min
+  let m_min = m_c3
+end
 let idd_ua = -1e6*i(vdd)
 echo "vds_vdsat_in_mv = $&m_in"
 echo "vds_vdsat_cas_mv = $&m_cas"
 echo "vds_vdsat_psrc_mv = $&m_p"
+echo "vds_vdsat_fold_mv = $&m_f"
+echo "vds_vdsat_pcas_mv = $&m_c3"
 echo "vds_vdsat_min_mv = $&m_min"
 echo "idd_out_ua = $&idd_ua"
 .endc

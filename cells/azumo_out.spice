@@ -1,109 +1,131 @@
-* azumo_out: output stage of the Azumo sustaining amplifier (AC-coupled degenerated cascode
-* with a soft symmetric limit)
-* Ports: vdd vss in out th14..th0 vbn vbp en. th[i] = 1 when code > i (code 15 = all ones =
-* highest gain); vbn flat-I*R bias, vbp constant-gm bias, en high = on.
-* Gain = RL/(1/gm + Rs(code)), the 15 rppd segments tapped to vss by kit NMOS switches (the
-* switch of the highest line that is on takes the current). The stage limits on both
-* excursions of its current through two weak-inversion catches at the cascode's source x,
-* each with a replica-set onset (a flat current times rppd), so out follows roughly
-* Vs*tanh(u/Vs) at the settled point. The gate is biased from a 1:8 replica of the whole leg
-* (azumo_out_rep, its OTA holding the replica's load node at vref) through a PMOS
-* pseudo-resistor whose gate follows the midpoint of its terminals, and a slow servo holds the
-* mean of out at vref. azumo_out_rep is a sub-cell so that bench/stab.spice can open its loop.
-* Current 0.62 mA at tt (0.49 slow_cold, 0.79 fast_hot), bench vdsat.
-* Simulated (clean-clone run of .ci/run, signoff/azumo.toml; chain extracted, stages alone from
-* their schematics), tt / slow_cold / fast_hot:
-*   chain at full code, bench ltz: settled amplitude 236.9 / 239.2 / 198.0 mV, mean of D at
-*   the settled point -0.1 / +2.6 / -2.8 mV from rest, no fold-over (least ratio of adjacent
-*   legs 1.19 / 1.13 / 1.28); at 2 uA in, 352 / 324 / 337 mV fundamental and a crest of
-*   389 / 297 / 402 mV, both above their rows (doc/notes.md says why);
-*   crossing, bench cross: the trip is first reached at x = 1.93 (tt) and 2.28
-*   (slow_cold), none at fast_hot; the step from the code below 6.3 / 4.5 %;
-*   chain, bench tz: Tz(15) 125.0 / 128.4 / 121.4 dBohm, Tz(0) 113.2 / 115.9 / 110.1 dBohm,
-*   largest step 0.81 / 0.89 / 0.76 dB;
-*   least Vds - Vdsat at code 0 (bench vdsat): 196 / 135 / 102 mV;
-*   main current against 8x the replica's 10 us after a code 8 -> 7 step (bench step):
-*   -2.82 / -2.14 / -2.86 %, gain step 0.78 / 0.81 / 0.76 dB;
-*   replica loop margin, worse of codes 0 and 15 (bench stab): 75.2 / 74.5 / 75.9 deg.
+* azumo_out: output stage of the Azumo sustaining amplifier
 .subckt azumo_out vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en
-Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref azumo_out_core
-Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f f azumo_out_rep
+* The replica leg and its OTA are a sub-cell so that bench/stab.spice can open their loop.
+Xcore vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vcp pf vref azumo_out_core
+Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pq vcg vcp pf vref g sr f f azumo_out_rep
 .ends azumo_out
 
-.subckt azumo_out_core vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vref
+.subckt azumo_out_core vdd vss in out th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn vbp en g sr pq vcg vcp pf vref
 
 * main leg
+* Signal path: the input device's current change goes up the NMOS cascode into the fold node y,
+* and RL takes what the fold source I_F leaves, so RL's current stays within 0 and I_F.
+* That bound is the limit's ceiling on both sides, +-I_F/2 * RL about the rest level.
 * 8 pF coupling against about 0.6 pF of gate: 0.93 of the input reaches gm
 XCC in gm cap_cmim w=73u l=73u
-* gm/ID 15 at L=0.5u (tables tt), 3.3 uA/um: 144u for 480 uA, 1/gm about 140 ohm
+* gm/ID about 16 at L=0.5u (tables tt): 6.3 mS at 390 uA, 15.5 dB at code 15
 XM1 x gm s vss sg13_lv_nmos w=144u l=0.5u ng=16 ad=24.48p as=27.54p pd=149.4u ps=168.1u
-* gm/ID 17 at L=0.13u (tables tt), about 2.7 uA/um
-XM2 out vcg x vss sg13_lv_nmos w=72u l=0.13u ng=24 ad=12.24p as=13.26p pd=80.16u ps=86.84u
-* RL 1.2 kohm
-XRL vdd out vss rppd w=2u l=9.231u
-* 230 uA of the 480 uA enters x here, so RL carries 250 uA. The source copies the constant-gm
-* unit (vbp, 22 units of 4u/1u), not the flat current: its share of the input device's current
-* falls cold and rises hot, against the input device's gm/ID, and narrows the gain's spread over
-* the corners by about 1.3 dB against a flat-current source (bench tz). vbp is filtered as in the TIA.
-XMP x pq vdd vdd sg13_lv_pmos w=88u l=1u ng=22 ad=15.3p as=16.32p pd=98.7u ps=105.0u
-XRPQ vbp pq vss rppd w=0.5u l=192u
+* NMOS cascode x to y, L=0.13u at about 2.6 uA/um, for a low impedance at x
+XM2 y vcg x vss sg13_lv_nmos w=60u l=0.13u ng=20 ad=10.2p as=11.22p pd=66.8u ps=73.48u
+* PMOS source at x, 22 units of 4u/1u: it carries the input device's current beyond the
+* fold's share, so the gain (gm/ID * I_M1 * RL) is not tied to the ceiling (I_F/2 * RL)
+XMP x pq vdd vdd sg13_lv_pmos w=88u l=1u ng=22 ad=14.96p as=16.32p pd=95.48u ps=104.2u
+
+* The source's unit carries 1.1 PTAT units (vbp) less 0.75 flat units (vbn). The input
+* device's current then rises about as fast as T, so its gm holds while gm/ID falls with
+* temperature; a plain vbp copy left 1.8 dB of gain between -40 and 85 C.
+XMPT npt vbp vdd vdd sg13_lv_pmos w=4.4u l=1u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u
+XNPT npt npt vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNPS pqd npt vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPS pqd pf vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPD pqd pqd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 50 kohm and 4 pF filter the source's gate
+XRPQ pqd pq vss rppd w=0.5u l=192u
 XCPQ pq vdd cap_cmim w=52u l=52u
+
+* fold source: 36 units of 10u/1u (5u fingers) carrying I_F, twice RL's rest current
+XMF y pf vdd vdd sg13_lv_pmos w=360u l=1u ng=72 ad=61.2p as=62.9p pd=384.5u ps=395.2u
+* PMOS cascode y to out: wide enough that at I_F (the upward ceiling) its VSG rises little
+* and the fold source stays saturated
+XM3 out vcp y vdd sg13_lv_pmos w=160u l=0.3u ng=20 ad=27.2p as=29.92p pd=166.8u ps=183.5u
+* RL about 1.45 kohm to vss; the replica and the vref string use the same unit
+XRL out vss vss rppd w=2u l=11.5u
+
 * degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA13 s a13 vss rppd w=20u l=0.758u   $ 11.6 ohm
+XRA13 s a13 vss rppd w=20u l=0.758u
 XSA13 a13 th13 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA12 a13 a12 vss rppd w=20u l=0.856u   $ 12.9 ohm
+XRA12 a13 a12 vss rppd w=20u l=0.856u
 XSA12 a12 th12 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA11 a12 a11 vss rppd w=20u l=0.962u   $ 14.2 ohm
+XRA11 a12 a11 vss rppd w=20u l=0.962u
 XSA11 a11 th11 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA10 a11 a10 vss rppd w=20u l=1.077u   $ 15.7 ohm
+XRA10 a11 a10 vss rppd w=20u l=1.077u
 XSA10 a10 th10 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA9 a10 a9 vss rppd w=20u l=1.204u   $ 17.4 ohm
+XRA9 a10 a9 vss rppd w=20u l=1.204u
 XSA9 a9 th9 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA8 a9 a8 vss rppd w=20u l=1.342u   $ 19.2 ohm
+XRA8 a9 a8 vss rppd w=20u l=1.342u
 XSA8 a8 th8 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA7 a8 a7 vss rppd w=20u l=1.492u   $ 21.1 ohm
+XRA7 a8 a7 vss rppd w=20u l=1.492u
 XSA7 a7 th7 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA6 a7 a6 vss rppd w=20u l=1.657u   $ 23.3 ohm
+XRA6 a7 a6 vss rppd w=20u l=1.657u
 XSA6 a6 th6 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA5 a6 a5 vss rppd w=20u l=1.836u   $ 25.6 ohm
+XRA5 a6 a5 vss rppd w=20u l=1.836u
 XSA5 a5 th5 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA4 a5 a4 vss rppd w=20u l=2.032u   $ 28.2 ohm
+XRA4 a5 a4 vss rppd w=20u l=2.032u
 XSA4 a4 th4 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA3 a4 a3 vss rppd w=20u l=2.245u   $ 30.9 ohm
+XRA3 a4 a3 vss rppd w=20u l=2.245u
 XSA3 a3 th3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA2 a3 a2 vss rppd w=20u l=2.476u   $ 33.9 ohm
+XRA2 a3 a2 vss rppd w=20u l=2.476u
 XSA2 a2 th2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA1 a2 a1 vss rppd w=20u l=2.730u   $ 37.2 ohm
+XRA1 a2 a1 vss rppd w=20u l=2.73u
 XSA1 a1 th1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA0 a1 a0 vss rppd w=20u l=3.001u   $ 40.8 ohm
+XRA0 a1 a0 vss rppd w=20u l=3.001u
 XSA0 a0 th0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRAE a0 vss vss rppd w=20u l=3.809u   $ 51.3 ohm
+XRAE a0 vss vss rppd w=20u l=3.809u
 
-* flat-current mirrors from vbn (units w=2u l=1u at 10 uA), cascoded from vbc so that their
-* drains sit near 0.2 V at every supply
-XMF nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+* flat-current mirrors from vbn (units w=2u l=1u), cascoded from vbc
+XMF0 nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMFC pp vbc nf vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
 XMPVB vbc pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMVB vbc vbc vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* PMOS diode for the sources at x: gm/ID 14 at L=0.5u (tables tt), 11.5 uA
+XMVB vbc vbc vb0 vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+XMVB0 vb0 vb0 vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
+
+* PMOS diode for the catch replica and the cascode gates, about 11 uA
 XMP0 pp pp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* RL replica string: 25 uA through ten units of RL, vref = vdd - 0.30 V (the rest level of
-* out, 0.30 V of cut-off room) and vcg = vdd - 0.09 V; both are rppd ratios against the flat current
-XRS0 vdd rs1 vss rppd w=2u l=9.231u
-XRS1 rs1 rs2 vss rppd w=2u l=9.231u
-XRS2 rs2 vcg vss rppd w=2u l=9.231u
-XRS3 vcg rs4 vss rppd w=2u l=9.231u
-XRS4 rs4 rs5 vss rppd w=2u l=9.231u
-XRS5 rs5 rs6 vss rppd w=2u l=9.231u
-XRS6 rs6 rs7 vss rppd w=2u l=9.231u
-XRS7 rs7 rs8 vss rppd w=2u l=9.231u
-XRS8 rs8 rs9 vss rppd w=2u l=9.231u
-XRS9 rs9 vref vss rppd w=2u l=9.231u
-XMS ns vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
-XMSC vref vbc ns vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
-XCVG vcg vdd cap_cmim w=26u l=26u
-XCVR vref vdd cap_cmim w=26u l=26u
+
+* fold unit: two vbn units into a PMOS diode of 20u/1u (two fold units)
+XMFN nfn vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMFNC pf vbc nfn vss sg13_lv_nmos w=6u l=1u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMFD pf pf vdd vdd sg13_lv_pmos w=35u l=1u ng=7 ad=6.8p as=6.8p pd=42.72u ps=42.72u
+
+* vref: one fold unit through 18 RL units, so vref = I_F/2 * RL. Its cascode (gate vcp)
+* puts the unit's drain where the fold source's drain sits.
+XMVR vra pf vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMVRC vref vcp vra vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XRR0 vref vr1 vss rppd w=2u l=11.5u
+XRR1 vr1 vr2 vss rppd w=2u l=11.5u
+XRR2 vr2 vr3 vss rppd w=2u l=11.5u
+XRR3 vr3 vr4 vss rppd w=2u l=11.5u
+XRR4 vr4 vr5 vss rppd w=2u l=11.5u
+XRR5 vr5 vr6 vss rppd w=2u l=11.5u
+XRR6 vr6 vr7 vss rppd w=2u l=11.5u
+XRR7 vr7 vr8 vss rppd w=2u l=11.5u
+XRR8 vr8 vr9 vss rppd w=2u l=11.5u
+XRR9 vr9 vr10 vss rppd w=2u l=11.5u
+XRR10 vr10 vr11 vss rppd w=2u l=11.5u
+XRR11 vr11 vr12 vss rppd w=2u l=11.5u
+XRR12 vr12 vr13 vss rppd w=2u l=11.5u
+XRR13 vr13 vr14 vss rppd w=2u l=11.5u
+XRR14 vr14 vr15 vss rppd w=2u l=11.5u
+XRR15 vr15 vr16 vss rppd w=2u l=11.5u
+XRR16 vr16 vr17 vss rppd w=2u l=11.5u
+XRR17 vr17 vss vss rppd w=2u l=11.5u
+* vref filter
+XCVR vref vss cap_cmim w=26u l=26u
+
+* NMOS cascode gate: a diode at XM2's density on 320 squares at the flat current, so x sits
+* about 0.42 V above vss at every supply (the input device's room at code 0)
+XMPVG vcg pp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMVG vcg vcg cgr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRVG cgr vss vss rppd w=1u l=320u
+XCVG vcg vss cap_cmim w=26u l=26u
+
+* PMOS cascode gate: a diode at XM3's density under 218 squares at the flat current, so y
+* sits about 0.38 V under vdd at every supply and the fold source's VSD does not follow vdd
+XRYA vdd ya vss rppd w=1u l=218u
+XM3B vcp vcp ya vdd sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMCS vcp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCVP vcp vdd cap_cmim w=26u l=26u
 
 * gate bias path
 * The pseudo-resistor's gate q sits at the replica source sr for DC and follows the midpoint of
@@ -114,56 +136,55 @@ XMR gm q g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XCQ1 gm q cap_cmim w=12.9u l=12.9u
 XCQ2 g q cap_cmim w=12.9u l=12.9u
 XRQ sr q vss rppd w=0.5u l=480u
+
 * precharge while en is low
 XINV enb en vdd vss sg13g2_inv_1
 XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* mean servo
-* Under a large drive the input device's square law raises its mean current and pulls the mean
-* of out down, and the catches below centre on that mean. A slow OTA compares out (through a
-* 1.6 MHz low-pass) with vref and trims gm through the pseudo-resistor: its 0.25 uA tail gives
-* at most 60 mV of trim, and a loop gain near 7 at code 15 (by hand) keeps its crossing (about
-* 0.5 MHz) under the low-pass pole. Its mirrors sit at L = 4u: at L = 1u their drain voltages
-* unbalanced them enough to hold out about 15 mV above vref, and the step bench read -3.36 %.
-XRLP out olp vss rppd w=0.5u l=192u
-XCLP olp vss cap_cmim w=25.8u l=25.8u
-XSVT svt vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XSV1 sv1 olp svt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSV2 sv2 vref svt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSVP1 sv1 sv1 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSVP2 sv2 sv2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSVP3 gm sv1 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSVP4 sn sv2 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XSVN1 sn sn vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSVN2 gm sn vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
 * downward catch
-* XMK feeds x from vdd once out falls below its mean, so RL's current stops growing. Its gate
-* cg follows out through XCK and rests at h, where the 1:10 replica XMKR carries I_k = 5 uA with
-* its gate I_k*XRK2 below h: XMK carries 50 uA when out has fallen about I_k*XRK2/0.85 below its
-* mean (0.85 is XCK's share against XMK's gate). Weak inversion makes the catch current grow
-* about e-fold per 40 mV of out beyond that, the rate that tanh asks for near 0.8 Vs.
-XMK x cg vdd vdd sg13_lv_pmos w=450u l=0.13u ng=45 ad=76.5p as=79.9p pd=463.2u ps=483.9u
-XCK out cg cap_cmim w=51.6u l=51.6u
-* 100 kohm with XCK: 0.4 MHz corner
+* XMK feeds x from vdd once out falls below its mean, so RL's current falls more slowly than
+* the input device's rises. Its gate cg follows out through XCK (about 0.9 of out) and rests
+* at h, where the 1:10 replica XMKR carries I_k = 5 uA with its gate I_k*XRK2 below h. Weak
+* inversion makes the catch current grow about e-fold per 40 mV of out, the soft knee of the
+* limit; the fold's bound is the ceiling beyond it. 200u/0.13u (10u fingers) keeps the gate's
+* load on out small.
+XMK x cg vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
+XCK out cg cap_cmim w=48u l=48u
+* 100 kohm with XCK: 0.3 MHz corner
 XRKB h cg vss rppd w=0.5u l=192u
-XMKR h kg vdd vdd sg13_lv_pmos w=45u l=0.13u ng=5 ad=7.65p as=9.18p pd=48.06u ps=57.24u
-XRK2 h kg vss rppd w=1u l=100u
+XMKR h kg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+XRK2 h kg vss rppd w=1u l=138u
 XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* upward catch, the NMOS mirror of the downward one
-* XMU sinks from x once out rises above its mean, so the cascode keeps RL's current up. XMUR
-* (1:10) carries I_k from XMUS with its gate kn I_k*XRU2 above hn, where XMU's gate rests.
-XMU x cu vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=20.4p as=22.1p pd=123.4u ps=133.6u
-XCU out cu cap_cmim w=51.6u l=51.6u
+* upward catch, the NMOS mirror of the downward one: XMU sinks from x once out rises, XMUR
+* (1:10) carries I_k with its gate I_k*XRU2 above hn, where XMU's gate rests
+XMU x cu vss vss sg13_lv_nmos w=60u l=0.13u ng=10 ad=10.2p as=12.24p pd=63.4u ps=76.08u
+XCU out cu cap_cmim w=48u l=48u
 XRUB hn cu vss rppd w=0.5u l=192u
 XMUS kn pp vdd vdd sg13_lv_pmos w=4.35u l=0.5u ng=1 ad=1.48p as=1.48p pd=9.38u ps=9.38u
-XRU2 kn hn vss rppd w=1u l=120u
-XMUR hn kn vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=14.72u ps=29.44u
+XRU2 kn hn vss rppd w=1u l=161u
+XMUR hn kn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* mean servo
+* At full drive the intermediate stage's wave is lopsided and the limited wave's duty moved to
+* 0.56, which lowered the fundamental as the drive rose (a fold-over). A slow OTA compares out
+* (through a 1.6 MHz low-pass) with vref and trims gm through the pseudo-resistor, which holds
+* the duty near 0.5. Its 0.25 uA tail gives at most about 60 mV at gm; the PMOS pair suits
+* out's low level and the L=4u mirror keeps its offset small, since any net current into gm
+* moves the main leg off 8x the replica.
+XRLP out olp vss rppd w=0.5u l=192u
+XCLP olp vss cap_cmim w=25.8u l=25.8u
+XSVT sva vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSVD sva sva vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSVTP svt sva vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSV1 sv1 olp svt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSV2 gm vref svt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XSVN1 sv1 sv1 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSVN2 gm sv1 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * estimated wire loads, not extracted
 XCWo out vss cparasitic c=10f
 XCWx x vss cparasitic c=10f
+XCWy y vss cparasitic c=10f
 XCWs s vss cparasitic c=10f
 XCWgm gm vss cparasitic c=5f
 XCWg g vss cparasitic c=5f
@@ -171,59 +192,60 @@ XCWcg cg vss cparasitic c=5f
 XCWcu cu vss cparasitic c=5f
 .ends azumo_out_core
 
-.subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 vbn pq vcg vref g sr f fi
+.subckt azumo_out_rep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pq vcg vcp pf vref g sr f fi
 * replica leg, 1:8: 1/8 the widths, 8x each resistor, same th lines
 XM1R xr g sr vss sg13_lv_nmos w=18u l=0.5u ng=2 ad=3.06p as=6.12p pd=18.68u ps=37.36u
-XM2R f vcg xr vss sg13_lv_nmos w=9u l=0.13u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
-XMPR xr pq vdd vdd sg13_lv_pmos w=11u l=1u ng=3 ad=2.49p as=2.49p pd=15.43u ps=15.43u
-XRLR0 vdd fr1 vss rppd w=2u l=9.231u
-XRLR1 fr1 fr2 vss rppd w=2u l=9.231u
-XRLR2 fr2 fr3 vss rppd w=2u l=9.231u
-XRLR3 fr3 fr4 vss rppd w=2u l=9.231u
-XRLR4 fr4 fr5 vss rppd w=2u l=9.231u
-XRLR5 fr5 fr6 vss rppd w=2u l=9.231u
-XRLR6 fr6 fr7 vss rppd w=2u l=9.231u
-XRLR7 fr7 f vss rppd w=2u l=9.231u
+XM2R yr vcg xr vss sg13_lv_nmos w=7.5u l=0.13u ng=2 ad=1.275p as=2.55p pd=8.18u ps=16.36u
+XMPR xr pq vdd vdd sg13_lv_pmos w=11u l=1u ng=3 ad=2.493p as=2.493p pd=16.03u ps=16.03u
+XMFR yr pf vdd vdd sg13_lv_pmos w=45u l=1u ng=9 ad=8.5p as=8.5p pd=53.4u ps=53.4u
+XM3R f vcp yr vdd sg13_lv_pmos w=20u l=0.3u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+XRLR0 f fr1 vss rppd w=2u l=11.5u
+XRLR1 fr1 fr2 vss rppd w=2u l=11.5u
+XRLR2 fr2 fr3 vss rppd w=2u l=11.5u
+XRLR3 fr3 fr4 vss rppd w=2u l=11.5u
+XRLR4 fr4 fr5 vss rppd w=2u l=11.5u
+XRLR5 fr5 fr6 vss rppd w=2u l=11.5u
+XRLR6 fr6 fr7 vss rppd w=2u l=11.5u
+XRLR7 fr7 vss vss rppd w=2u l=11.5u
 XSB14 sr th14 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB13 sr b13 vss rppd w=2.5u l=0.760u   $ 92.8 ohm
+XRB13 sr b13 vss rppd w=2.5u l=0.76u
 XSB13 b13 th13 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB12 b13 b12 vss rppd w=2.5u l=0.858u   $ 103.0 ohm
+XRB12 b13 b12 vss rppd w=2.5u l=0.858u
 XSB12 b12 th12 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB11 b12 b11 vss rppd w=2.5u l=0.964u   $ 114.0 ohm
+XRB11 b12 b11 vss rppd w=2.5u l=0.964u
 XSB11 b11 th11 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB10 b11 b10 vss rppd w=2.5u l=1.079u   $ 126.0 ohm
+XRB10 b11 b10 vss rppd w=2.5u l=1.079u
 XSB10 b10 th10 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB9 b10 b9 vss rppd w=2.5u l=1.206u   $ 139.1 ohm
+XRB9 b10 b9 vss rppd w=2.5u l=1.206u
 XSB9 b9 th9 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB8 b9 b8 vss rppd w=2.5u l=1.345u   $ 153.5 ohm
+XRB8 b9 b8 vss rppd w=2.5u l=1.345u
 XSB8 b8 th8 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB7 b8 b7 vss rppd w=2.5u l=1.495u   $ 169.1 ohm
+XRB7 b8 b7 vss rppd w=2.5u l=1.495u
 XSB7 b7 th7 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB6 b7 b6 vss rppd w=2.5u l=1.660u   $ 186.2 ohm
+XRB6 b7 b6 vss rppd w=2.5u l=1.66u
 XSB6 b6 th6 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB5 b6 b5 vss rppd w=2.5u l=1.840u   $ 204.9 ohm
+XRB5 b6 b5 vss rppd w=2.5u l=1.84u
 XSB5 b5 th5 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB4 b5 b4 vss rppd w=2.5u l=2.036u   $ 225.3 ohm
+XRB4 b5 b4 vss rppd w=2.5u l=2.036u
 XSB4 b4 th4 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB3 b4 b3 vss rppd w=2.5u l=2.250u   $ 247.4 ohm
+XRB3 b4 b3 vss rppd w=2.5u l=2.25u
 XSB3 b3 th3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB2 b3 b2 vss rppd w=2.5u l=2.481u   $ 271.4 ohm
+XRB2 b3 b2 vss rppd w=2.5u l=2.481u
 XSB2 b2 th2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB1 b2 b1 vss rppd w=2.5u l=2.736u   $ 297.8 ohm
+XRB1 b2 b1 vss rppd w=2.5u l=2.736u
 XSB1 b1 th1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB0 b1 b0 vss rppd w=2.5u l=3.008u   $ 326.0 ohm
+XRB0 b1 b0 vss rppd w=2.5u l=3.008u
 XSB0 b0 th0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRBE b0 vss vss rppd w=2.5u l=3.817u   $ 410.0 ohm
+XRBE b0 vss vss rppd w=2.5u l=3.817u
 
-* OTA holding f at vref, one stage, its dominant pole at g; fi is its input (f in azumo_out)
-XMT tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMA1 d1 fi tail vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMA2 d2 vref tail vss sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* loads in weak inversion keep the pair's Vds near 0.15 V
-XMP1 d1 d1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-XMP2 d2 d2 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-XMP3 g d1 vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-XMGS g vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* OTA holding f at vref, PMOS pair (f sits near 0.23 V), its dominant pole at g; fi is its
+* input (f in azumo_out)
+XMT tail pf vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMA1 d1 fi tail vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMA2 g vref tail vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+* NMOS mirror at L=2u, in weak inversion near g's level, for a small systematic offset
+XMN1 d1 d1 vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMN2 g d1 vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 * 2 pF at g
 XCG g vss cap_cmim w=36.5u l=36.5u
 .ends azumo_out_rep

@@ -212,6 +212,50 @@ Each entry: what failed, its cause, its fix. Newest last.
   vref, which the replica does not copy. Fix: the servo's mirrors at L = 4u: -2.82 / -2.14 /
   -2.86 % (bench step, tt / slow_cold / fast_hot). The offset itself is smaller, not gone.
 
+- **The catches alone had no ceiling (rows sat_drive, crest, settle_margin).** Cause: a
+  weak-inversion catch grows only e-fold per 40 mV of out, so the settled amplitude grew as
+  x^0.58 and 2 uA in gave 324-352 mV of fundamental. Fix: the cascode now folds. An NMOS
+  cascode runs from x up to a fold node y, a PMOS fold source carries I_F into y, a PMOS
+  cascode takes the rest to out and RL runs from out to vss. RL's current then stays within
+  0 and I_F on both sides, and the replica loop rests it at I_F/2, so out stays within
+  I_F/2 * RL of its rest level. The PMOS source at x stays, so the input device carries more
+  than RL's current and the gain is not tied to the ceiling. The catches stay at x and give
+  the soft knee below the bound.
+- **The first fold came out as a hard clip.** With the catches as they were (onset 100 and
+  120 squares, 0.85 of out on their gates), the stage alone settled at 207 mV at x = 1.4 and
+  214 mV at x = 1.9 (scratch run of the stage with a sine through 1 kohm, tt), where tanh
+  gives a ratio of 1.19. Cause: the catches conducted too little at 100-170 mV of out, so the
+  wave reached the bound while still nearly linear. Fix: coupling caps 48 um square (about
+  0.9 of out on the gates), onsets at 138 and 161 squares and the ceiling at about 225 mV:
+  217 mV at x = 1.4 and 239 mV at x = 1.9, and a fitted Vs of 200 mV (same scratch run).
+- **The upward ceiling sat 9% under the downward one.** Cause: at I_F the PMOS cascode's VSG
+  rose about 100 mV and pushed the fold source toward triode, so out stopped at 367 mV
+  against 405 mV (scratch run, tt). Fix: the cascode from 96 to 160 um and y held about
+  0.38 V under vdd by a diode at the cascode's density.
+- **The first replica OTA held f 12.6 mV above vref.** Its output branch (an NMOS mirror of
+  one side against a PMOS source) was unbalanced by its drain voltages. Fix: a plain
+  five-transistor OTA with a PMOS pair (f now rests near 0.22 V) and an L = 2u mirror: 3.5 mV.
+- **The fold current ran 16% low at slow_cold with an ideal flat I*R (scratch run).** Cause:
+  the cascode of the vbn mirror took its gate from one strong-inversion diode, so the mirror's
+  drain sat at 0.23 V against the vbn diode's 0.47 V, and DIBL at L = 1u moves the current
+  about 0.45% for every 10 mV. Dropping the cascode gave +14% at fast_hot instead. Fix: the
+  cascode gate from two stacked unit diodes, so the drain sits near vbn's own VGS: -2.1 /
+  -0.5 / +0.3% (slow_cold / tt / fast_hot), and the rest level of out within 214.6-219.9 mV over
+  the corners and temperatures (scratch run, bias as drawn).
+- **Gain over temperature (R24, R38).** With the PMOS source at x copying vbp alone, the
+  stage's gain fell 1.8 dB from -40 to 85 C (tt, stage alone): gm/ID of the input device falls
+  about as 1/T, and about 40% of its current (the fold's share) is flat. Fix: the source's
+  unit carries 1.1 PTAT units less 0.75 flat units, so the input device's current rises
+  about as T: +0.37 / -0.55 dB at -40 / 85 C. The catches rest at 25 uS together (0.38 dB of
+  loss at tt, from 1 dB), since their onsets moved out.
+- **The supply share is still -0.62 / +0.51 dB (stage alone at tt, 1.08 / 1.32 V; budget
+  +-0.2).** Cause: vbp's current moves about +-3.6% over the supply range (the constant-gm
+  core has no cascode), and the PTAT-less-flat source multiplies that about 2.3 times in
+  the input device's current. A plain vbp copy gave -0.40 / +0.34 dB. Attempt: a resistor
+  from the source's diode node to vss, meant to take a current that grows with vdd; it added
+  instead and the source's current doubled (scratch run, not kept). What is left needs a
+  cascoded constant-gm core in azumo_bias, or a PTAT current of the output stage's own.
+
 ## Spread of the full-code transimpedance
 
 - **Where the 8.7 dB of Tz(15) over the ends comes from.** We split it with a scratch copy of
