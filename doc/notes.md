@@ -246,15 +246,34 @@ Each entry: what failed, its cause, its fix. Newest last.
   stage's gain fell 1.8 dB from -40 to 85 C (tt, stage alone): gm/ID of the input device falls
   about as 1/T, and about 40% of its current (the fold's share) is flat. Fix: the source's
   unit carries 1.1 PTAT units less 0.75 flat units, so the input device's current rises
-  about as T: +0.37 / -0.55 dB at -40 / 85 C. The catches rest at 25 uS together (0.38 dB of
+  about as T: +0.29 / -0.49 dB at -40 / 85 C (stage alone, tt). The catches rest at 25 uS together (0.3 dB of
   loss at tt, from 1 dB), since their onsets moved out.
-- **The supply share is still -0.62 / +0.51 dB (stage alone at tt, 1.08 / 1.32 V; budget
+- **The supply share is still -0.63 / +0.52 dB (stage alone at tt, 1.08 / 1.32 V; budget
   +-0.2).** Cause: vbp's current moves about +-3.6% over the supply range (the constant-gm
   core has no cascode), and the PTAT-less-flat source multiplies that about 2.3 times in
   the input device's current. A plain vbp copy gave -0.40 / +0.34 dB. Attempt: a resistor
   from the source's diode node to vss, meant to take a current that grows with vdd; it added
   instead and the source's current doubled (scratch run, not kept). What is left needs a
   cascoded constant-gm core in azumo_bias, or a PTAT current of the output stage's own.
+
+- **The chain still folds over at 2 uA (rows no_fold_over and sat_drive, schematic chain,
+  bench ltz).** The fundamental peaks near 0.3 uA and falls by 1.5-2.7% to 2 uA, because D's
+  duty moves to 0.55-0.58 there and its upward excursion stops 15-40 mV short of the downward
+  one. Attempt 1, the fold alone with the ceiling near 216 mV: least ratio 0.985 / 0.987 /
+  0.968 and sat_drive 220.5 / 223.3 / 219.4 mV (tt / slow_cold / fast_hot). Attempt 2, a mean
+  servo (PMOS pair, L = 4u mirror) and the ceiling raised 6% through RL: 0.986 / 0.984 / 0.973
+  and 228.7 / 230.4 / 228.1 mV; settled_mv 234.2 / 236.2 / 236.0, crest 209 / 215 / 223 mV,
+  mean_shift -2.5 / -1.4 / -3.7 mV, all met. Attempt 3, the upward catch's onset from 161 to
+  180 squares: 0.972 and 228.1 mV at fast_hot, no change, so that catch is not what stops
+  the upward side. Not found yet; the intermediate stage's clipped wave at 2 uA is the next
+  suspect.
+- **The mean servo no longer costs the step bench its margin.** With the PMOS pair and the
+  L = 4u mirror at gm's level the main current sits +0.11% / +0.04% from 8x the replica 10 us
+  after the code step (bench step, tt / fast_hot), from -2.82% / -2.86%.
+- **Bench ltz read its 2 uA leg while the crest still moved.** At 8 us the crest of that leg
+  moved about 0.4 mV (0.2%) a microsecond at slow_cold, while every fundamental moved under
+  0.05% (17-cycle windows ending at 7 and 8 us, schematic chain). Fix: the run ends at 10 us,
+  about 25% more CPU time.
 
 ## Spread of the full-code transimpedance
 
@@ -312,6 +331,20 @@ Each entry: what failed, its cause, its fix. Newest last.
   leave about 6.2 dB, still wider than the 5.2 dB window. What is left needs the first two
   stages' 4.5 dB to come out, for example a mid whose gain falls with R through a gm from the
   constant-gm bias, or a code range wide enough to take the spread with more codes.
+
+- **With the folded output stage the spread over the twelve ends fell from 8.8 to 6.1 dB, and
+  Tz(0) at slow_cold now misses (bench tz, schematic chain with today's TIA and mid).** Tz(15)
+  spans 122.20 dBohm (fast_hot, 1.08 V, 85 C) to 128.32 (slow_cold, 1.32 V, -40 C); at the
+  three corners 125.60 / 126.74 / 123.31 (tt / slow_cold / fast_hot). The output stage's own
+  gain at code 15 (stage alone, 1 kohm source, 1.3 pF load) spans 14.81-16.95 dB over the
+  ends; from 15.95 dB at tt its shares are +0.29 / -0.49 dB for -40 / 85 C, -0.63 / +0.52
+  for 1.08 / 1.32 V, -0.38 / +0.35 for ss / ff and +0.24 / -0.31 for the rppd and cmim
+  corners. Its range from code 0 to 15 is 9.8-11.3 dB over the ends (10.7 at tt), so Tz(0)
+  reads 116.56 dBohm at slow_cold and up to 117.02 at its 1.32 V, -40 C end (row 116), while
+  the largest step reads 0.808 dB at fast_hot, 1.32 V, -40 C (row 0.8). A 12% longer array
+  (scratch) widens the range but raises that step further. Both rows need the range to move
+  less over the ends (the supply share above) and Tz(15) at slow_cold to come down with the
+  intermediate stage's passive share.
 
 ## Detector, comparator, squarer
 
