@@ -12,8 +12,9 @@
 * least ratio of adjacent legs' fundamentals, under 1 for a fold-over); crest_max_mv (the
 * largest excursion of D from its mean in any leg).
 * Maximum step T/116: the figures are amplitudes, not frequencies.
-* The run ends at 10 us because at 8 us the 2 uA leg's crest still moved about 0.2% a
-* microsecond (slow_cold, the main gate's mean and the servo still settling).
+* The run ends at 10 us: at 8 us the 2 uA leg's crest still moved about 0.2% a microsecond at
+* slow_cold (the main gate's mean and the servo settling), at 10 us about 0.14%, and every
+* fundamental under 0.05% (17-cycle windows a microsecond apart, schematic chain).
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.8
 Rref vrefs vref 1k

@@ -272,8 +272,10 @@ Each entry: what failed, its cause, its fix. Newest last.
   after the code step (bench step, tt / fast_hot), from -2.82% / -2.86%.
 - **Bench ltz read its 2 uA leg while the crest still moved.** At 8 us the crest of that leg
   moved about 0.4 mV (0.2%) a microsecond at slow_cold, while every fundamental moved under
-  0.05% (17-cycle windows ending at 7 and 8 us, schematic chain). Fix: the run ends at 10 us,
-  about 25% more CPU time.
+  0.05% (17-cycle windows ending at 7 and 8 us, schematic chain). Fix, partial: the run ends
+  at 10 us (about 11 instead of 9 minutes at slow_cold), where that crest still moves about
+  0.14% a microsecond (row target 0.1%); the figures themselves did not change beyond
+  0.06 mV (sat_drive 230.45 against 230.50 mV). A start nearer the settled state is not done.
 
 ## Spread of the full-code transimpedance
 
@@ -342,7 +344,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   corners. Its range from code 0 to 15 is 9.8-11.3 dB over the ends (10.7 at tt), so Tz(0)
   reads 116.56 dBohm at slow_cold and up to 117.02 at its 1.32 V, -40 C end (row 116), while
   the largest step reads 0.808 dB at fast_hot, 1.32 V, -40 C (row 0.8). A 12% longer array
-  (scratch) widens the range but raises that step further. Both rows need the range to move
+  (scratch, tt: 11.3 dB) widens the range but would raise that step further. Both rows need the range to move
   less over the ends (the supply share above) and Tz(15) at slow_cold to come down with the
   intermediate stage's passive share.
 
