@@ -427,6 +427,15 @@ def resistor_across(block, x, y, w, length, left, right):
     return origin + 0.61 + 1.0
 
 
+def well_tie(block, x, right):
+    """A well tie to vdd under a pmos placed at x whose source is not vdd, drawn as mos() draws
+    an nmos's substrate tie, in an n-well of its own that joins the device's."""
+    block.rect(NWELL, x - 2.2, -2.2, x + right + 1.75, -1.0)
+    diffusion_tie(block, "pmos", x - 1.9, x + right + 1.45, -1.75)
+    block.rect(M1, x - 1.9, -1.9, x + right + 1.45, -1.6)
+    block.stub("vdd", x + right + 1.3, -1.75, 0)
+
+
 def out_stage():
     block = Block("azumo_out_core")
     # main and replica degeneration: (main length, replica length), 14 taps from code 15 down
@@ -439,98 +448,104 @@ def out_stage():
     pair_pitch = 12.5
     switch_main = (40, 0.13, 8)
     switch_replica = (5, 0.13, 1)
-    rl_length = 9.231                       # RL, and the replica's and the string's units
+    rl_length = 11.5                        # RL, and the replica's and the vref string's units
     rkb_length, rkb_count = 16, 12          # RKB, RUB, RLP and RPQ: 192 squares at w=0.5u
-    rk2_length, rk2_count = 25, 4           # RK2: 100 squares at w=1u
-    ru2_length, ru2_count = 30, 4           # RU2: 120 squares at w=1u
-    rq_length, rq_count = 30, 16            # RQ: 960 squares at w=0.5u
-    strings_x = 13
-    caps = [(73, "in", "gm", True), (12.9, "gm", "q"), (12.9, "g", "q"), (36.5, "g", "vss"),
-            (51.6, "out", "cg"), (51.6, "out", "cu"), (25.8, "olp", "vss"), (52, "pq", "vdd"),
-            (26, "vcg", "vdd"), (26, "vref", "vdd")]
-    # (kind, w, l, ng, gate, drain, source, tap, tie)
+    rk2_length, rk2_count = 34.5, 4         # RK2: 138 squares at w=1u
+    ru2_length, ru2_count = 40.25, 4        # RU2: 161 squares at w=1u
+    rq_length, rq_count = 30, 16            # RQ: 480 squares at w=0.5u
+    rvg_length, rvg_count = 40, 8           # RVG: 320 squares at w=1u
+    rya_length, rya_count = 27.25, 8        # RYA: 218 squares at w=1u
+    # (size, top plate, bottom plate, top strap on the left): the couplers' bottom plates on the
+    # side that drives them, the filters' on the rail
+    caps = [(73, "gm", "in"), (12.9, "q", "gm"), (12.9, "q", "g"), (36.5, "g", "vss"),
+            (48, "cg", "out"), (48, "cu", "out"), (25.8, "olp", "vss"), (52, "pq", "vdd"),
+            (26, "vref", "vss"), (26, "vcg", "vss"), (26, "vcp", "vdd")]
+    # (kind, w, l, ng, gate, drain, source, tap, tie); tie is a substrate tie under an nmos
+    # and a well tie under a pmos whose source is not on the rail
     devices = [
-        # main leg, next to the intermediate stage and the coupling capacitor
+        # main leg; the input device comes first, beside the intermediate stage and the
+        # coupling capacitor, and the gain switches are drawn right after it
         ("nmos", 144, 0.5, 16, "gm", "x", "s", False, True),
-        ("nmos", 72, 0.13, 24, "vcg", "out", "x", False, True),
+        ("nmos", 60, 0.13, 20, "vcg", "y", "x", False, True),
         ("pmos", 88, 1, 22, "pq", "x", "vdd", True, False),
-        ("pmos", 450, 0.13, 45, "cg", "x", "vdd", True, False),
-        ("nmos", 120, 0.13, 12, "cu", "x", "vss", True, False),
+        ("pmos", 360, 1, 72, "pf", "y", "vdd", True, False),
+        ("pmos", 160, 0.3, 20, "vcp", "out", "y", False, True),
+        ("pmos", 200, 0.13, 20, "cg", "x", "vdd", True, False),
+        ("nmos", 60, 0.13, 10, "cu", "x", "vss", True, False),
         # gate path: precharge switch and pseudo-resistor (its own well on g)
         ("nmos", 1, 0.13, 1, "enb", "gm", "g", False, True),
         ("pmos", 4, 1, 1, "q", "gm", "g", True, False),
         "inverter",
         # mean servo
-        ("nmos", 0.5, 10, 1, "vbn", "svt", "vss", True, False),
-        ("nmos", 4, 1, 1, "olp", "sv1", "svt", False, True),
-        ("nmos", 4, 1, 1, "vref", "sv2", "svt", False, True),
-        ("pmos", 4, 4, 1, "sv1", "sv1", "vdd", True, False),
-        ("pmos", 4, 4, 1, "sv2", "sv2", "vdd", True, False),
-        ("pmos", 4, 4, 1, "sv1", "gm", "vdd", True, False),
-        ("pmos", 4, 4, 1, "sv2", "sn", "vdd", True, False),
-        ("nmos", 2, 4, 1, "sn", "sn", "vss", True, False),
-        ("nmos", 2, 4, 1, "sn", "gm", "vss", True, False),
+        ("nmos", 0.5, 10, 1, "vbn", "sva", "vss", True, False),
+        ("pmos", 2, 4, 1, "sva", "sva", "vdd", True, False),
+        ("pmos", 2, 4, 1, "sva", "svt", "vdd", True, False),
+        ("pmos", 4, 1, 1, "olp", "sv1", "svt", False, True),
+        ("pmos", 4, 1, 1, "vref", "gm", "svt", False, True),
+        ("nmos", 2, 4, 1, "sv1", "sv1", "vss", True, False),
+        ("nmos", 2, 4, 1, "sv1", "gm", "vss", True, False),
         # replica leg
         ("pmos", 11, 1, 3, "pq", "xr", "vdd", True, False),
-        ("nmos", 9, 0.13, 3, "vcg", "f", "xr", False, True),
+        ("pmos", 45, 1, 9, "pf", "yr", "vdd", True, False),
+        ("pmos", 20, 0.3, 2, "vcp", "f", "yr", False, True),
+        ("nmos", 7.5, 0.13, 2, "vcg", "yr", "xr", False, True),
         ("nmos", 18, 0.5, 2, "g", "xr", "sr", False, True),
         # the catches' replicas
-        ("pmos", 45, 0.13, 5, "kg", "h", "vdd", True, False),
+        ("pmos", 20, 0.13, 2, "kg", "h", "vdd", True, False),
         ("nmos", 1, 1, 1, "vbn", "kg", "vss", True, False),
         ("pmos", 4.35, 0.5, 1, "pp", "kn", "vdd", True, False),
-        ("nmos", 12, 0.13, 2, "kn", "hn", "vss", True, False),
+        ("nmos", 6, 0.13, 1, "kn", "hn", "vss", True, False),
         # replica loop amplifier
-        ("pmos", 20, 0.5, 2, "d1", "d1", "vdd", True, False),
-        ("pmos", 20, 0.5, 2, "d2", "d2", "vdd", True, False),
-        ("pmos", 20, 0.5, 2, "d1", "g", "vdd", True, False),
-        ("nmos", 1, 1, 1, "vbn", "g", "vss", True, False),
-        ("nmos", 2, 1, 1, "vbn", "tail", "vss", True, False),
-        ("nmos", 5, 1, 1, "f", "d1", "tail", False, False),
-        ("nmos", 5, 1, 1, "vref", "d2", "tail", False, False),
-        # flat-current mirrors
-        ("nmos", 0.5, 1, 1, "vbc", "vbc", "vss", True, False),
+        ("pmos", 10, 1, 2, "pf", "tail", "vdd", True, False),
+        ("pmos", 10, 1, 2, "f", "d1", "tail", False, True),
+        ("pmos", 10, 1, 2, "vref", "g", "tail", False, True),
+        ("nmos", 10, 2, 2, "d1", "d1", "vss", True, False),
+        ("nmos", 10, 2, 2, "d1", "g", "vss", True, False),
+        # the source's gate: PTAT less flat
+        ("pmos", 4.4, 1, 1, "vbp", "npt", "vdd", True, False),
+        ("nmos", 4, 2, 1, "npt", "npt", "vss", True, False),
+        ("nmos", 4, 2, 1, "npt", "pqd", "vss", True, False),
+        ("pmos", 8, 1, 1, "pf", "pqd", "vdd", True, False),
+        ("pmos", 2, 1, 1, "pqd", "pqd", "vdd", True, False),
+        # flat-current mirrors and the fold unit
         ("nmos", 2.3, 1, 1, "vbn", "nf", "vss", True, False),
-        ("nmos", 2.3, 1, 1, "vbc", "pp", "nf", False, False),
-        ("pmos", 10, 0.5, 1, "pp", "pp", "vdd", True, False),
+        ("nmos", 2.3, 1, 1, "vbc", "pp", "nf", False, True),
         ("pmos", 10, 0.5, 1, "pp", "vbc", "vdd", True, False),
-        ("nmos", 5, 1, 2, "vbn", "ns", "vss", True, False),
-        ("nmos", 5, 1, 2, "vbc", "vref", "ns", False, False),
+        ("nmos", 2.3, 1, 1, "vbc", "vbc", "vb0", False, True),
+        ("nmos", 2.3, 1, 1, "vb0", "vb0", "vss", True, False),
+        ("pmos", 10, 0.5, 1, "pp", "pp", "vdd", True, False),
+        ("nmos", 6, 1, 3, "vbn", "nfn", "vss", True, False),
+        ("nmos", 6, 1, 3, "vbc", "pf", "nfn", False, True),
+        ("pmos", 35, 1, 7, "pf", "pf", "vdd", True, False),
+        # vref, and the two cascode gates
+        ("pmos", 10, 1, 2, "pf", "vra", "vdd", True, False),
+        ("pmos", 6, 0.3, 1, "vcp", "vref", "vra", False, True),
+        ("pmos", 5, 0.5, 1, "pp", "vcg", "vdd", True, False),
+        ("nmos", 2, 0.13, 1, "vcg", "vcg", "cgr", False, True),
+        ("pmos", 3, 0.3, 1, "vcp", "vcp", "ya", False, True),
+        ("nmos", 2, 2, 1, "vbn", "vcp", "vss", True, False),
     ]
 
     odd = lambda prefix: tuple(f"{prefix}{k}" for k in range(13, -1, -2))    # noqa: E731
     even = lambda prefix: tuple(f"{prefix}{k}" for k in range(12, -1, -2))   # noqa: E731
     top = block.channel(CHANNEL_Y, [
-        "vss", "vdd", "vbp", None, "in", "gm", "x", "s", "sr", "out", "vcg", "pp", "xr", "g", "f",
-        "nf", "vbc", "vbn", "vref", "ns", "tail", "d1", "d2", "h", "cg", "kg", "enb", "en",
-        "q", "olp", "svt", "sv1", "sv2", "sn", "cu", "hn", "kn", "pq",
+        "vss", "vdd", "vbp", None, "in", "gm", "x", "y", "s", "sr", "out", "vcg", "vcp", "pf",
+        "pq", "pp", "xr", "yr", "g", "f", "nf", "vbc", "vb0", "nfn", "vbn", "vref", "vra", "cgr",
+        "ya", "npt", "pqd", "tail", "d1", "h", "cg", "kg", "enb", "en", "q", "olp", "sva", "svt",
+        "sv1", "cu", "hn", "kn",
         odd("a"), even("a"), odd("b"), even("b"),
         tuple(f"th{k}" for k in range(14, -1, -2)), tuple(f"th{k}" for k in range(13, -1, -2))])
 
-    # row A: devices
-    x = 2.0
-    for device in devices:
-        if device == "inverter":
-            left, right = inverter(block, x + 2.4, 0, "en", "enb")
-            x = right + 0.6 + 2.4
-            continue
-        kind, w, l, ng, gate, drain, source, tap, tie = device
-        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap, tie)
-        x = right + 0.6 + (x - left) + (0.7 if tie else 0)
-    row_a = x
-
-    # row C: capacitors under the devices, strapped up
-    x = 2.6
-    for size, top_net, bottom_net, *flip in caps:
-        x = cmim(block, x, -5.0 - size, size, top_net, bottom_net, *flip)[1] + 3.0
-    row_c = x
+    # row A: the input device, then the gain switches under the arrays, then the other devices
+    kind, w, l, ng, gate, drain, source, tap, tie = devices[0]
+    left, right = mos(block, kind, 2.0, 0, w, l, ng, gate, drain, source, tap, tie)
+    array_x = right + 0.6 + 1.9 + 0.7 + 12.5 + 2.0
 
     # row B: the degeneration arrays interleaved with dummies over the switches
     y = top + 3.0
-    x = row_a + 12.5 + 2.0
     # one cell of pair_pitch for each tap: main segment, replica segment, and under them
     # the pair of switches of the tap that joins them to the next pair
-    array_x = x
-    x = resistor_across(block, x, y, replica_w, 2, "vss", "vss")
+    x = resistor_across(block, array_x, y, replica_w, 2, "vss", "vss")
     pairs = []
     for k, (main_length, replica_length) in enumerate(segments):
         tap = 13 - k
@@ -541,24 +556,8 @@ def out_stage():
         resistor_across(block, after, y, replica_w, replica_length, *replica_nets)
         x += pair_pitch
     x = resistor_across(block, x, y, main_w, 2, "vss", "vss") + 2.0
+    strings_x = x
 
-    width = max(x, row_c)
-
-    # the resistor strings over the devices, clear of the capacitors' straps
-    x = rppd_chains(block, strings_x, y, 2, rl_length, [
-        ["vdd", "out"],
-        ["vdd"] + [None] * 7 + ["f"],
-        ["vdd", None, None, "vcg"] + [None] * 6 + ["vref"]])[1] + 1.0
-    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "h", "cg")[1] + 1.0
-    x = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 1.0
-    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "hn", "cu")[1] + 1.0
-    x = rppd_array(block, x, y, 1, ru2_length, ru2_count, "kn", "hn")[1] + 1.0
-    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "out", "olp")[1] + 1.0
-    x = rppd_array(block, x, y, 0.5, rq_length, rq_count, "sr", "q")[1] + 1.0
-    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "vbp", "pq")[1] + 1.0
-    assert x < array_x, "the resistor strings run into the degeneration arrays"
-
-    # row A under the arrays: the gain switches, each pair under its tap
     for k in range(15):
         tap = 14 - k
         sx = array_x - pair_pitch + 2.0 if tap == 14 else pairs[k - 1] + 2.0
@@ -566,6 +565,47 @@ def out_stage():
         replica_drain = "sr" if tap == 14 else f"b{tap}"
         left, right = mos(block, "nmos", sx, 0, *switch_main, f"th{tap}", main_drain, "vss", True)
         mos(block, "nmos", right + 2.5, 0, *switch_replica, f"th{tap}", replica_drain, "vss", True)
+
+    for device in devices[1:]:
+        if device == "inverter":
+            left, right = inverter(block, x + 2.4, 0, "en", "enb")
+            x = right + 0.6 + 2.4
+            continue
+        kind, w, l, ng, gate, drain, source, tap, tie = device
+        if kind == "pmos" and tie:
+            x += 1.0
+            left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap)
+            well_tie(block, x, right - 1.0 - x)
+            x = right + 0.6 + (x - left) + 1.7
+            continue
+        left, right = mos(block, kind, x, 0, w, l, ng, gate, drain, source, tap, tie)
+        x = right + 0.6 + (x - left) + (0.7 if tie else 0)
+    row_a = x
+
+    # row C: capacitors under the devices, strapped up
+    x = 2.6
+    for size, top_net, bottom_net, *flip in caps:
+        x = cmim(block, x, -5.0 - size, size, top_net, bottom_net, *flip)[1] + 3.0
+    row_c = x
+
+    width = max(row_a, row_c)
+
+    # The resistor strings lie over the devices beyond the capacitor row, since their rail stubs
+    # run down across the whole channel and would meet the capacitors' straps.
+    x = rppd_chains(block, max(strings_x, row_c), y, 2, rl_length, [
+        ["out", "vss"],
+        ["f"] + [None] * 7 + ["vss"],
+        ["vref"] + [None] * 17 + ["vss"]])[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "h", "cg")[1] + 1.0
+    x = rppd_array(block, x, y, 1, rk2_length, rk2_count, "h", "kg")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "hn", "cu")[1] + 1.0
+    x = rppd_array(block, x, y, 1, ru2_length, ru2_count, "kn", "hn")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "out", "olp")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rq_length, rq_count, "sr", "q")[1] + 1.0
+    x = rppd_array(block, x, y, 0.5, rkb_length, rkb_count, "pqd", "pq")[1] + 1.0
+    x = rppd_array(block, x, y, 1, rvg_length, rvg_count, "cgr", "vss")[1] + 1.0
+    x = rppd_array(block, x, y, 1, rya_length, rya_count, "vdd", "ya")[1] + 1.0
+    assert x < width, "the resistor strings run past the stage"
 
     block.draw_tracks(width, through=("vss", "vdd"), left=("in", "vbp"))
     block.check_shorts()

@@ -12,11 +12,11 @@ writes `build/layout/azumo_amp.gds` and, for checking a stage alone, `azumo_tia.
 
 Each stage is a row of transistors under a channel of horizontal Metal4 tracks, one track a
 net, with its resistors and capacitors in a row above the channel. The output stage has a
-third row under its transistors for its ten capacitors. The stages sit side by side (TIA,
+third row under its transistors for its eleven capacitors. The stages sit side by side (TIA,
 mid, output stage from the left) and their channels share the lowest five slots: vss, vdd,
 vbp, the TIA's output and the mid's output. These tracks run to the block edges, so the
-stages join where they abut. The output stage takes vbp too, for the filtered gate of its
-PMOS source at x. Every other track spans only its own stubs, which lets short
+stages join where they abut. The output stage takes vbp too, for the PTAT unit that biases
+its PMOS source at x. Every other track spans only its own stubs, which lets short
 nets (the degeneration taps, the gain lines) share a slot end to end.
 
 | layer | use |
@@ -39,16 +39,38 @@ under it, so every device is within the 20 um of the latch-up rules.
 
 ## Output stage
 
-The output stage's transistor row starts with the main leg beside the intermediate stage: the
-input device, the cascode, the PMOS source at x (gate pq) and the two catches at x. Then come
-the gate path (precharge switch, pseudo-resistor in its own well on g, enable inverter), the
-mean servo, the replica leg, the catches' replicas, the replica loop's amplifier and the
-flat-current mirrors. The gain switches follow, each pair under the tap that it grounds. Above
-the channel, the resistor strings (the RL row, RKB, RK2, RUB, RU2, RLP, RQ and RPQ) lie over the
-devices, and the degeneration arrays over the switches. The capacitor row under the devices
-holds, from the left, the coupling capacitor, the pseudo-resistor's two midpoint capacitors,
-the replica gate's, the two catch couplers, the servo's low-pass, the filter of pq and the two
-reference capacitors on vcg and vref.
+The output stage's transistor row starts with the input device beside the intermediate stage,
+and the gain switches follow it at once, each pair under the tap that it grounds, so the
+source node s stays short. Then come the rest of the main leg (the NMOS cascode, the PMOS
+source at x, the fold source, the PMOS cascode and the two catches), the gate path (precharge
+switch, pseudo-resistor in its own well on g, enable inverter), the mean servo, the replica
+leg, the catches' replicas, the replica loop's amplifier, the bias of pq, the flat-current
+mirrors with the fold unit, the vref leg and the diodes of the two cascode gates. A PMOS whose
+source is not vdd (the two cascodes at y, the input pairs of the servo and of the replica's
+amplifier, the cascodes of vref and vcp) gets a well tie to vdd under it, drawn like the
+substrate tie of an NMOS.
+
+Above the channel, the degeneration arrays lie over their switches. The resistor strings (the
+RL row, RKB, RK2, RUB, RU2, RLP, RQ, RPQ, RVG and RYA) follow over the devices to the right of
+the capacitor row, because their rail stubs cross the whole channel on Metal5 and would meet
+the capacitors' straps.
+
+The capacitor row under the devices holds, from the left, the coupling capacitor, the
+pseudo-resistor's two midpoint capacitors, the replica gate's, the two catch couplers, the
+servo's low-pass, the filter of pq and the filters of vref, vcg and vcp. Every coupler has its
+bottom plate on the side that drives it and its top plate on the gate side, and every filter
+has its bottom plate on the rail.
+
+| capacitor | top plate | bottom plate |
+|---|---|---|
+| XCC | gm | in |
+| XCQ1, XCQ2 | q | gm, g |
+| XCK, XCU | cg, cu | out |
+| XCG, XCLP, XCVR, XCVG | g, olp, vref, vcg | vss |
+| XCPQ, XCVP | pq, vcp | vdd |
+
+LVS takes a cap_cmim's first terminal as its top plate, so the schematic must list the
+couplers in this order (for example `XCC gm in`).
 
 ## Matching
 
@@ -59,8 +81,8 @@ reference capacitors on vcg and vref.
 - The output stage's main and replica degeneration arrays are interleaved segment by segment
   (main 13, replica 13, main 12, ...), turned so that they run along the row, with a dummy of
   each width at the ends. Each pair of switches sits under the tap that it grounds.
-- RL, the replica's eight RL units and the reference string's ten are one row of nineteen
-  equal segments with dummies.
+- RL, the replica's eight RL units and the vref string's eighteen are one row of 27 equal
+  segments with dummies.
 
 The drawn fingers differ from the schematic in two devices (TIA load 28 x 5 um against
 35 x 4 um, TIA input 6 x 10 um against 5 x 12 um), so that each splits in equal halves. LVS
@@ -85,15 +107,16 @@ LVS catches it.
 |---|---|---|
 | azumo_tia | 91.4 x 84.3 | 7,705 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
-| azumo_amp | | 148,368 |
+| azumo_out | 741.4 x 204.5 | 151,585 |
+| azumo_amp | | 207,893 |
 
-The output stage takes the rest of azumo_amp's width. The TIA and mid sizes are from `make
-layout` on each stage alone. azumo_amp's area is the figure azumo_amp.area_um2 of the run below,
-which also gives 2.62 pF of wiring capacitance in all (azumo_amp.wiring_fF).
+The stage sizes are from `make layout` on each stage alone. azumo_amp's area is the figure
+azumo_amp.area_um2 of the run below, which also gives 3.36 pF of wiring capacitance in all
+(azumo_amp.wiring_fF).
 
-| figure (extracted, bench amp, clean-clone .ci/run) | tt | slow_cold | fast_hot | limit |
+| figure (extracted, bench amp, `signoff run signoff/azumo_amp.toml`) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 125.52 | 128.96 | 121.81 | >= 121 |
+| tz_full_dbohm | 126.49 | 127.75 | 124.04 | >= 121 |
 
 ## The chain in signoff/azumo.toml
 
@@ -119,6 +142,7 @@ Magic's separate fingers they read 0.2 dB less Tz(15) and about 4 degrees more p
 (bench tz), because the kit's model gives a 16-finger device about 10% less drain-gate
 capacitance than sixteen one-finger devices. With the wiring the extracted chain then read
 201.2 degrees at ff, 1.32 V, -40 C (row phase_max_ends, 200), and the TIA's Cf went from 10 to
-24 fF (`doc/notes.md`). The largest wiring loads are on the output stage's cascode source x,
-its gate gm, out and the filtered PMOS gate pq (80-125 fF each). The inter-stage nets n1 and n2
-carry about 50 fF each.
+24 fF (`doc/notes.md`). In the extraction of the run in the table above, the largest wiring
+loads are on the output stage's fold gate pf (190 fF), out (150 fF), the cascode source x, the
+gate gm and the filtered PMOS gate pq (100-120 fF each). The inter-stage net n1 carries 55 fF,
+and n2 89 fF with the coupler's bottom plate.
