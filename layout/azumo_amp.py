@@ -436,6 +436,35 @@ def well_tie(block, x, right):
     block.stub("vdd", x + right + 1.3, -1.75, 0)
 
 
+def code15_path(block, x_input, input_device, x_switch, switch):
+    """Metal2 strap under the row from the input device's source bar to the code-15 switch's
+    drain, a via on every source strip, via columns up every drain strip of the switch, and
+    the switch's source taken to vss on a column at every source strip."""
+    strap_y0, strap_y1 = -4.4, -2.4
+    cell = pcell("nmos", w=f"{input_device[0]}u", l=f"{input_device[1]}u", ng=input_device[2])
+    for s in shapes_on(cell, M1)[0::2]:
+        cx = x_input + (s[0][0] + s[1][0]) / 2
+        block.via(cx, -0.85, 0, 1)
+        block.rect(M2, cx - 0.19, strap_y0, cx + 0.19, -0.66)
+
+    cell = pcell("nmos", w=f"{switch[0]}u", l=f"{switch[1]}u", ng=switch[2])
+    strips = shapes_on(cell, M1)
+    height = max(b[1][1] for b in shapes_on(cell, ACTIV))
+    right = max(b[1][0] for b in shapes_on(cell, ACTIV))
+    for d in strips[1::2]:
+        cx = x_switch + (d[0][0] + d[1][0]) / 2
+        # the bar's own via sits at mid-height
+        steps = int((height / 2 - 0.4) / 0.6)
+        for k in list(range(-steps, 0)) + list(range(1, steps + 1)):
+            block.via(cx, height / 2 + 0.6 * k, 0, 1)
+        block.rect(M2, cx - 0.19, 0.21, cx + 0.19, height - 0.21)
+    for s in strips[0::2]:
+        block.stub("vss", x_switch + (s[0][0] + s[1][0]) / 2, -0.85, 0)
+    drain_x = x_switch + right + 0.6
+    block.rect(M2, drain_x - 0.19, strap_y0, drain_x + 0.19, height / 2)
+    block.rect(M2, x_input - 1.0, strap_y0, drain_x + 0.19, strap_y1)
+
+
 def out_stage():
     block = Block("azumo_out_core")
     # main and replica degeneration: (main length, replica length), 14 taps from code 15 down
@@ -557,6 +586,10 @@ def out_stage():
         x += pair_pitch
     x = resistor_across(block, x, y, main_w, 2, "vss", "vss") + 2.0
     strings_x = x
+
+    # A single via is 9 ohm in the kit's extraction; through the channel alone, the code-15
+    # path lost 3.7 dB of tz_full with wiring resistance (bench amp, tt).
+    code15_path(block, 2.0, devices[0][1:4], array_x - pair_pitch + 2.0, switch_main)
 
     for k in range(15):
         tap = 14 - k

@@ -50,6 +50,12 @@ source is not vdd (the two cascodes at y, the input pairs of the servo and of th
 amplifier, the cascodes of vref and vcp) gets a well tie to vdd under it, drawn like the
 substrate tie of an NMOS.
 
+The code-15 path carries the whole signal current, and a single via is 9 ohm in the kit's
+extraction, so it does not go through the channel alone. A Metal2 strap under the row joins the
+input device's source bar (a via on every source strip) to the drain of the code-15 switch,
+whose drain strips each get a column of vias and whose source takes vss on a stub at every
+source strip.
+
 Above the channel, the degeneration arrays lie over their switches. The resistor strings (the
 RL row, RKB, RK2, RUB, RU2, RLP, RQ, RPQ, RVG and RYA) follow over the devices to the right of
 the capacitor row, because their rail stubs cross the whole channel on Metal5 and would meet
@@ -111,12 +117,20 @@ LVS catches it.
 | azumo_amp | | 207,893 |
 
 The stage sizes are from `make layout` on each stage alone. azumo_amp's area is the figure
-azumo_amp.area_um2 of the run below, which also gives 3.36 pF of wiring capacitance in all
+azumo_amp.area_um2 of the run below, which also gives 3.37 pF of wiring capacitance in all
 (azumo_amp.wiring_fF).
 
 | figure (extracted, bench amp, `signoff run signoff/azumo_amp.toml`) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | tz_full_dbohm | 126.49 | 127.75 | 124.04 | >= 121 |
+| tz_full_dbohm, with wiring resistance | 125.78 | 127.08 | 122.81 | |
+
+The second row is from `signoff sim` on a copy of signoff/azumo_amp.toml with `parasitics =
+"rc"` (bench amp). The wiring resistance costs 0.7 to 1.2 dB at full code. Without the code-15
+strap it cost 3.7 dB (122.83 / 124.78 / 119.35 dBohm), because the source current then passed
+about 80 ohm of single vias and 0.5 um tracks. The lower codes have not been run with wiring
+resistance. Their taps and switches still join through the channel on single via stacks (four
+vias from a resistor head to Metal5), which is large against segments of 12 to 51 ohm.
 
 ## The chain in signoff/azumo.toml
 
