@@ -12,7 +12,7 @@ Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pq
 * and RL takes what the fold source I_F leaves, so RL's current stays within 0 and I_F.
 * That bound is the limit's ceiling on both sides, +-I_F/2 * RL about the rest level.
 * 8 pF coupling against about 0.6 pF of gate: 0.93 of the input reaches gm
-XCC in gm cap_cmim w=73u l=73u
+XCC gm in cap_cmim w=73u l=73u
 * gm/ID about 16 at L=0.5u (tables tt): 6.3 mS at 390 uA, 15.5 dB at code 15
 XM1 x gm s vss sg13_lv_nmos w=144u l=0.5u ng=16 ad=24.48p as=27.54p pd=149.4u ps=168.1u
 * NMOS cascode x to y, L=0.13u at about 2.6 uA/um, for a low impedance at x
@@ -133,8 +133,8 @@ XCVP vcp vdd cap_cmim w=26u l=26u
 * large swing does not pump gm's mean. Weak inversion near 1 uS a square at VSG 0.32 V:
 * w=4u l=1u is about 0.25 Mohm, 2 us against the coupling cap.
 XMR gm q g g sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XCQ1 gm q cap_cmim w=12.9u l=12.9u
-XCQ2 g q cap_cmim w=12.9u l=12.9u
+XCQ1 q gm cap_cmim w=12.9u l=12.9u
+XCQ2 q g cap_cmim w=12.9u l=12.9u
 XRQ sr q vss rppd w=0.5u l=480u
 
 * precharge while en is low
@@ -149,7 +149,7 @@ XMPC gm enb g vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * limit; the fold's bound is the ceiling beyond it. 200u/0.13u (10u fingers) keeps the gate's
 * load on out small.
 XMK x cg vdd vdd sg13_lv_pmos w=200u l=0.13u ng=20 ad=34p as=37.4p pd=206.8u ps=227.5u
-XCK out cg cap_cmim w=48u l=48u
+XCK cg out cap_cmim w=48u l=48u
 * 100 kohm with XCK: 0.3 MHz corner
 XRKB h cg vss rppd w=0.5u l=192u
 XMKR h kg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
@@ -159,7 +159,7 @@ XMKS kg vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.
 * upward catch, the NMOS mirror of the downward one: XMU sinks from x once out rises, XMUR
 * (1:10) carries I_k with its gate I_k*XRU2 above hn, where XMU's gate rests
 XMU x cu vss vss sg13_lv_nmos w=60u l=0.13u ng=10 ad=10.2p as=12.24p pd=63.4u ps=76.08u
-XCU out cu cap_cmim w=48u l=48u
+XCU cu out cap_cmim w=48u l=48u
 XRUB hn cu vss rppd w=0.5u l=192u
 XMUS kn pp vdd vdd sg13_lv_pmos w=4.35u l=0.5u ng=1 ad=1.48p as=1.48p pd=9.38u ps=9.38u
 XRU2 kn hn vss rppd w=1u l=161u
