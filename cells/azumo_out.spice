@@ -41,37 +41,39 @@ XM3 out vcp y vdd sg13_lv_pmos w=160u l=0.3u ng=20 ad=27.2p as=29.92p pd=166.8u 
 * RL about 1.45 kohm to vss; the replica and the vref string use the same unit
 XRL out vss vss rppd w=2u l=11.5u
 
-* degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain
+* degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain.
+* Lengths 1.11 times the first cut's equal-ratio set, so that Tz(0) clears 116 dBohm at
+* slow_cold (1.2 times cost the input device its 100 mV of headroom at fast_hot, code 0)
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA13 s a13 vss rppd w=20u l=0.758u
+XRA13 s a13 vss rppd w=20u l=0.841u
 XSA13 a13 th13 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA12 a13 a12 vss rppd w=20u l=0.856u
+XRA12 a13 a12 vss rppd w=20u l=0.950u
 XSA12 a12 th12 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA11 a12 a11 vss rppd w=20u l=0.962u
+XRA11 a12 a11 vss rppd w=20u l=1.068u
 XSA11 a11 th11 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA10 a11 a10 vss rppd w=20u l=1.077u
+XRA10 a11 a10 vss rppd w=20u l=1.195u
 XSA10 a10 th10 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA9 a10 a9 vss rppd w=20u l=1.204u
+XRA9 a10 a9 vss rppd w=20u l=1.336u
 XSA9 a9 th9 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA8 a9 a8 vss rppd w=20u l=1.342u
+XRA8 a9 a8 vss rppd w=20u l=1.490u
 XSA8 a8 th8 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA7 a8 a7 vss rppd w=20u l=1.492u
+XRA7 a8 a7 vss rppd w=20u l=1.656u
 XSA7 a7 th7 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA6 a7 a6 vss rppd w=20u l=1.657u
+XRA6 a7 a6 vss rppd w=20u l=1.839u
 XSA6 a6 th6 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA5 a6 a5 vss rppd w=20u l=1.836u
+XRA5 a6 a5 vss rppd w=20u l=2.038u
 XSA5 a5 th5 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA4 a5 a4 vss rppd w=20u l=2.032u
+XRA4 a5 a4 vss rppd w=20u l=2.256u
 XSA4 a4 th4 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA3 a4 a3 vss rppd w=20u l=2.245u
+XRA3 a4 a3 vss rppd w=20u l=2.492u
 XSA3 a3 th3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA2 a3 a2 vss rppd w=20u l=2.476u
+XRA2 a3 a2 vss rppd w=20u l=2.748u
 XSA2 a2 th2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA1 a2 a1 vss rppd w=20u l=2.73u
+XRA1 a2 a1 vss rppd w=20u l=3.030u
 XSA1 a1 th1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA0 a1 a0 vss rppd w=20u l=3.001u
+XRA0 a1 a0 vss rppd w=20u l=3.331u
 XSA0 a0 th0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRAE a0 vss vss rppd w=20u l=3.809u
+XRAE a0 vss vss rppd w=20u l=4.228u
 
 * flat-current mirrors from vbn (units w=2u l=1u), cascoded from vbc
 XMF0 nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
@@ -208,35 +210,35 @@ XRLR5 fr5 fr6 vss rppd w=2u l=11.5u
 XRLR6 fr6 fr7 vss rppd w=2u l=11.5u
 XRLR7 fr7 vss vss rppd w=2u l=11.5u
 XSB14 sr th14 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB13 sr b13 vss rppd w=2.5u l=0.76u
+XRB13 sr b13 vss rppd w=2.5u l=0.844u
 XSB13 b13 th13 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB12 b13 b12 vss rppd w=2.5u l=0.858u
+XRB12 b13 b12 vss rppd w=2.5u l=0.952u
 XSB12 b12 th12 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB11 b12 b11 vss rppd w=2.5u l=0.964u
+XRB11 b12 b11 vss rppd w=2.5u l=1.070u
 XSB11 b11 th11 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB10 b11 b10 vss rppd w=2.5u l=1.079u
+XRB10 b11 b10 vss rppd w=2.5u l=1.198u
 XSB10 b10 th10 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB9 b10 b9 vss rppd w=2.5u l=1.206u
+XRB9 b10 b9 vss rppd w=2.5u l=1.339u
 XSB9 b9 th9 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB8 b9 b8 vss rppd w=2.5u l=1.345u
+XRB8 b9 b8 vss rppd w=2.5u l=1.493u
 XSB8 b8 th8 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB7 b8 b7 vss rppd w=2.5u l=1.495u
+XRB7 b8 b7 vss rppd w=2.5u l=1.659u
 XSB7 b7 th7 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB6 b7 b6 vss rppd w=2.5u l=1.66u
+XRB6 b7 b6 vss rppd w=2.5u l=1.843u
 XSB6 b6 th6 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB5 b6 b5 vss rppd w=2.5u l=1.84u
+XRB5 b6 b5 vss rppd w=2.5u l=2.042u
 XSB5 b5 th5 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB4 b5 b4 vss rppd w=2.5u l=2.036u
+XRB4 b5 b4 vss rppd w=2.5u l=2.260u
 XSB4 b4 th4 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB3 b4 b3 vss rppd w=2.5u l=2.25u
+XRB3 b4 b3 vss rppd w=2.5u l=2.498u
 XSB3 b3 th3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB2 b3 b2 vss rppd w=2.5u l=2.481u
+XRB2 b3 b2 vss rppd w=2.5u l=2.754u
 XSB2 b2 th2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB1 b2 b1 vss rppd w=2.5u l=2.736u
+XRB1 b2 b1 vss rppd w=2.5u l=3.037u
 XSB1 b1 th1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB0 b1 b0 vss rppd w=2.5u l=3.008u
+XRB0 b1 b0 vss rppd w=2.5u l=3.339u
 XSB0 b0 th0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRBE b0 vss vss rppd w=2.5u l=3.817u
+XRBE b0 vss vss rppd w=2.5u l=4.237u
 
 * OTA holding f at vref, PMOS pair (f sits near 0.23 V), its dominant pole at g; fi is its
 * input (f in azumo_out)

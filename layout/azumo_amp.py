@@ -469,12 +469,12 @@ def out_stage():
     block = Block("azumo_out_core")
     # main and replica degeneration: (main length, replica length), 14 taps from code 15 down
     # and the end segment; main w=20u, replica w=2.5u at 8x the resistance
-    segments = [(0.758, 0.760), (0.856, 0.858), (0.962, 0.964), (1.077, 1.079),
-                (1.204, 1.206), (1.342, 1.345), (1.492, 1.495), (1.657, 1.660),
-                (1.836, 1.840), (2.032, 2.036), (2.245, 2.250), (2.476, 2.481),
-                (2.730, 2.736), (3.001, 3.008), (3.809, 3.817)]
+    segments = [(0.841, 0.844), (0.950, 0.952), (1.068, 1.070), (1.195, 1.198),
+                (1.336, 1.339), (1.490, 1.493), (1.656, 1.659), (1.839, 1.843),
+                (2.038, 2.042), (2.256, 2.260), (2.492, 2.498), (2.748, 2.754),
+                (3.030, 3.037), (3.331, 3.339), (4.228, 4.237)]
     main_w, replica_w = 20, 2.5
-    pair_pitch = 12.5
+    pair_pitch = 13.0
     switch_main = (40, 0.13, 8)
     switch_replica = (5, 0.13, 1)
     rl_length = 11.5                        # RL, and the replica's and the vref string's units
