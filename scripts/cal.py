@@ -13,7 +13,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 
 HARMONICS = 7
-TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
+TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 4
 TRIP_RUN = 14e-6
 TRIP_EDGES = 4
 RUN_STOP = 8.5e-3
