@@ -13,7 +13,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 
 HARMONICS = 7
-TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 4
+TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
 TRIP_RUN = 14e-6
 TRIP_EDGES = 4
 RUN_STOP = 8.5e-3
@@ -111,7 +111,7 @@ def trip_search(mean, terms, offset):
             f"Vck ck0 0 PULSE(0 {{vdd}} {clock_at:.6g} 0.2n 0.2n 0.4998u 1u)\n"
             "Xckb clk ck0 vdd 0 sg13g2_buf_1\n"
             "Xcmp vdd 0 pk ref clk above azumo_cmp\nXab q1 above vdd 0 sg13g2_buf_1\n"
-            ".save v(pk) v(ref)\n")
+            ".save v(pk) v(ref)\n.options method=gear reltol=1e-4\n")
     sample = "".join(f"meas tran s{n} find dd at={at:.6g}\nlet sum = sum + s{n}\n"
                      for n, at in enumerate(edges))
     control = f"""let a0 = {TRIP_FIRST[0]}
@@ -157,7 +157,11 @@ end
     if len(steps) != TRIP_STEPS:
         raise measure.MeasureError(f"caltrip: {len(steps)} of {TRIP_STEPS} steps")
     (a0, g0), (a1, g1) = steps[-2], steps[-1]
-    if g1 == g0 or abs(g1 - offset) > 0.2e-3:
+    # The sampled pk - ref carries a little of the ripple, so the third run lands within
+    # about 0.3 mV of the offset rather than exactly on it; the trip is then the secant
+    # through the last two runs. A fourth run so near the trip can leave the comparator
+    # metastable at an edge, which stops the solver.
+    if g1 == g0 or abs(g1 - offset) > 0.5e-3:
         raise measure.MeasureError(f"caltrip: no convergence, pk - ref {g1 * 1e3:.3f} mV "
                                    f"against {offset * 1e3:.3f} mV")
     slope = (g1 - g0) / (a1 - a0)
