@@ -42,38 +42,39 @@ XM3 out vcp y vdd sg13_lv_pmos w=160u l=0.3u ng=20 ad=27.2p as=29.92p pd=166.8u 
 XRL out vss vss rppd w=2u l=11.5u
 
 * degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain.
-* Lengths 1.11 times the first cut's equal-ratio set, so that Tz(0) clears 116 dBohm at
-* slow_cold (1.2 times cost the input device its 100 mV of headroom at fast_hot, code 0)
+* Lengths 1.15 times the first cut's equal-ratio set, so that Tz(0) clears 116 dBohm at
+* slow_cold on the extracted chain; 1.2 times cost the input device its 100 mV of headroom
+* at fast_hot, code 0
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA13 s a13 vss rppd w=20u l=0.841u
+XRA13 s a13 vss rppd w=20u l=0.872u
 XSA13 a13 th13 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA12 a13 a12 vss rppd w=20u l=0.950u
+XRA12 a13 a12 vss rppd w=20u l=0.984u
 XSA12 a12 th12 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA11 a12 a11 vss rppd w=20u l=1.068u
+XRA11 a12 a11 vss rppd w=20u l=1.106u
 XSA11 a11 th11 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA10 a11 a10 vss rppd w=20u l=1.195u
+XRA10 a11 a10 vss rppd w=20u l=1.239u
 XSA10 a10 th10 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA9 a10 a9 vss rppd w=20u l=1.336u
+XRA9 a10 a9 vss rppd w=20u l=1.385u
 XSA9 a9 th9 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA8 a9 a8 vss rppd w=20u l=1.490u
+XRA8 a9 a8 vss rppd w=20u l=1.543u
 XSA8 a8 th8 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA7 a8 a7 vss rppd w=20u l=1.656u
+XRA7 a8 a7 vss rppd w=20u l=1.716u
 XSA7 a7 th7 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA6 a7 a6 vss rppd w=20u l=1.839u
+XRA6 a7 a6 vss rppd w=20u l=1.906u
 XSA6 a6 th6 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA5 a6 a5 vss rppd w=20u l=2.038u
+XRA5 a6 a5 vss rppd w=20u l=2.111u
 XSA5 a5 th5 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA4 a5 a4 vss rppd w=20u l=2.256u
+XRA4 a5 a4 vss rppd w=20u l=2.337u
 XSA4 a4 th4 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA3 a4 a3 vss rppd w=20u l=2.492u
+XRA3 a4 a3 vss rppd w=20u l=2.582u
 XSA3 a3 th3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA2 a3 a2 vss rppd w=20u l=2.748u
+XRA2 a3 a2 vss rppd w=20u l=2.847u
 XSA2 a2 th2 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA1 a2 a1 vss rppd w=20u l=3.030u
+XRA1 a2 a1 vss rppd w=20u l=3.139u
 XSA1 a1 th1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRA0 a1 a0 vss rppd w=20u l=3.331u
+XRA0 a1 a0 vss rppd w=20u l=3.451u
 XSA0 a0 th0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRAE a0 vss vss rppd w=20u l=4.228u
+XRAE a0 vss vss rppd w=20u l=4.380u
 
 * flat-current mirrors from vbn (units w=2u l=1u), cascoded from vbc
 XMF0 nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
@@ -210,35 +211,35 @@ XRLR5 fr5 fr6 vss rppd w=2u l=11.5u
 XRLR6 fr6 fr7 vss rppd w=2u l=11.5u
 XRLR7 fr7 vss vss rppd w=2u l=11.5u
 XSB14 sr th14 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB13 sr b13 vss rppd w=2.5u l=0.844u
+XRB13 sr b13 vss rppd w=2.5u l=0.874u
 XSB13 b13 th13 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB12 b13 b12 vss rppd w=2.5u l=0.952u
+XRB12 b13 b12 vss rppd w=2.5u l=0.987u
 XSB12 b12 th12 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB11 b12 b11 vss rppd w=2.5u l=1.070u
+XRB11 b12 b11 vss rppd w=2.5u l=1.109u
 XSB11 b11 th11 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB10 b11 b10 vss rppd w=2.5u l=1.198u
+XRB10 b11 b10 vss rppd w=2.5u l=1.241u
 XSB10 b10 th10 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB9 b10 b9 vss rppd w=2.5u l=1.339u
+XRB9 b10 b9 vss rppd w=2.5u l=1.387u
 XSB9 b9 th9 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB8 b9 b8 vss rppd w=2.5u l=1.493u
+XRB8 b9 b8 vss rppd w=2.5u l=1.547u
 XSB8 b8 th8 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB7 b8 b7 vss rppd w=2.5u l=1.659u
+XRB7 b8 b7 vss rppd w=2.5u l=1.719u
 XSB7 b7 th7 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB6 b7 b6 vss rppd w=2.5u l=1.843u
+XRB6 b7 b6 vss rppd w=2.5u l=1.909u
 XSB6 b6 th6 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB5 b6 b5 vss rppd w=2.5u l=2.042u
+XRB5 b6 b5 vss rppd w=2.5u l=2.116u
 XSB5 b5 th5 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB4 b5 b4 vss rppd w=2.5u l=2.260u
+XRB4 b5 b4 vss rppd w=2.5u l=2.341u
 XSB4 b4 th4 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB3 b4 b3 vss rppd w=2.5u l=2.498u
+XRB3 b4 b3 vss rppd w=2.5u l=2.587u
 XSB3 b3 th3 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB2 b3 b2 vss rppd w=2.5u l=2.754u
+XRB2 b3 b2 vss rppd w=2.5u l=2.853u
 XSB2 b2 th2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB1 b2 b1 vss rppd w=2.5u l=3.037u
+XRB1 b2 b1 vss rppd w=2.5u l=3.146u
 XSB1 b1 th1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRB0 b1 b0 vss rppd w=2.5u l=3.339u
+XRB0 b1 b0 vss rppd w=2.5u l=3.459u
 XSB0 b0 th0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRBE b0 vss vss rppd w=2.5u l=4.237u
+XRBE b0 vss vss rppd w=2.5u l=4.390u
 
 * OTA holding f at vref, PMOS pair (f sits near 0.23 V), its dominant pole at g; fi is its
 * input (f in azumo_out)

@@ -469,12 +469,12 @@ def out_stage():
     block = Block("azumo_out_core")
     # main and replica degeneration: (main length, replica length), 14 taps from code 15 down
     # and the end segment; main w=20u, replica w=2.5u at 8x the resistance
-    segments = [(0.841, 0.844), (0.950, 0.952), (1.068, 1.070), (1.195, 1.198),
-                (1.336, 1.339), (1.490, 1.493), (1.656, 1.659), (1.839, 1.843),
-                (2.038, 2.042), (2.256, 2.260), (2.492, 2.498), (2.748, 2.754),
-                (3.030, 3.037), (3.331, 3.339), (4.228, 4.237)]
+    segments = [(0.872, 0.874), (0.984, 0.987), (1.106, 1.109), (1.239, 1.241),
+                (1.385, 1.387), (1.543, 1.547), (1.716, 1.719), (1.906, 1.909),
+                (2.111, 2.116), (2.337, 2.341), (2.582, 2.587), (2.847, 2.853),
+                (3.139, 3.146), (3.451, 3.459), (4.380, 4.390)]
     main_w, replica_w = 20, 2.5
-    pair_pitch = 13.0
+    pair_pitch = 13.3
     switch_main = (40, 0.13, 8)
     switch_replica = (5, 0.13, 1)
     rl_length = 11.5                        # RL, and the replica's and the vref string's units
