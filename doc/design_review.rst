@@ -5,7 +5,8 @@ The plan was reviewed before any design work by hand analysis of concrete cases 
 range, stability and start-up at the worst corner; the logic's sequences; the CPU time of the
 longest run). Each finding below was worked through with the plan's own numbers; the
 architecture carries its fix. A second reading of the plan and the specification added
-cases S1 to S3, and a review of the first circuit R14 to R23. The last column names the bench
+cases S1 to S3, a review of the first circuit R14 to R23, and a review after the model, the
+logic and the drawn core R24 to R42. The last column names the bench
 and row of ``signoff/azumo.toml`` that covers each case, or the pending row where that test
 comes later.
 
@@ -203,3 +204,132 @@ comes later.
      - The budget holds at both supply ends and both temperature ends of each corner.
      - bench ``tz`` with ``at``, rows ``tz_full_ends``, ``tz_low_ends``, ``phase_min_ends``,
        ``phase_max_ends``, ``code_step_ends``.
+   * - R24
+     - Tz(15) spans 120.6-129.4 dBohm over the twelve ends against 122.5-128: the mid's T
+       network works above its zero, so its gain follows R*C (+1.72 / -1.87 dB with rppd), the
+       catches' rest current grows sixfold hot (0.6 to 1.6 dB), the supply moves the output
+       stage +-0.45 dB; at fast_hot 6 of 10 model samples never lock.
+     - blocker
+     - The output stage folded (below, R25) with its PMOS source's current rising about as T,
+       so gm*RL holds over temperature (+0.29 / -0.49 dB), and the catches' rest loss 0.30 dB
+       at tt. Two redesigns of the mid were built and not kept (doc/notes.md): its passive
+       share stays, and Tz(15) spans 122.45-128.77 dBohm over the ends.
+     - bench ``tz`` at the corners and ends, rows ``tz_margin``, ``tz_full_ends``,
+       ``tz_low_ends``, ``code_step``, ``code_step_ends``; bench ``cal``, rows ``frozen`` and
+       ``lock`` at every sample.
+   * - R25
+     - The built limit grows as x^0.58 near the trip, so x(15) = 1.9 settles near 200 mV, not
+       223 mV.
+     - serious
+     - A folded cascode: RL's current is I_F less the cascode's, bounded to [0, I_F], so the
+       ceiling is +-I_F/2*RL about the rest, with the catches as the soft knee below it.
+     - bench ``ltz``, rows ``settle_margin``, ``sat_drive``, ``crest``; bench ``cal``, row
+       ``cal_margin`` (>= 10 mV at every sample).
+   * - R26
+     - Each model sample was a patchwork of output-stage copies, each its own mismatch draw:
+       code steps of 0.19-1.14 dB against 0.64-0.76 dB on one copy; the limit fit landed on its
+       grid's edge.
+     - serious
+     - One chain a sample, stepped through the codes and drives with ``alter``; later runs of
+       the same netlist repeat the code-15 AC point and void the sample if it moved; the fit
+       prints its residual, and a fit or bisection that ends on its grid's edge fails.
+     - bench ``cal`` (``fit_residual_db``); ``tests/test_blocks.py``.
+   * - R27
+     - A calibration that never locks still printed a frozen amplitude.
+     - serious
+     - The frozen amplitude is read only once lock has risen and held over the window.
+     - ``tests/test_measure.py`` (a record that never locks, one whose lock falls).
+   * - R28
+     - The model's trip sat 5.7 mV above the transistors': the output stage's wave alone through
+       300 ohm, harmonics scaled from the leg nearest 200 mV, the comparator's input pair as a
+       stand-in load.
+     - serious
+     - The trip leg is the chain itself at the crossing code, driven to a 200 mV fundamental;
+       its wave drives the detector with the clocked comparator in the secant runs.
+     - bench ``cal``, row ``trip_limited``; doc/calrun.md.
+   * - R29
+     - With its wiring resistance the drawn core reads 118.6 dBohm and 168.3 deg at code 15 and
+       collapses at code 0.
+     - blocker for silicon
+     - The redrawn output stage puts its switches beside the input device with a Metal2 strap
+       on the code-15 path (0.7-1.2 dB under the capacitance-only figures at code 15).
+     - pending ``rc_extraction`` (the drawn core's next redraw).
+   * - R30
+     - The replicas and the catch pairs are not drawn to match; the servo pair has no dummies.
+     - serious
+     - Matching by construction in the layout's redraw.
+     - pending ``layout_matching``.
+   * - R31
+     - Capacitor bottom plates sit on gates (the 8 pF coupler on gm, the catch couplers, the
+       mid's Cc).
+     - minor
+     - The output stage's couplers (8 pF input, catch couplers, pseudo-resistor gate caps)
+       have their bottom plates on the driving side; the mid's Cc does not yet.
+     - bench ``amp``, row ``amp_tz_full``; pending ``mid_cc_plate``.
+   * - R32
+     - CI took 154-252 CPU-minutes on this machine, up to 126 minutes on two cores.
+     - serious
+     - CI <= 170 CPU-minutes, the median of two clean-clone runs, each bench's CPU time listed
+       (``scripts/cputime.py`` in ``.ci/run``).
+     - ``.ci/run``'s CPU lines; pending ``ci_budget`` while it misses.
+   * - R33
+     - Small holes in the logic's checks (the flow's warning filter, the timer's width, the
+       reset test's sampling, a missing sentence in the logic's document).
+     - minor
+     - The next change to the logic.
+     - pending ``rtl_timer_width``.
+   * - R34
+     - Two netlists of one drawn core, and a fold test that cannot fail.
+     - minor
+     - The next change to the extraction.
+     - pending ``one_folded_netlist``.
+   * - R35
+     - The limit's level (vbn's I*R) and the trip (a ratio of vref) came from different
+       references; I*R moved -5.6% at fast, 1.08 V, 85 C.
+     - serious
+     - vbn's current is vref/8 over a 38-square rppd, forced by an OTA and copied by a
+       cascoded mirror: I*R within -0.08 / +0.07% at every corner, end and crossing.
+     - bench ``biasflat``, rows ``bias_flat`` and ``bias_flat_ends`` (+-1%); bench
+       ``biasstab``, row ``pm_bias``.
+   * - R36
+     - One lead section at w*tau = 0.4 moves the gain 0.26 dB over the passive corners; the
+       27 deg of lead that the T network gave needs two or three.
+     - serious
+     - Tried: the mid's gain by resistor ratios with two zeros above f0 (phase 155-164 deg),
+       and a zero across Rin with a follower (phase 186-191 deg, 104 uA more); neither kept
+       (doc/notes.md).
+     - bench ``tz`` at the ends; bench ``stab``, row ``pm_mid``.
+   * - R37
+     - Raising the built limit's level breaks sat_drive and crest further.
+     - serious
+     - No raise; a hardened tanh-like limit with a ceiling (R25).
+     - bench ``ltz``, rows ``sat_drive``, ``crest``, ``settle_margin``.
+   * - R38
+     - A flat rest current and a flat onset cannot both hold in weak inversion.
+     - serious
+     - The catches' onsets stay a flat current times rppd; their rest loss is 0.30 dB at tt
+       and the output stage's temperature share +0.29 / -0.49 dB.
+     - bench ``tz`` at the temperature ends.
+   * - R39
+     - 150 CPU-minutes was below what the kept benches cost.
+     - serious
+     - The budget set at 170 CPU-minutes, each bench from its measured CPU time.
+     - ``.ci/run``; pending ``ci_budget``.
+   * - R40
+     - The wiring rule did not name the path that fails: the switches sit at the far end of the
+       row from the input device.
+     - serious
+     - The code-15 path's wiring <= 3 ohm, each segment's <= 5% of it, in the layout's redraw.
+     - pending ``rc_extraction``.
+   * - R41
+     - The 12 dB top of the range assumed equal steps; the built largest step is 1.026 times
+       the mean.
+     - minor
+     - The array 1.15 times the first cut's lengths, for Tz(0) at slow_cold; the largest
+       step is 0.83 dB at fast_hot (listed).
+     - bench ``tz``, rows ``code_step``, ``code_step_ends``.
+   * - R42
+     - The plan's relaxation time near the crossing was short (24.5-33.5 us measured).
+     - minor
+     - The plan's figure corrected; 256 us is still over seven time constants.
+     - bench ``cal``, row ``lock``; doc/calrun.md.

@@ -370,6 +370,43 @@ Each entry: what failed, its cause, its fix. Newest last.
   less over the ends (the supply share above) and Tz(15) at slow_cold to come down with the
   intermediate stage's passive share.
 
+- **The mid could not hold its gain over the passive corners and keep the chain's lead.**
+  Two redesigns of the intermediate stage were built and not kept; the T-network mid of the
+  first cut stands. Attempt 1: the gain set by resistor ratios, (R1 + R2 + R3)/Rin with two
+  C + R arms giving zeros at 54 and 81 MHz (the sum of (w*tau)^2/(1 + (w*tau)^2) 0.135) moved
+  only +0.27 / -0.24 dB over rppd and cmim at wcs/wcs and bcs/bcs together, but the chain's
+  phase at code 15 fell to 155.5-163.9 deg over the twelve ends (bench tz on the schematic, the
+  first output stage), under the phase_min row. Cause: the mid's loop gain at f0 is only about
+  3.3, so the loop hands back about half of any zero's lead and doubles its slope with R*C;
+  each degree of lead cost about 0.03 dB of passive spread. Four variants (one zero near
+  45 MHz, three arms, a wider M1, the mid at 400 uA) gained at most 2.5 deg. Attempt 2: Cz
+  (about 1 pF) across Rin with its zero near 19 MHz and a PMOS follower that takes the output
+  stage's input capacitance off the mid's loop: 185.9-190.6 deg at code 15 over the ends, but
+  +0.91 / -0.83 dB over the passive corners and 104 uA more, which the 1.5 mA row can't take
+  beside the folded output stage (752 uA). Attempt 3, the TIA's Cf from 10 to 5 fF, gave
+  1.3-1.5 deg; the layout's smallest cmim is 8.5 fF. The split of each by cause:
+  ratio mid +0.13 / -0.13 dB (rppd), +0.12 / -0.12 (cmim), +0.07 /
+  -0.16 (-40 / 85 C), -0.08 / +0.06 (1.08 / 1.32 V); Cz mid +0.43 / -0.43, +0.44 / -0.44,
+  +0.03 / -0.12, -0.09 / +0.06 (scratch copies of bench tzchain with the corner libraries
+  included directly, MOS tt, 27 C, 1.2 V). What is left needs the mid's gain-bandwidth into the
+  output stage raised about threefold, at current that the supply row does not leave today.
+- **Code 0 read 116.71 dBohm at slow_cold on the extracted chain with the folded stage (row
+  tz_low, 116).** Cause: the folded stage's code range is 10.5 dB at slow_cold (10.7 at tt),
+  short of the 11.5-12 dB that the plan asks, since its 1/gm and switch resistance sit near
+  160 ohm against the 104 ohm the first cut's segments were sized for. Fix: every segment,
+  main and replica, 1.15 times longer: 115.92 dBohm at slow_cold (bench tz, extracted). At
+  1.11 times it read 116.12; at 1.2 times the input device kept only 93.5 mV beyond Vdsat at
+  fast_hot, code 0 (bench vdsat, row 100 mV), where 1.15 leaves 101.8 mV. The largest step
+  grows to 0.83 dB at fast_hot (row code_step, listed).
+- **The spread of Tz(15) with the folded output stage.** Bench tz on the extracted chain now
+  spans 122.45-128.77 dBohm over the twelve ends (6.3 dB, from 8.8). The output stage's own
+  gain at code 15 (alone, 1 kohm source, 1.3 pF load, schematic) moves +0.29 / -0.49 dB with
+  temperature, -0.63 / +0.52 dB with the supply, -0.38 / +0.35 dB with the MOS corner and
+  +0.24 / -0.31 dB with the passives; the TIA (+0.82 / -0.91 dB, Rf) and the mid (+1.50 /
+  -1.62 dB over rppd and cmim together) are as in the first split above. The mid's share is
+  now most of what is left; the supply share is the output stage's PMOS source, whose vbp
+  copy moves about 3.6% over 1.08-1.32 V.
+
 ## Detector, comparator, squarer
 
 - **Detector trip moved 13 mV over the corners** (208.7 / 202.6 / 196.2 mV with the replica at
@@ -582,3 +619,17 @@ Each entry: what failed, its cause, its fix. Newest last.
   (1.6 MHz); then T/20 reads code 15 at 221.2 mV and the frozen amplitude at 211.0 mV against
   222.7 and 212.4 mV at T/40, with the same codes and lock time (tt, sample 1, calmodel deck
   rerun alone). The old 0.5 us arms at T/40 read 0.65% low as well. The transient runs at T/20.
+- **The trip with the clocked comparator depends on how long the comparator has run.** At tt
+  without mismatch, the chain's own wave at code 12 driven to a 201.5 mV fundamental reads
+  pk - ref = 1.1 mV at the last edge of a 12 us run when the comparator is clocked from 6.5 us,
+  and 1.2-1.7 mV from 11.5 to 60 us when it is clocked from 0.5 us (scratch runs of the trip
+  deck). Each decision kicks pk up, and the 150 nA sink takes it back at only 15 mV/ms, so the
+  hold settles higher the longer the comparator runs. Bench cal clocks it from the start of
+  each 14 us run: the trip reads 198.3 mV (calmodel, tt, nominal) against 199.4 mV with the
+  output stage's wave alone and the comparator's input pair as a stand-in, and against
+  193.7 mV in the transistor calibration run, where the comparator had run for hundreds of
+  microseconds. Listed as calrun_trip.
+- **A fourth secant run on the trip stopped the solver.** It landed within 0.01 mV of the
+  offset, the comparator went metastable at an edge and the step fell to 1e-21 s (calmodel,
+  tt). Fix: three runs, the third accepted within 0.5 mV of the offset and the trip taken by
+  the secant through the last two, and gear integration in the trip deck.
