@@ -1,6 +1,6 @@
 // Azumo's sustaining amplifier chain as a behavioural model, pin for pin with azumo_amp.
-// The sense current goes through a gain of Tz(code) with phase 180 deg + theta(code) and a soft
-// limit v = (1 - k) * vs * tanh(u / vs) + k * u, whose describing function is fitted to the
+// The sense current goes through a gain of Tz(code) with phase 180 deg + theta(code) and a
+// limit with a ceiling, v = u / (1 + |u / vs|^p)^(1/p), whose describing function is fitted to the
 // chain's own large-signal runs. Every parameter comes from block simulations at one corner.
 
 `include "constants.vams"
@@ -47,9 +47,9 @@ module azumo_amp_model(vdd, vss, in, out, th14, th13, th12, th11, th10, th9, th8
   parameter real ph14 = 190.0;
   parameter real ph15 = 190.0;
 
-  // soft limit: level at D (V) and the slope left above it
+  // limit: its ceiling at D (V) and the sharpness of its knee (2 is near tanh, large is a clip)
   parameter real vs = 0.195 from (0:inf);
-  parameter real k = 0.0 from (-1:1);
+  parameter real p = 2.5 from [1:inf);
 
   parameter real f0 = 17.22e6 from (0:inf);
   parameter real vrest = 0.6;      // D at rest (V)
@@ -117,8 +117,8 @@ module azumo_amp_model(vdd, vss, in, out, th14, th13, th12, th11, th10, th9, th8
     I(bq) <+ ddt(V(bq)) / wc - V(bp);
     u = V(bp);
 
-    // soft limit, inverting
-    v = (1.0 - k) * vs * tanh(u / vs) + k * u;
+    // limit, inverting
+    v = u / pow(1.0 + pow(abs(u / vs), p), 1.0 / p);
     I(out, vss) <+ (V(out, vss) - (vrest - v)) / rout;
   end
 endmodule

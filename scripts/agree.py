@@ -33,9 +33,9 @@ def main():
     # The transistor leg has its own bias and reference: a 1 A test current in one leg would
     # reach the other through the shared lines.
     body = fixture("m", "N{s} vdd 0 {s} {d} {lines} vbn vbp en chain")
-    # The limit's vs and k do not enter the small-signal response, so the AC run needs no
+    # The limit's vs and p do not enter the small-signal response, so the AC run needs no
     # large-signal legs; any values serve.
-    body += cal.model_line(tz_db, phase_deg, 0.2, 0.0)
+    body += cal.model_line(tz_db, phase_deg, 0.2, 2.5)
     body += "Xbiast vdd 0 en vreft vbnt vbpt azumo_bias\nRreft vrefs vreft 1k\nCreft vreft 0 10p\n"
     body += fixture("t", "Xamp{s} vdd 0 {s} {d} {lines} vbnt vbpt en azumo_amp").replace(
         " vref tpk", " vreft tpk")

@@ -177,42 +177,45 @@ def read_complex(words):
     return values
 
 
-def tanh_limit(u, vs, k):
-    """The model's soft limit."""
-    return (1.0 - k) * vs * np.tanh(u / vs) + k * u
+def limit(u, vs, p):
+    """The model's limit: a ceiling at vs, with a knee whose sharpness is p."""
+    y = np.abs(u / vs)
+    with np.errstate(divide="ignore", over="ignore"):
+        shape = np.where(y > 1, (1.0 + y ** -p) ** (-1.0 / p), y / (1.0 + y ** p) ** (1.0 / p))
+    return np.sign(u) * vs * shape
 
 
-def describing(amplitude, vs, k, points=256):
-    """Fundamental out of the soft limit over the fundamental in, for a sine of `amplitude`."""
+def describing(amplitude, vs, p, points=256):
+    """Fundamental out of the limit over the fundamental in, for a sine of `amplitude`."""
     phi = (np.arange(points) + 0.5) * 2 * math.pi / points
-    out = tanh_limit(amplitude * np.sin(phi), vs, k)
+    out = limit(amplitude * np.sin(phi), vs, p)
     return float(2 * np.mean(out * np.sin(phi)) / amplitude)
 
 
 VS_GRID = (0.10, 0.40, 0.005)
-K_GRID = (-0.20, 0.60, 0.01)
+P_GRID = (1.0, 30.0, 0.25)
 
 
 def fit_limit(levels, gains):
-    """vs and k whose describing function is nearest (least squares in dB) to `gains` at the
+    """vs and p whose describing function is nearest (least squares in dB) to `gains` at the
     linear amplitudes `levels`, on a grid and then on a grid ten times finer about the best.
-    Returns (vs, k, rms residual in dB). A best point on the coarse grid's edge means that the
+    Returns (vs, p, rms residual in dB). A best point on the coarse grid's edge means that the
     grid does not hold the fit, so it raises."""
-    def error(vs, k):
-        return sum((20 * math.log10(max(describing(a, vs, k), 1e-9) / g)) ** 2
+    def error(vs, p):
+        return sum((20 * math.log10(max(describing(a, vs, p), 1e-9) / g)) ** 2
                    for a, g in zip(levels, gains))
 
-    def search(vs_values, k_values):
-        return min((error(vs, k), float(vs), float(k)) for vs in vs_values for k in k_values)
+    def search(vs_values, p_values):
+        return min((error(vs, p), float(vs), float(p)) for vs in vs_values for p in p_values)
 
     vs_axis = np.arange(VS_GRID[0], VS_GRID[1] + VS_GRID[2] / 2, VS_GRID[2])
-    k_axis = np.arange(K_GRID[0], K_GRID[1] + K_GRID[2] / 2, K_GRID[2])
-    _, vs, k = search(vs_axis, k_axis)
-    if vs in (vs_axis[0], vs_axis[-1]) or k in (k_axis[0], k_axis[-1]):
-        raise measure.MeasureError(f"limit fit on its grid's edge: vs {vs:.4f} V, k {k:.3f}")
-    err, vs, k = search(vs + VS_GRID[2] * np.arange(-1, 1.05, 0.1),
-                        k + K_GRID[2] * np.arange(-1, 1.05, 0.1))
-    return vs, k, math.sqrt(err / len(levels))
+    p_axis = np.arange(P_GRID[0], P_GRID[1] + P_GRID[2] / 2, P_GRID[2])
+    _, vs, p = search(vs_axis, p_axis)
+    if vs in (vs_axis[0], vs_axis[-1]) or p in (p_axis[0], p_axis[-1]):
+        raise measure.MeasureError(f"limit fit on its grid's edge: vs {vs:.4f} V, p {p:.2f}")
+    err, vs, p = search(vs + VS_GRID[2] * np.arange(-1, 1.05, 0.1),
+                        p + P_GRID[2] * np.arange(-1, 1.05, 0.1))
+    return vs, p, math.sqrt(err / len(levels))
 
 
 def df_levels(x15):
@@ -220,7 +223,7 @@ def df_levels(x15):
     return (DF_LOW, max(0.45, DF_SETTLED * x15))
 
 
-def settled(tz_ohm, vs, k, rm=measure.RM_OHM):
+def settled(tz_ohm, vs, p, rm=measure.RM_OHM):
     """Fundamental at D where the model's describing function meets the loop, Tz N(U) = Rm,
     by bisection on U over 0.1 mV to 10 V; 0 when the loop gain is 1 or less. A root that the
     interval does not hold raises."""
@@ -228,26 +231,26 @@ def settled(tz_ohm, vs, k, rm=measure.RM_OHM):
     if x <= 1:
         return 0.0
     low, high = 1e-4, 10.0
-    if describing(low, vs, k) * x <= 1 or describing(high, vs, k) * x > 1:
+    if describing(low, vs, p) * x <= 1 or describing(high, vs, p) * x > 1:
         raise measure.MeasureError(f"settled point outside 0.1 mV..10 V at x = {x:.3f}")
     for _ in range(60):
         mid = math.sqrt(low * high)
-        if describing(mid, vs, k) * x > 1:
+        if describing(mid, vs, p) * x > 1:
             low = mid
         else:
             high = mid
-    return low * describing(low, vs, k)
+    return low * describing(low, vs, p)
 
 
-def linear_for(fundamental, vs, k):
+def linear_for(fundamental, vs, p):
     """Linear amplitude U whose output fundamental U N(U) is `fundamental`, by bisection over
     0.1 mV to 10 V; a target beyond the limit's reach raises."""
     low, high = 1e-4, 10.0
-    if high * describing(high, vs, k) < fundamental or low * describing(low, vs, k) > fundamental:
+    if high * describing(high, vs, p) < fundamental or low * describing(low, vs, p) > fundamental:
         raise measure.MeasureError(f"no drive gives {fundamental * 1e3:.1f} mV on this limit")
     for _ in range(60):
         mid = math.sqrt(low * high)
-        if mid * describing(mid, vs, k) < fundamental:
+        if mid * describing(mid, vs, p) < fundamental:
             low = mid
         else:
             high = mid

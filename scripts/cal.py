@@ -28,11 +28,11 @@ W0 = 2 * math.pi * measure.F0_HZ
 CAL_STEP_PERIODS = 20
 
 
-def model_line(tz_db, phase_deg, vs, k):
+def model_line(tz_db, phase_deg, vs, p):
     """The .model card of model/azumo_amp.va for these parameters."""
     words = [f"tz{c}={tz_db[c]:.4f}" for c in range(16)]
     words += [f"ph{c}={phase_deg[c]:.3f}" for c in range(16)]
-    words += [f"vs={vs:.5f}", f"k={k:.4f}"]
+    words += [f"vs={vs:.5f}", f"p={p:.3f}"]
     return ".model chain azumo_amp_model " + " ".join(words) + "\n"
 
 
@@ -71,11 +71,11 @@ def check_draw(first, again):
                                    f"({abs(first):.6g} against {abs(again):.6g} ohm)")
 
 
-def trip_wave(tz, vs, k, code, vdd, target=TRIP_TARGET):
+def trip_wave(tz, vs, p, code, vdd, target=TRIP_TARGET):
     """The chain's own wave at D at `code`, driven so that its fundamental lies near `target`:
     its mean and harmonics, each as (amplitude over the fundamental's, phase in radians with
     the fundamental's at zero)."""
-    amplitude = blocks.linear_for(target, vs, k) / abs(tz[code])
+    amplitude = blocks.linear_for(target, vs, p) / abs(tz[code])
     control = (blocks.chain_ac(vdd, codes=[15])[0]
                + blocks.chain_legs([("tripleg", code, amplitude)], vdd, 15))
     words = blocks.run("tripleg", chain_deck("cal: the chain's wave at the trip", control))
@@ -303,13 +303,13 @@ def main():
 
     tz, legs = model_parameters(vdd)
     tz_db, phase_deg = blocks.chain_table(tz)
-    vs, k, residual = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
-    amplitude = {c: blocks.settled(abs(tz[c]), vs, k) for c in range(16)}
+    vs, p, residual = blocks.fit_limit([leg[0] for leg in legs], [leg[1] for leg in legs])
+    amplitude = {c: blocks.settled(abs(tz[c]), vs, p) for c in range(16)}
     crossing = [c for c in range(1, 16) if amplitude[c] >= TRIP_TARGET > amplitude[c - 1]]
     trip_code = crossing[0] if crossing else 15
 
     offset = comparator_offset()
-    mean, first, terms = trip_wave(tz, vs, k, trip_code, vdd)
+    mean, first, terms = trip_wave(tz, vs, p, trip_code, vdd)
     trip, slope = trip_search(mean, terms, offset)
     sigma = comparator_noise() / slope
     full = amplitude[15]
@@ -324,7 +324,7 @@ def main():
               "calibration transient is not run", file=sys.stderr)
         lock = frozen = code = None
     else:
-        lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, k), trip, sigma,
+        lock, frozen, code = calibrate(model_line(tz_db, phase_deg, vs, p), trip, sigma,
                                        args.library, args.stop, args.kick)
 
     figures = {
@@ -337,7 +337,7 @@ def main():
         "margin_mv": 1e3 * (full - trip - 3 * sigma),
         "tz15_dbohm": tz_db[15],
         "vs_mv": 1e3 * vs,
-        "k_limit": k,
+        "p_limit": p,
         "fit_residual_db": residual,
     }
     if crossing:

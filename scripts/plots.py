@@ -77,8 +77,8 @@ def limit(spec, out):
                   label=f"{corner}, transistors")
         model = figures(read(f"{spec}/cal/{corner}_sample_1/command.log"))
         tz = 10 ** (model["tz15_dbohm"] / 20)
-        vs, k = model["vs_mv"] * 1e-3, model["k_limit"]
-        fundamental = [1e3 * tz * i * blocks.describing(tz * i, vs, k) for i in current]
+        vs, p = model["vs_mv"] * 1e-3, model["p_limit"]
+        fundamental = [1e3 * tz * i * blocks.describing(tz * i, vs, p) for i in current]
         axis.plot(current * 1e6, fundamental, "-", color=color, label=f"{corner}, model")
     axis.set_xscale("log")
     axis.set_xlabel("input current at S (uA, peak)")

@@ -21,7 +21,7 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 | azumo_bias | cells/azumo_bias.spice | constant-gm reference (vbp) and a current of vref/8 over a 38-square rppd, forced by an OTA (vbn), so that any I*R on vbn is a ratio of vref |
 | azumo_tia | cells/azumo_tia.spice | cascoded common source, PMOS load, 40 kohm rppd feedback |
 | azumo_mid | cells/azumo_mid.spice | cascoded common source, series input, R-C-R T network in shunt-shunt feedback |
-| azumo_out | cells/azumo_out.spice | AC-coupled degenerated cascode, 15 equal-ratio rppd segments, two replica-set weak-inversion catches at the cascode's source (the chain's one soft, symmetric limit), a mean servo, 1:8 replica bias through a pseudo-resistor whose gate follows the midpoint of its terminals |
+| azumo_out | cells/azumo_out.spice | AC-coupled degenerated NMOS input with a PMOS source at its drain, folded through NMOS and PMOS cascodes into RL to vss, so that RL's current is bounded to [0, I_F] (the limit's ceiling); 15 equal-ratio rppd segments; two replica-set weak-inversion catches (the soft knee); a mean servo; 1:8 replica bias through a pseudo-resistor whose gate follows the midpoint of its terminals |
 | azumo_det | cells/azumo_det.spice | weak-inversion follower peak detector with its replica reference |
 | azumo_cmp | cells/azumo_cmp.spice | StrongARM comparator, SR latch of kit cells |
 | azumo_sq | cells/azumo_sq.spice | AC-coupled self-biased inverter squarer, kit clock buffer |

@@ -27,13 +27,14 @@ down to the lowest code that still holds the drive above target.
 
 The chain has three inverting stages: a transimpedance stage with a 40 kohm feedback resistor,
 an intermediate stage with an R-C-R T network whose zero gives the chain its phase lead, and a
-degenerated cascode whose source resistance is one of 16 steps of about 0.8 dB. With the
+degenerated output stage whose source resistance is one of 16 steps of about 0.75 dB. With the
 resonator's 180 degrees the loop is positive at resonance. The output stage is also where the
-chain limits: two weak-inversion catches at the cascode's source hold its current swing, so the
-drive compresses softly instead of clipping on a rail. The ceiling that was planned is not
-reached: at 2 uA of drive the fundamental at D is still rising (rows sat_drive and crest are
-open). The settled amplitude at a
-code is where the chain's large-signal transimpedance falls to the motional resistance.
+chain limits. Its input device's drain current is folded through an NMOS and a PMOS cascode
+into RL, which runs to vss, and a PMOS fold source carries twice RL's rest current, so RL's
+current can only move between zero and that source's current: the drive has a true ceiling,
+about 230 mV of fundamental, set by a copy of vbn times rppd and so by vref. Two weak-inversion
+catches round the knee below it. The settled amplitude at a code is where the chain's
+large-signal transimpedance falls to the motional resistance, about 235 mV at code 15.
 
 A source-follower peak detector compares the drive with a replica of vref, and a StrongARM
 comparator samples the result every microsecond. The calibration logic (`rtl/azumo_cal.sv`,
