@@ -46,3 +46,10 @@ transistors' trip, and with the product's 256-clock period the run would likely 
 near 195 mV; that was not run. At T/100 the amplitude reads 0.04 to 0.06% low against T/300
 (10 us runs at tt). Only tt was run, with the short periods, without mismatch and without
 comparator noise.
+
+Bench cal's trip has since been taken from the chain's own wave with the clocked comparator in
+its secant runs. On the same first output stage and at tt without mismatch it reads 198.3 mV
+(bench calmodel), 4.6 mV above the transistors' 193.7 mV, against the 2 mV aimed at. The
+comparator's kickback onto the hold node builds up over many decisions and settles slowly
+(doc/notes.md), which a 14 us secant run does not reach. The transistor run has not been
+repeated on the folded output stage; both gaps are listed on signoff/pending (calrun_trip).

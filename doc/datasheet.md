@@ -128,41 +128,33 @@ parameters from the stages' schematics at the same corner and sample. The table 
 
 `model/azumo_amp.va` is pin-compatible with azumo_amp. The sense current goes through the
 transimpedance of the present code, a band-pass of Q = 1 detuned from f0 that sets the phase
-at f0 and rolls the gain off on both sides, and the soft limit
+at f0 and rolls the gain off on both sides, and a limit with a ceiling
 
-    v = (1 - k) vs tanh(u / vs) + k u
+    v = u / (1 + |u / vs|^p)^(1/p)
 
-to the drive port. The code is the number of gain lines above half the supply. Each bench
-that uses the model builds its parameters itself at its own corner and mismatch sample
-(`scripts/blocks.py`): one AC run of the stages' schematics gives the TIA's transimpedance and
-the mid's gain with their real loads, and the output stage's gain at each of the 16 codes; one
-transient drives the output stage alone at code 15 with two sines, whose linear output would be
-0.28 V (where a loop gain of 1.4 settles near 200 mV) and 0.235 V times the full-code loop gain
-(where code 15 settles), and vs and k are fitted so that the limit's describing function
-passes through both. The limit is taken at code 15 only: the catches hold the stage's current at the same
-level at every code, and at tt legs at codes 11 and 6 gave the same describing function
-against the linear output within 0.8% (a run of scripts/blocks.py's legs at those codes,
-outside the benches).
+to the drive port, where vs is the ceiling and p the sharpness of its knee (about 2.5 is close
+to tanh, a large p is a clip). The code is the number of gain lines above half the supply.
+Each bench that uses the model builds its parameters itself at its own corner and mismatch
+sample (`scripts/blocks.py`, `scripts/cal.py`) from one instance of the chain, the three
+stages from their schematics with their own bias and the detector and squarer at D. Sixteen AC
+runs, the gain lines moved by `alter` between them, give the transimpedance and phase at each
+code. Two transient legs at code 15, 3 us each at a 2 ns step, drive S with sines whose linear
+output would be 0.28 V and 0.235 V times the full-code loop gain, and vs and p are fitted to
+their describing function; the fit prints its residual, and a fit on its grid's edge voids the
+sample. Later decks parse the same netlist under the same seed and repeat the code-15 AC point,
+so that a different draw would void the sample too.
 
-The model's full-code transimpedance lies 0.19 to 0.34 dB under the extracted chain's (row
-model_agree: -0.26 / -0.34 / -0.19 dB at tt / slow_cold / fast_hot, bench agree), and its phase
-2 to 3 degrees under it: the stage schematics lack the layout's wiring. Against bench ltz's
-legs on the extracted chain at nominal mismatch (second figure), the model follows the
-fundamental at D within a few percent up to 0.6 uA of drive, which covers every settled point
-that calibration visits. Beyond that it overstates the drive: its limit keeps the slope k that
-the fit found near the settled points, and at 2 uA it reads about twice the chain's 324 to
-352 mV.
-
-Bench cal runs each sample in this order: the block simulations and the fit; bench cmpoff's
-bisection of the comparator's offset; the detector (transistors) driven with the output stage's
-limited wave, made of its first seven harmonics, until pk - ref reaches that offset (the trip,
-as a fundamental at D); .noise on the comparator's sampled inputs (0.07 to 0.13 mV of
-amplitude, one sigma); then the transient. In the transient a lock-in at f0 reads the
+For the trip, the same chain runs at the code where the model first settles above 200 mV,
+driven to a 200 mV fundamental, and its wave at D (mean and seven harmonics) drives the
+transistor detector through 100 ohm with the clocked comparator on pk and ref. Three secant
+runs of 14 us find the fundamental where pk - ref, sampled 10 ns before the comparator's last
+four edges, equals the comparator's offset from bench cmpoff's bisection. .noise on the
+comparator's sampled inputs gives the noise. In the transient a lock-in at f0 reads the
 fundamental at D with the detector's 2 us time constant, compares it with the trip plus a
-seeded Gaussian value a microsecond, and hands `above` to the logic through d_cosim. The run
-ends 0.5 ms after lock. Where code 15 settles more than five noise sigmas under the trip, the
-logic can't leave WAIT: bench cal then skips the transient and prints neither frozen nor lock
-figure, so both rows fail for that sample.
+seeded Gaussian value a microsecond, and hands `above` to the logic through d_cosim, at a
+maximum step of T/20; the run ends 0.5 ms after lock, and the frozen amplitude is read only if
+lock has risen and held. Where code 15 settles more than five noise sigmas under the trip, the
+logic can't leave WAIT, so bench cal skips the transient and prints neither figure.
 
 | corner | frozen amplitude (mV) | frozen code | worst lock (ms) | settled code 15 less trip and 3 sigma (mV) |
 |---|---|---|---|---|
@@ -193,14 +185,15 @@ code earlier near the crossing (`doc/calrun.md`).
 ## Not run
 
 - The model is judged against the transistors on its full-code transimpedance (row
-  model_agree) and, for the limit, by the plot above against bench ltz's nominal legs. Its
-  describing function is fitted at code 15 and checked at codes 11 and 6 at tt only.
-- The calibration rows rest on the model. The one calibration on transistors is `make calrun`
-  at tt with shortened periods; it is not run at the other corners or under mismatch.
-- The trip in bench cal comes from the output stage's wave alone, driven into the detector
-  through 100 ohm, with the comparator's offset from its own bisection. The clocked
-  comparator's kickback onto the hold node (0.5 to 1.4 mV of pk, bench det) is not in it.
-  The chain's own wave on the detector is bench triplim, which `make cross` runs outside CI.
+  model_agree). Its limit is fitted at code 15 only, on two legs of 3 us (which read the
+  fundamental up to 0.3% low against 8 us).
+- The calibration rows rest on the model. The one calibration on transistors, `make calrun`
+  at tt with shortened periods, was made on the first output stage and has not been rerun on
+  the folded one; it is not run at the other corners or under mismatch.
+- The trip in bench cal comes from the chain's own wave, rebuilt from seven harmonics and
+  driven into the detector through 100 ohm, with the clocked comparator running for 14 us; the
+  kickback that builds up over a longer run is not in it (signoff/pending, calrun_trip).
+- `make crossings` and `make cross` have not been rerun on the folded output stage.
 - The comparator's noise is the sampled noise of its input switches and the detector in front
   (.noise while it tracks); the latch's own noise is not included. It is an estimate.
 - The logic's flow is judged at the kit's slow and fast Liberty views with the flow's one
