@@ -29,29 +29,26 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 
 ## Results
 
-`doc/datasheet.md` has every row at the three corners, each with the view that made it
-(extracted chain, schematic, model, RTL or routed logic), from the clean-clone run of
-`.ci/run` at commit f29635a, and the datasheet's curves. In short, at tt / slow_cold /
-fast_hot:
+`doc/datasheet.md` has every row at the three corners, each with the run that made it. The
+output stage is now folded, so that RL's current is bounded and the drive has a ceiling; the
+bias's vbn is a ratio of vref; bench cal builds its model from one chain a sample. In short, at
+tt / slow_cold / fast_hot:
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| full-code transimpedance, extracted (dBohm) | 125.0 | 128.4 | 121.4 | >= 121, met |
-| lowest-code transimpedance, extracted (dBohm) | 113.2 | 115.9 | 110.1 | <= 116, met |
-| closed-loop growth over 400 cycles (%) | 200.7 | 167.4 | 121.3 | >= 5, met |
-| closed-loop frequency error (ppm) | -2.4 | -103.5 | 19.1 | +-300, met |
-| frozen amplitude, model with logic, 10 samples (mV) | 196.2-216.0 | 188.3-215.2 | 198.7-204.3, 6 samples never lock | 160-240, open at fast_hot |
-| enable to lock, worst sample (ms) | 2.58 | 3.35 | 1.56, 6 samples never lock | <= 8, open at fast_hot |
-| model less extracted chain, full code (dB) | -0.26 | -0.34 | -0.19 | +-1, met |
-| supply current (mA) | 1.323 | | | <= 1.5, met |
+| full-code transimpedance, extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121, met |
+| lowest-code transimpedance, extracted (dBohm) | 113.83 | 115.92 | 111.17 | <= 116, met |
+| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-197.8 | 160-240, met |
+| enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8, met |
+| saturated drive at 2 uA, schematic (mV) | 228.2 | 221.8 | 230.0 | 230-260, open |
 
-The logic bench counts 0 failed checks and the Icarus reset test 0 unknown bits; the logic
-routes with 0 violations and 0.29 / 0.12 ns of slack at the slow and fast Liberty views. The
-open rows, each with its best figure and its attempts, are on `signoff/pending`; the verdict of
-signoff/azumo.toml is SIGNOFF OPEN, and signoff/azumo_amp.toml (the drawn core alone: DRC, LVS,
-amp_tz_full 125.52 / 128.96 / 121.81 dBohm, 148,368 um2) is SIGNOFF PASS. The four planted
-faults (the detector's tap, the mid's T-network resistor, the logic's wrap at code 15, a missing
-via in the layout) are each caught by their row.
+The transimpedance and calibration figures are from the clean-clone run of `.ci/run` at
+adb561c (fast_hot's calibration over its first three samples); the saturated drive is bench
+ltz on the schematic. The open rows, each with its best figure and attempts, are on
+`signoff/pending`: the code step and the spread over the supply and temperature ends, the
+saturated drive and fold-over of the new limit, the crossing and the trip on its flatter wave,
+the model's trip against the transistors', and CI's CPU budget. signoff/azumo_amp.toml (the
+drawn core: DRC, LVS, amp_tz_full) is SIGNOFF PASS on the redrawn output stage.
 
 ## Commands
 
@@ -65,10 +62,8 @@ via in the layout) are each caught by their row.
     make crossings  # the blocks' short benches at the crossings between the corners (doc/crossings.md)
     python3 scripts/plots.py       # the datasheet's curves from the last `signoff run`
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On this 8-core machine, four
-clean-clone runs of nearly the same work took 181, 227, 252 (at f29635a, the figures above) and
-218 CPU-minutes (at b9b0d09, 33 minutes of wall time), against the 200 that CI may take
-(signoff/pending, ci_budget).
+CI (`.ci/run`) installs what it uses, runs `make test` and lists each bench's CPU time
+(`scripts/cputime.py`); CI may take 170 CPU-minutes (signoff/pending, ci_budget).
 
 ## Sign-off
 
