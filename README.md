@@ -38,12 +38,12 @@ tt / slow_cold / fast_hot:
 |---|---|---|---|---|
 | full-code transimpedance, extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121, met |
 | lowest-code transimpedance, extracted (dBohm) | 113.83 | 115.92 | 111.17 | <= 116, met |
-| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-197.8 | 160-240, met |
+| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-207.8 | 160-240, met |
 | enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8, met |
 | saturated drive at 2 uA, schematic (mV) | 228.2 | 221.8 | 230.0 | 230-260, open |
 
 The transimpedance and calibration figures are from the clean-clone run of `.ci/run` at
-adb561c (fast_hot's calibration over its first three samples); the saturated drive is bench
+adb561c, stopped before its end; the saturated drive is bench
 ltz on the schematic. The open rows, each with its best figure and attempts, are on
 `signoff/pending`: the code step and the spread over the supply and temperature ends, the
 saturated drive and fold-over of the new limit, the crossing and the trip on its flatter wave,

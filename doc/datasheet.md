@@ -53,7 +53,7 @@ table below. Their figures, each with its run, are these (tt / slow_cold / fast_
 
 | figure | tt | slow_cold | fast_hot | row | run |
 |---|---|---|---|---|---|
-| Tz(15), extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121; 122.5-128 | bench tz, clean clone at adb561c |
+| Tz(15), extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121; 122.5-128 | bench tz, clean-clone run at adb561c (stopped before its end) |
 | Tz(0), extracted (dBohm) | 113.83 | 115.92 | 111.17 | <= 116 | same |
 | phase over the codes, extracted (deg) | 182.8-189.4 | 173.5-181.2 | 188.5-193.8 | 160-200 | same |
 | largest code step, extracted (dB) | 0.81 | 0.77 | 0.83 | <= 0.8, listed | same |
@@ -62,16 +62,17 @@ table below. Their figures, each with its run, are these (tt / slow_cold / fast_
 | saturated drive at 2 uA (mV) | 228.2 | 221.8 | 230.0 | 230-260, listed | same |
 | crest at any drive (mV) | 211.0 | 208.6 | 226.1 | <= 240 | same |
 | least ratio of adjacent legs | 0.985 | 0.983 | 0.970 | >= 1, listed | same |
-| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-197.8 | 160-240 | bench cal, clean clone at adb561c |
+| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-207.8 | 160-240 | bench cal, clean clone at adb561c |
 | enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8 | same |
-| code 15 above its trip and 3 sigma (mV) | 33.4-73.6 | 15.1-69.1 | 42.2-69.4 | >= 10 | same |
+| code 15 above its trip and 3 sigma (mV) | 33.4-73.6 | 15.1-69.1 | 42.2-77.3 | >= 10 | same |
 | trip on the chain's own wave (mV) | 183.1-188.9 | 182.9-195.8 | 184.9-189.2 | 184-216, listed | same |
 | I(vbn)*R of a 38-square rppd (mV) | 99.73 | 99.71 | 99.75 | +-1% of 99.73 | bench biasflat; 99.71-99.78 at every end |
 | least Vds - Vdsat in the output stack, code 0 (mV) | 161.7 | 192.2 | 101.8 | >= 100 | bench vdsat, schematic |
 | output stage current (uA) | 764 | 519 | 1057 | | same |
 
-The fast_hot cal figures cover the first three mismatch samples, the others the ten; the ltz
-figures are from the stage before its degeneration was lengthened 1.15 times, which moves
+The cal figures cover the ten mismatch samples of each corner (frozen codes 5-7 at tt, 4-9
+at slow_cold, 9-10 at fast_hot; code 15 settles at 222.6-257.7, 211.2-252.3 and 231.7-263.6 mV
+on the model); the ltz figures are from the stage before its degeneration was lengthened 1.15 times, which moves
 code 15 not at all. The rest of the table below still stands for the blocks that did not
 change (detector, comparator, squarer, logic, flow).
 
