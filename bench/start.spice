@@ -51,8 +51,9 @@ Xcore vdd 0 s d vref clk_cal en th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4
 Cclk clk_out 0 0.2p
 .save v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g) v(xcore.xamp.xout_g)
 * Gear integration: this run judges levels, not frequencies, and gear keeps the MOS models
-* from stalling at a long step.
-.options method=gear reltol=1e-4 klu
+* from stalling at a long step. With reltol at 1e-4 the folded output stage stopped the run at
+* slow_cold with "timestep too small" at the clock buffer's first edges.
+.options method=gear klu
 .control
 tran 50n 100u 0 50n
 wrdata start.txt v(xcore.vbn) v(xcore.vbp) v(s) v(xcore.xamp.n1) v(xcore.xamp.xmid_xn_ci) v(xcore.xamp.n2) v(xcore.xamp.xout_xcore_gm) v(d) v(xcore.pk) v(xcore.ref) v(xcore.xdet.g) v(xcore.xsq.g)
