@@ -13,7 +13,7 @@ Xrep vdd vss th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 pq
 * That bound is the limit's ceiling on both sides, +-I_F/2 * RL about the rest level.
 * 8 pF coupling against about 0.6 pF of gate: 0.93 of the input reaches gm
 XCC gm in cap_cmim w=73u l=73u
-* gm/ID about 16 at L=0.5u (tables tt): 6.3 mS at 390 uA, 15.5 dB at code 15
+* gm/ID about 16 at L=0.5u (tables tt): about 6 mS at the 374 uA of bench step (tt), 15.5 dB at code 15
 XM1 x gm s vss sg13_lv_nmos w=144u l=0.5u ng=16 ad=24.48p as=27.54p pd=149.4u ps=168.1u
 * NMOS cascode x to y, L=0.13u at about 2.6 uA/um, for a low impedance at x
 XM2 y vcg x vss sg13_lv_nmos w=60u l=0.13u ng=20 ad=10.2p as=11.22p pd=66.8u ps=73.48u
