@@ -13,11 +13,11 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 
 HARMONICS = 7
-TRIP_FIRST, TRIP_STEPS = (0.19, 0.21), 3
+TRIP_FIRST = (0.18, 0.20)
 TRIP_RUN = 14e-6
 TRIP_EDGES = 4
 RUN_STOP = 8.5e-3
-AFTER_LOCK = 0.5e-3
+AFTER_LOCK = 0.2e-3
 TRIP_TARGET = 0.2     # target of the crossing figures (V)
 EN_AT = 1e-6
 DET_TAU = 2e-6
@@ -92,10 +92,10 @@ def trip_wave(tz, vs, p, code, vdd, target=TRIP_TARGET):
 
 def trip_search(mean, terms, offset):
     """The fundamental at D where pk - ref, as the clocked comparator samples it, reaches the
-    comparator's offset, by the secant rule. The wave is the chain's own through 100 ohm onto
-    the D port's capacitance; the comparator loads pk and ref and kicks back into them, and its
-    offset is bench cmpoff's. Returns the trip (V) and the slope of pk - ref against the
-    fundamental there (V/V)."""
+    comparator's offset, by the secant through two runs. The wave is the chain's own through
+    100 ohm onto the D port's capacitance; the comparator loads pk and ref and kicks back into
+    them, and its offset is bench cmpoff's. Returns the trip (V) and the slope of pk - ref
+    against the fundamental there (V/V)."""
     # The comparator decides on each rising edge of clk, from 0.5 us on, and the figure is
     # pk - ref 10 ns before each of the last four edges, averaged. pk settles from below with
     # tau = 2 us, and each decision kicks it up a little; by 10 us the sampled pk - ref stays
@@ -112,38 +112,18 @@ def trip_search(mean, terms, offset):
             "Xckb clk ck0 vdd 0 sg13g2_buf_1\n"
             "Xcmp vdd 0 pk ref clk above azumo_cmp\nXab q1 above vdd 0 sg13g2_buf_1\n"
             ".save v(pk) v(ref)\n.options method=gear reltol=1e-4\n")
-    sample = "".join(f"meas tran s{n} find dd at={at:.6g}\nlet sum = sum + s{n}\n"
+    sample = "".join(f"  meas tran s{n} find dd at={at:.6g}\n  let sum = sum + s{n}\n"
                      for n, at in enumerate(edges))
-    control = f"""let a0 = {TRIP_FIRST[0]}
-let a1 = {TRIP_FIRST[1]}
-let g0 = 0
-let g1 = 0
-let a = a0
-let k = 0
-while k lt {TRIP_STEPS}
-  alter vamp dc = $&a
-  tran 0.5n {TRIP_RUN:.6g} 0 1.45n
-  let dd = v(pk) - v(ref)
-  let sum = 0
-{sample}  let dm = sum / {TRIP_EDGES}
-  set mean = "$&dm"
-  destroy
-  let dm = $mean
-  echo "step $&a $&dm"
-  if k eq 0
-    let g0 = dm
-    let a = a1
-  else
-    let g1 = dm
-    let next = a1 - (g1 - {offset:.6g})*(a1 - a0)/(g1 - g0)
-    let a0 = a1
-    let g0 = g1
-    let a1 = next
-    let a = next
-  end
-  let k = k + 1
-end
-"""
+    control = "".join(f"""alter vamp dc = {a}
+tran 0.5n {TRIP_RUN:.6g} 0 1.45n
+let dd = v(pk) - v(ref)
+let sum = 0
+{sample}let dm = sum / {TRIP_EDGES}
+set mean = "$&dm"
+destroy
+let dm = $mean
+echo "step {a} $&dm"
+""" for a in TRIP_FIRST)
     words = blocks.run("caltrip", blocks.deck("cal: detector and comparator on the chain's wave",
                                               body, control, klu=False, bias=False))
     steps = []
@@ -154,18 +134,21 @@ end
                 steps.append((float(parts[1]), float(parts[2])))
             except ValueError:
                 raise measure.MeasureError(f"caltrip: garbled line: {line.strip()[:60]}")
-    if len(steps) != TRIP_STEPS:
-        raise measure.MeasureError(f"caltrip: {len(steps)} of {TRIP_STEPS} steps")
-    (a0, g0), (a1, g1) = steps[-2], steps[-1]
-    # The sampled pk - ref carries a little of the ripple, so the third run lands within
-    # about 0.3 mV of the offset rather than exactly on it; the trip is then the secant
-    # through the last two runs. A fourth run so near the trip can leave the comparator
-    # metastable at an edge, which stops the solver.
-    if g1 == g0 or abs(g1 - offset) > 0.5e-3:
-        raise measure.MeasureError(f"caltrip: no convergence, pk - ref {g1 * 1e3:.3f} mV "
-                                   f"against {offset * 1e3:.3f} mV")
+    if len(steps) != len(TRIP_FIRST):
+        raise measure.MeasureError(f"caltrip: {len(steps)} of {len(TRIP_FIRST)} runs")
+    (a0, g0), (a1, g1) = steps
+    # pk - ref is straight in the drive over this span: a third run at the secant's answer
+    # lands on the offset within 0.01 mV (cal, tt sample 1). The answer may fall a little
+    # outside the span, and no further.
+    if g1 <= g0:
+        raise measure.MeasureError(f"caltrip: pk - ref falls with drive ({g0 * 1e3:.3f} to "
+                                   f"{g1 * 1e3:.3f} mV)")
     slope = (g1 - g0) / (a1 - a0)
-    trip = a1 - (g1 - offset) / slope
+    trip = a0 + (offset - g0) / slope
+    reach = 0.5 * (a1 - a0)
+    if not a0 - reach <= trip <= a1 + reach:
+        raise measure.MeasureError(f"caltrip: the trip {trip:.4f} lies beyond the runs at "
+                                   f"{a0} and {a1}")
     return trip * terms[0][0], slope / terms[0][0]
 
 
@@ -200,27 +183,30 @@ def comparator_noise():
     raise measure.MeasureError("calnoise: no total noise")
 
 
-def noise_pwl(sigma, stop, step=1e-6, edge=10e-9):
-    """Points of a seeded Gaussian noise voltage, a new value every `step` (a comparator
-    decision), the seed from the run's mismatch sample."""
+def write_noise(path, sigma, stop, step=1e-6, edge=10e-9):
+    """A seeded Gaussian noise voltage for the comparator, a new value every `step` (one
+    decision), as time-value points for XSPICE's filesource; the seed is the run's mismatch
+    sample's."""
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     rng = np.random.default_rng(1000 + seed)
-    points = ["0 0"]
+    lines = ["0 0"]
     t = 0.0
     while t < stop:
         value = sigma * rng.standard_normal()
-        points.append(f"{t + edge:.9g} {value:.4g} {t + step:.9g} {value:.4g}")
+        lines.append(f"{t + edge:.9g} {value:.4g}\n{t + step:.9g} {value:.4g}")
         t += step
-    return " ".join(points)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def calibrate(card, trip, sigma, library, stop=RUN_STOP, kick=2.65e-10):
-    """The calibration transient, until 0.5 ms after lock, its record on a 1 us grid in
+    """The calibration transient, until 0.2 ms after lock, its record on a 1 us grid in
     calrun.txt (.options interp). Returns measure.cal_outcome's lock time from enable, frozen
     amplitude and code."""
     header = os.environ["SIGNOFF_HEADER"]
     lines = " ".join(f"th{i}" for i in range(14, -1, -1))
     thn = " ".join(f"d_thn{i}" for i in range(14, -1, -1))
+    write_noise("cmpnoise.txt", sigma, stop)
     text = f"""* cal: resonator, behavioural chain, detector and comparator as trip and noise, logic
 .include {header}
 .include {blocks.ROOT}/bench/resonator.spice
@@ -250,7 +236,11 @@ Cq yq 0 0.1n
 Benv envr 0 V = 2*sqrt(v(yi)^2 + v(yq)^2 + 1e-10)
 Renv envr env 1k
 Cenv env 0 {DET_TAU / 1e3}
-Vnoise nz 0 PWL({noise_pwl(sigma, stop)})
+* A PWL source searches its points from the start at every step, which cost a third of
+* this run; filesource keeps its place.
+anoise %vd([nz 0]) cmpnoise
+.model cmpnoise filesource (file="cmpnoise.txt" amploffset=[0] amplscale=[1] timeoffset=0
++ timescale=1 timerelative=false amplstep=false)
 Babove above 0 V = {{vdd}}*0.5*(1 + tanh((v(env) + v(nz) - {trip:.6g})/0.2m))
 
 * logic
