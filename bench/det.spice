@@ -1,15 +1,12 @@
-* det: azumo_det ripple, settling after an amplitude step, levels, current, discharge
-* 17.22 MHz sine through 1 kohm (plus the D port's 1 pF) at 205.4 mV, stepped down 8% to
-* 189 mV, the sine trip, at 20 us (one code step of the envelope); en falls at 40 us.
-* Prints det_ripple_mv (pk peak-to-peak over 18-20 us), det_settle_us (from the step until the
-* one-cycle mean of pk stays within 0.2 mV of its final value), det_pk_v and det_ref_v (at
-* 39-40 us), det_idd_ua (from vdd), det_iref_ua (from vref), det_pk_off_mv (1 us after en falls).
+* det: detector ripple, settling after an 8% amplitude step, levels, current, discharge
+
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VREF vref 0 0.8
 VENS ens 0 pwl(0 {vdd} 40u {vdd} 40.1u 0)
 XENB en ens vdd vss sg13g2_buf_1
-BS src 0 V = 0.6 + (time < 20u ? 0.2054 : 0.189)*sin(2*pi*17.22e6*time)
+* 8% down to the sine trip at 20 us, one code step of the envelope; en falls at 40 us
+BS src 0 V = 0.6 + (time < 20u ? 0.2086 : 0.192)*sin(2*pi*17.22e6*time)
 RS src in 1k
 XCD in vss cap_cmim w=25.8u l=25.8u
 XDUT vdd vss in vref pk ref en azumo_det

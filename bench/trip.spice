@@ -1,11 +1,4 @@
-* trip: amplitude at the detector input where pk crosses ref, by the secant rule (R3)
-* A 17.22 MHz sine through a 1 kohm source drives azumo_det; vref = 0.8 V from a source;
-* the comparator's input pair loads pk and ref (stand-in: kit NMOS gates of the same size).
-* Each step runs 12 us (pk settles with tau = 2 us from below, within 0.05 mV by 10 us) and
-* takes the mean of v(pk) - v(ref) over the last microsecond (17 cycles, so the 0.9 mV
-* ripple averages out); the trip is where that mean crosses zero.
-* Prints trip_mv and trip_err_pct (against 189 mV). A step whose mean is not measured stops
-* the search and prints no trip, so the row fails rather than stepping on a missing value.
+* trip: sine amplitude at the detector input where pk crosses ref
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -21,6 +14,10 @@ XDUT vdd vss in vref pk ref en azumo_det
 XLP vss pk vss vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
 XLN vss ref vss vss sg13_lv_nmos w=48u l=2u ng=8 ad=12.72p as=13.62p pd=52.24u ps=64.54u
 .save v(pk) v(ref)
+
+* pk settles from below with tau = 2 us, so each run takes 12 us and the mean of pk - ref over
+* its last microsecond, which averages the ripple. A missing mean stops the search and prints
+* no trip.
 
 .control
 * Secant search on pk - ref against the amplitude: two first runs at 170 and 210 mV, then
@@ -62,7 +59,7 @@ while k lt 4
 end
 if failed eq 0
   let tripmv = 1000*a1
-  let triperr = 100*(tripmv - 189)/189
+  let triperr = 100*(tripmv - 192)/192
   echo "trip_mv = $&tripmv"
   echo "trip_err_pct = $&triperr"
 end
