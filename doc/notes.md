@@ -633,3 +633,21 @@ Each entry: what failed, its cause, its fix. Newest last.
   offset, the comparator went metastable at an edge and the step fell to 1e-21 s (calmodel,
   tt). Fix: three runs, the third accepted within 0.5 mV of the offset and the trip taken by
   the secant through the last two, and gear integration in the trip deck.
+- **Bench cal took about 6 CPU-minutes a sample, 181 in the clean-clone run.** Per sample (tt,
+  sample 1, CPU seconds on a loaded machine): the chain's AC 15, the limit legs 35, the
+  comparator's offset 26, the trip leg 26, the trip's secant 72 and the calibration transient
+  114-126. The comparator's noise was a PWL source of 17,000 points, which ngspice searches
+  from its first point at every iteration: alone on a resistor over 8.5 ms it cost 55 s
+  against 12 s for a constant. Fixes: the noise comes from an XSPICE filesource, which keeps
+  its place (14 s alone); the secant takes two runs, at 0.18 and 0.20 times the wave, since
+  a third run at the two-run answer landed within 0.006 mV of the offset; the record ends
+  0.2 ms after lock instead of 0.5 ms (over the 30 samples of the clean-clone run the last
+  20 us before 0.2 ms read within 0.32 mV of those before 0.5 ms). Same samples, same loaded
+  machine: the secant 26% and the transient 30% cheaper; trips within 0.03 mV, the same codes
+  and lock times, frozen 1.0 and 1.2 mV higher, because the PWL's corners had been breakpoints
+  of the transient's step (inside the 0.65% that T/20 reads under T/40).
+- **Any event-driven XSPICE instance doubles the calibration transient's time points.** A
+  0.3 ms piece of the calibration deck at T/10 without the logic (gain lines tied high) took
+  61,700 time points; with one adc_bridge on a grounded node added, 128,800 and 48,000
+  rejected, and trtol, itl3, itl4 or gminsteps change nothing. The deck needs d_cosim and its
+  bridges, so the transient stays at about 2.7 ns a step (105 CPU-s at tt, sample 2, loaded).
