@@ -39,8 +39,8 @@ comes later.
        hold node discharged while en is low. The cell refines the ratio to 4.5x with the gate
        at 7/9 of vref, where the residue of the crest deficit stops moving with temperature
        (6x left 13 mV of drift over the corners).
-     - bench ``trip``, rows ``trip_sine`` (189 mV +- 3% since R19, all corners) and
-       ``trip_mismatch`` (10 samples at every corner).
+     - bench ``trip``, rows ``trip_sine`` (192 mV +- 3% since R19 and the folded output
+       stage, all corners) and ``trip_mismatch`` (10 samples at every corner).
    * - R4
      - Comparator offset of 2.5 mV sigma is 5.2% of amplitude at 3 sigma.
      - serious
@@ -172,8 +172,10 @@ comes later.
      - serious
      - Sine trip re-centred where the chain's limited wave trips at 200 mV, 189 mV (+-3%),
        followers of 64 um2, comparator pair of 96 um2 with its gates sampled so that its
-       kickback stays off the hold nodes.
-     - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (183.3-194.7 mV, every
+       kickback stays off the hold nodes. The folded output stage's flatter wave trips near
+       its sine value, so the divider's gap went from 178 to 181 mV and the sine trip to
+       192 mV (+-3%).
+     - bench ``trip``, rows ``trip_sine`` and ``trip_mismatch`` (186.2-197.8 mV, every
        corner); bench ``cal``, rows ``trip_limited`` and ``cmp_offset`` (sigma <= 1.0 mV,
        every corner).
    * - R20
