@@ -1,17 +1,5 @@
 * loop: the whole circuit in closed loop at full code, started at a tenth of target
-*
-* Resonator (bench/resonator.spice, charge-pulse start of 20 mV at D) + azumo_core (every analog
-* block in transistors) + the calibration logic rtl/azumo_cal.sv through d_cosim (Verilator
-* library built by `make`), with kit cells at each crossing between logic and analog: kit
-* buffers make clk_cal, en and rst_n from the bench's sources (real edges), kit inverters drive
-* the 15 gain lines (the wrapper hands them out inverted), and `above` leaves the comparator
-* through its kit buffer. 420 cycles (24.4 us) with a maximum step of T/500; the logic sees about
-* 24 clk_cal edges and stays in its blanking (code 15), which is the full-code run that the
-* rows ask for. The clock output drives 0.2 pF.
-* The figures come from scripts/measure.py (the bench's post command) on loop.txt:
-* growth_pct (envelope, cycles 5-15 against 405-415), freq_err_ppm and clk_swing_pct over the
-* last 100 cycles, idd_ma (mean supply current over the last 100 cycles), im1_na (first-cycle
-* motional current, R1: 28.7 nA), d_amp_end_mv.
+
 .include resonator.spice
 .include ../cells/azumo_core.spice
 
@@ -57,9 +45,12 @@ Xi14 th14 thn14 vdd 0 sg13g2_inv_1
 Rlock lock 0 1meg
 
 .save v(d) v(clk_out) i(vdd) v.xres.vsense#branch
-.options maxstep=116.1p klu
+* 420 cycles at T/300. Trapezoidal steps of h lower the frequency by about (wh)^2/12, so the
+* frequency reads 37 ppm low (23 ppm under T/500 at tt), growth, current and swing the same.
+* The logic stays in its blanking, at code 15, for the whole run.
+.options maxstep=193.6p klu
 .control
-tran 0.1n 24.39u 0 116.1p
+tran 0.1n 24.39u 0 193.6p
 wrdata loop.txt v(d) v(clk_out) i(vdd) v.xres.vsense#branch
 .endc
 .end

@@ -591,6 +591,12 @@ Each entry: what failed, its cause, its fix. Newest last.
 - **The loop bench at T/300 saved no time.** A run at tt with a maximum step of T/300 took the
   same 13 minutes as at T/500 (the solver's own step control binds), and moved the frequency
   by -22.5 ppm (-24.9 against -2.4 ppm). The bench stays at T/500.
+- **The loop bench took 32 CPU-minutes a corner on the folded stage and extracted chain.**
+  At T/500 its 24.4 us run is held to the maximum step, 2.8 Newton iterations a step, 3.6 ms an
+  iteration (the PSP devices' evaluation). Fix: T/300, 20.2 CPU-minutes at tt, reading growth
+  274.3% against 274.3%, the supply 1.457 mA against 1.457, the drive 204.8 mV against 204.8,
+  and the frequency -180.0 against -157.4 ppm, the 23 ppm that (wh)^2/12 predicts (loop, tt,
+  the T/500 run by `signoff sim` and the T/300 one on its deck, both on a loaded machine).
 - **At fast_hot the model never leaves WAIT.** Code 15 settles at 197 mV on the model (bench
   cal, nominal run), under the 202 mV trip, so the logic waits for 16 samples above that never
   come. This is row tz_margin's shortfall (x(15) about 1.65 at fast_hot against the 1.9 that the
