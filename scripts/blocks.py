@@ -23,6 +23,12 @@ DF_STOP = 3e-6
 DF_CYCLES = 17
 
 
+# A 1 Tohm shunt on every node: at slow_cold one sample's operating point at one code failed
+# gmin and source stepping and fell back to a transient one (bench agree); with the shunt it
+# converges, and Tz(15) moves under one part in 10^6.
+CHAIN_OPTIONS = ".options klu rshunt=1e12\n"
+
+
 def deck(title, body, control, klu=True, bias=True):
     """A deck on the bench's models and cells, with the stage schematics and the bias."""
     header = os.environ["SIGNOFF_HEADER"]
@@ -30,7 +36,7 @@ def deck(title, body, control, klu=True, bias=True):
     stages = "".join(f".include {ROOT}/cells/{name}.spice\n"
                      for name in ("azumo_tia", "azumo_mid", "azumo_out"))
     return (f"* {title}\n.include {header}\n.include {netlist}\n{stages}"
-            + (".options klu\n" if klu else "")
+            + (CHAIN_OPTIONS if klu else "")
             + "Vdd vdd 0 {vdd}\nVref vrefs 0 0.8\nRref vrefs vref 1k\nCref vref 0 10p\n"
             + "Ven ens 0 {vdd}\nXben en ens vdd 0 sg13g2_buf_1\n"
             + ("Xbias vdd 0 en vref vbn vbp azumo_bias\n" if bias else "")
@@ -48,7 +54,14 @@ def compile_model():
 
 
 def run(name, text):
-    """Write and run one deck in the current folder; a failed run raises MeasureError."""
+    """Write and run one deck in the current folder; a failed run raises MeasureError. Returns
+    the lines that the deck echoes, then its log."""
+    # The models' warnings share stdout with ngspice's own lines, and interleaved with them
+    # they once cut the start off an echoed figure. Every echo therefore goes to its own file.
+    echoes = f"{name}.echo"
+    text = re.sub(r'^(\s*echo\s+".*")\s*$', rf"\1 >> {echoes}", text, flags=re.M)
+    if os.path.exists(echoes):
+        os.remove(echoes)
     with open(f"{name}.sp", "w") as handle:
         handle.write(text)
     with open(f"{name}.log", "w") as log:
@@ -62,7 +75,11 @@ def run(name, text):
     # undecided, so it voids the run
     if "transient op" in words.lower():
         raise measure.MeasureError(f"{name}: the operating point fell back to a transient one")
-    return words
+    echoed = ""
+    if os.path.exists(echoes):
+        with open(echoes) as handle:
+            echoed = handle.read()
+    return echoed + "\n" + words
 
 
 def code_lines(prefix, code):

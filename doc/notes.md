@@ -657,3 +657,13 @@ Each entry: what failed, its cause, its fix. Newest last.
   61,700 time points; with one adc_bridge on a grounded node added, 128,800 and 48,000
   rejected, and trtol, itl3, itl4 or gminsteps change nothing. The deck needs d_cosim and its
   bridges, so the transient stays at about 2.7 ns a step (105 CPU-s at tt, sample 2, loaded).
+- **Three samples of bench cal and bench agree at slow_cold gave no figure (clean-clone run).**
+  Causes: at tt samples 7 and 10 an echoed figure lost its first characters where the kit
+  resistors' warnings (OSDI, "voltage is greater than specified by vmax", thousands of lines
+  during gmin stepping) met it in the log, so one code's transimpedance could not be read; at
+  slow_cold one code's operating point failed gmin and source stepping and fell back to a
+  transient one, which the benches refuse; and slow_cold sample 8 ran into the bench's
+  10-minute time-out with the machine's cores oversubscribed. Fixes: every echo of the
+  project's decks goes to a file of its own; the chain's decks carry a 1 Tohm shunt on every
+  node (`rshunt`), with which the failing deck converges directly and Tz(15) moves by under
+  one part in 10^6; the time-out is 25 minutes.
