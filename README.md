@@ -29,26 +29,24 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 
 ## Results
 
-`doc/datasheet.md` has every row at the three corners, each with the run that made it. The
-output stage is now folded, so that RL's current is bounded and the drive has a ceiling; the
-bias's vbn is a ratio of vref; bench cal builds its model from one chain a sample. In short, at
-tt / slow_cold / fast_hot:
+`doc/datasheet.md` has every row at the three corners, from the clean-clone run of `.ci/run`
+at 3383926 (the circuit as it stands). In short, at tt / slow_cold / fast_hot:
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
 | full-code transimpedance, extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121, met |
-| lowest-code transimpedance, extracted (dBohm) | 113.83 | 115.92 | 111.17 | <= 116, met |
-| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-207.8 | 160-240, met |
+| lowest-code transimpedance, extracted (dBohm) | 113.83 | 115.93 | 111.17 | <= 116, met |
+| closed-loop frequency error, whole circuit (ppm) | -179.7 | -374.7 | -144.2 | +-300, open |
+| supply current, whole circuit (mA) | 1.457 | | | <= 1.5, met |
+| frozen amplitude, model with logic (mV) | 192.4-204.6 | 191.6-200.6 | 195.0-209.4 | 160-240, met |
 | enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8, met |
-| saturated drive at 2 uA, schematic (mV) | 228.2 | 221.8 | 230.0 | 230-260, open |
+| saturated drive at 2 uA, extracted (mV) | 232.2 | 228.6 | 231.1 | 230-260, open |
 
-The transimpedance and calibration figures are from the clean-clone run of `.ci/run` at
-adb561c, stopped before its end; the saturated drive is bench
-ltz on the schematic. The open rows, each with its best figure and attempts, are on
-`signoff/pending`: the code step and the spread over the supply and temperature ends, the
-saturated drive and fold-over of the new limit, the crossing and the trip on its flatter wave,
-the model's trip against the transistors', and CI's CPU budget. signoff/azumo_amp.toml (the
-drawn core: DRC, LVS, amp_tz_full) is SIGNOFF PASS on the redrawn output stage.
+The open rows, each with its best figure and attempts, are on `signoff/pending`: the closed
+loop's frequency at slow_cold, the code step and the spread over the supply and temperature
+ends, the saturated drive, crest and fold-over of the limit at large drive, the crossing on the
+model, the model's trip against the transistors', and CI's CPU budget (337 CPU-minutes in that
+run). signoff/azumo_amp.toml (the drawn core: DRC, LVS, amp_tz_full) is SIGNOFF PASS.
 
 ## Commands
 

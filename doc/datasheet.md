@@ -48,99 +48,83 @@ The clock comes from an AC-coupled self-biased inverter and a kit buffer on d.
 
 ## Results
 
-The folded output stage, the bias from vref and the one-chain model are newer than the full
-table below. Their figures, each with its run, are these (tt / slow_cold / fast_hot):
+The table is from one clean-clone run of `.ci/run` (`make test` with an empty HOME, at commit
+3383926, the circuit as it stands), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C,
+passives worst case) and fast_hot (ff, 1.32 V, 85 C, passives best case). A range spans the 10
+fixed-seed mismatch samples of a row that has them, or the supply and temperature ends for the
+rows named ends. The view column says what was simulated: "extracted chain" is azumo_amp from
+its layout (capacitance only) with the other blocks as schematics, "model" is
+`model/azumo_amp.va` with its parameters from the stages' schematics at the same corner and
+sample. The table is written by `python3 scripts/results_table.py signoff/azumo.toml`; open
+rows are on `signoff/pending`.
 
-| figure | tt | slow_cold | fast_hot | row | run |
-|---|---|---|---|---|---|
-| Tz(15), extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121; 122.5-128 | bench tz, clean-clone run at adb561c (stopped before its end) |
-| Tz(0), extracted (dBohm) | 113.83 | 115.92 | 111.17 | <= 116 | same |
-| phase over the codes, extracted (deg) | 182.8-189.4 | 173.5-181.2 | 188.5-193.8 | 160-200 | same |
-| largest code step, extracted (dB) | 0.81 | 0.77 | 0.83 | <= 0.8, listed | same |
-| Tz(15) over the twelve ends, extracted (dBohm) | 122.45-128.77 | | | 122.5-128, listed | bench tz with `--at`, the same circuit |
-| settled full-code amplitude (mV) | 234.2 | 227.8 | 238.3 | >= 223 | bench ltz, schematic, degeneration 1.0 times |
-| saturated drive at 2 uA (mV) | 228.2 | 221.8 | 230.0 | 230-260, listed | same |
-| crest at any drive (mV) | 211.0 | 208.6 | 226.1 | <= 240 | same |
-| least ratio of adjacent legs | 0.985 | 0.983 | 0.970 | >= 1, listed | same |
-| frozen amplitude, model with logic (mV) | 187.6-202.5 | 189.5-199.2 | 189.5-207.8 | 160-240 | bench cal, clean clone at adb561c |
-| enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8 | same |
-| code 15 above its trip and 3 sigma (mV) | 33.4-73.6 | 15.1-69.1 | 42.2-77.3 | >= 10 | same |
-| trip on the chain's own wave (mV) | 183.1-188.9 | 182.9-195.8 | 184.9-189.2 | 184-216, listed | same |
-| I(vbn)*R of a 38-square rppd (mV) | 99.73 | 99.71 | 99.75 | +-1% of 99.73 | bench biasflat; 99.71-99.78 at every end |
-| least Vds - Vdsat in the output stack, code 0 (mV) | 161.7 | 192.2 | 101.8 | >= 100 | bench vdsat, schematic |
-| output stage current (uA) | 764 | 519 | 1057 | | same |
-
-The cal figures cover the ten mismatch samples of each corner (frozen codes 5-7 at tt, 4-9
-at slow_cold, 9-10 at fast_hot; code 15 settles at 222.6-257.7, 211.2-252.3 and 231.7-263.6 mV
-on the model); the ltz figures are from the stage before its degeneration was lengthened 1.15 times, which moves
-code 15 not at all. The rest of the table below still stands for the blocks that did not
-change (detector, comparator, squarer, logic, flow).
-
-The full table is from one clean-clone run of `.ci/run` (`make test` with an empty HOME, at
-commit f29635a, with the first output stage), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives
-worst case) and fast_hot (ff, 1.32 V, 85 C, passives best case). A range spans the 10 fixed-seed
-mismatch samples of a row that has them, or the supply and temperature ends for the rows named
-ends. The view column says what was simulated: "extracted chain" is azumo_amp from its layout
-(capacitance only) with the other blocks as schematics, "model" is `model/azumo_amp.va` with its
-parameters from the stages' schematics at the same corner and sample. The table is written by
-`python3 scripts/results_table.py signoff/azumo.toml`; open rows are on `signoff/pending`.
+In that run three calibration samples (tt 7 and 10, slow_cold 8) and bench agree at slow_cold
+gave no figure, for faults of the benches that were then fixed (doc/notes.md): their rows
+count those runs as without a figure. On the 27 samples that ran, code 15 settles at 223.2 to
+258.3 mV at tt, 211.2 to 242.3 mV at slow_cold and 231.7 to 264.0 mV at fast_hot on the model,
+and the frozen codes are 5 to 8, 4 to 10 and 9 to 11. Bench agree at slow_cold, rerun alone
+after the fix, reads -0.51 dB.
 
 | row | limit | tt | slow_cold | fast_hot | unit | view | status |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 17.22 MHz, full code, both port capacitances (transistors; extracted once drawn) (`tz_full`) | >= 121 | 125 | 128.4 | 121.4 | dBohm | extracted chain | met |
-| Transimpedance at 17.22 MHz, lowest code (transistors; extracted once drawn) (`tz_low`) | <= 116 | 113.2 | 115.9 | 110.1 | dBohm | extracted chain | met |
-| Amplifier phase at 17.22 MHz, least over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_min`) | >= 160 | 188.4 | 177.7 | 194.3 | deg | extracted chain | met |
-| Amplifier phase at 17.22 MHz, greatest over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_max`) | <= 200 | 191.9 | 183.2 | 196.8 | deg | extracted chain | met |
-| Closed loop at full code from a tenth of target: envelope growth over 400 cycles (whole circuit, transistors) (`loop_growth`) | >= 5 | 200.7 | 167.4 | 121.3 | % | extracted chain | met |
-| Closed loop at full code: frequency over the last 100 cycles against 17.22 MHz (whole circuit, transistors) (`loop_freq`) | +-300 | -2.393 | -103.5 | 19.11 | ppm | extracted chain | met |
-| Drive amplitude after calibration, target 200 mV peak (model with logic; detector and comparator offsets from transistor mismatch samples) (`frozen`) | 160-240 | 196.2-216 | 188.3-215.2 | 198.7-204.3 | mV | model from the stages' schematics; detector and comparator schematics | **open** (pending), 6 runs without a figure |
-| Enable to lock (model with logic, mismatch samples) (`lock`) | <= 8 | 1.556-2.58 | 1.3-3.348 | 1.3-1.556 | ms | model from the stages' schematics; detector and comparator schematics | **open** (pending), 6 runs without a figure |
-| Supply current, mean over the last 100 cycles of the closed loop (whole circuit, transistors) (`idd`) | <= 1.5 | 1.323 |  |  | mA | extracted chain | met |
-| Input-referred noise current at 17.22 MHz, full code: an estimate from .noise on the schematic (`noise`) | <= 1 | 0.9059 |  |  | pA/rtHz | extracted chain | met (stretch) |
-| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock_tt`) | >= 90 | 100.2 |  |  | % | extracted chain | met |
-| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock`) | >= 90 | 100.2 | 100.4 | 100.1 | % | extracted chain | met |
-| Phase margin of the transimpedance stage's loop, with its real source and load (transistors) (`pm_tia`) | >= 45 | 67.35 | 69.2 | 65.53 | deg | schematic | met |
-| Phase margin of the intermediate amplifier's T-network loop, with its real source and load (transistors) (`pm_mid`) | >= 45 | 54.84 | 56.68 | 54.65 | deg | schematic | met |
+| Transimpedance at 17.22 MHz, full code, both port capacitances (transistors; extracted once drawn) (`tz_full`) | >= 121 | 125.9 | 127.2 | 123.4 | dBohm | extracted chain | met |
+| Transimpedance at 17.22 MHz, lowest code (transistors; extracted once drawn) (`tz_low`) | <= 116 | 113.8 | 115.9 | 111.2 | dBohm | extracted chain | met |
+| Amplifier phase at 17.22 MHz, least over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_min`) | >= 160 | 182.8 | 173.5 | 188.4 | deg | extracted chain | met |
+| Amplifier phase at 17.22 MHz, greatest over the 16 codes, in (0, 360] (transistors; extracted once drawn) (`phase_max`) | <= 200 | 189.3 | 181.1 | 193.8 | deg | extracted chain | met |
+| Closed loop at full code from a tenth of target: envelope growth over 400 cycles (whole circuit, transistors) (`loop_growth`) | >= 5 | 274.4 | 236.4 | 229.2 | % | extracted chain | met |
+| Closed loop at full code: frequency over the last 100 cycles against 17.22 MHz (whole circuit, transistors) (`loop_freq`) | +-300 | -179.7 | -374.7 | -144.2 | ppm | extracted chain | **open** (pending) |
+| Drive amplitude after calibration, target 200 mV peak (model with logic; detector and comparator offsets from transistor mismatch samples) (`frozen`) | 160-240 | 192.4-204.6 | 191.6-200.6 | 195-209.4 | mV | model from the stages' schematics; detector and comparator schematics | **missed**, 3 runs without a figure |
+| Enable to lock (model with logic, mismatch samples) (`lock`) | <= 8 | 3.091-3.86 | 2.579-4.115 | 2.324-2.836 | ms | model from the stages' schematics; detector and comparator schematics | **missed**, 3 runs without a figure |
+| Supply current, mean over the last 100 cycles of the closed loop (whole circuit, transistors) (`idd`) | <= 1.5 | 1.457 |  |  | mA | extracted chain | met |
+| Input-referred noise current at 17.22 MHz, full code: an estimate from .noise on the schematic (`noise`) | <= 1 | 0.9076 |  |  | pA/rtHz | extracted chain | met (stretch) |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock_tt`) | >= 90 | 100.1 |  |  | % | extracted chain | met |
+| Clock output swing over the last 100 cycles, share of the supply (whole circuit, transistors) (`clock`) | >= 90 | 100.1 | 100.3 | 100 | % | extracted chain | met |
+| Phase margin of the transimpedance stage's loop, with its real source and load (transistors) (`pm_tia`) | >= 45 | 67.33 | 69.21 | 65.48 | deg | schematic | met |
+| Phase margin of the intermediate amplifier's T-network loop, with its real source and load (transistors) (`pm_mid`) | >= 45 | 54.18 | 56.21 | 54.12 | deg | schematic | met |
 | Phase margin of the squarer's self-biased inverter loop (transistors) (`pm_sq`) | >= 45 | 71.34 | 56.13 | 79.7 | deg | schematic | met |
-| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | 16.99 | 18.99 | 13.99 | us | extracted chain | met |
-| Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 | -0.2575 | -0.342 | -0.1875 | dB | model against the extracted chain | met |
+| From supply and enable to every self-biased and AC-coupled node settled (whole circuit, transistors) (`startup`) | <= 200 | 16.99 | 10.99 | 13.99 | us | extracted chain | met |
+| Model minus transistors, full-code transimpedance at 17.22 MHz (model parameters from block simulations at the same corner) (`model_agree`) | +-1 | -0.3803 |  | -0.2621 | dB | model against the extracted chain | **missed**, 1 runs without a figure |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | 0 | 0 |  |  |  | RTL (Verilator, Icarus) | met |
 | Unknown output bits after reset, in Icarus (`logic_reset`) | 0 | 0 |  |  |  | RTL (Verilator, Icarus) | met |
 | Routing, DRC and antenna violations of the logic through the kit's stock OpenROAD flow (`flow_route`) | 0 | 0 |  |  |  | routed logic (OpenROAD) | met |
 | Worst setup or hold slack of the routed logic at the slow Liberty corner, 5% derate (`flow_slack_slow`) | >= 0 | 0.2916 |  |  | ns | routed logic (OpenROAD) | met |
 | Worst setup or hold slack of the routed logic at the fast Liberty corner, 5% derate (`flow_slack_fast`) | >= 0 | 0.1233 |  |  | ns | routed logic (OpenROAD) | met |
 | Series resonance of the resonator model against 17.22 MHz (R2) (`res_f0`) | +-5 | 0 | 0 | 0 | ppm | configured | met |
-| Detector trip amplitude by bisection with a sine, 189 mV +- 3%, where the chain's limited wave trips at a 200 mV fundamental (R3, R19) (`trip_sine`) | 183.3-194.7 | 188.2 | 188.2 | 190.5 | mV | schematic | met |
-| Largest transimpedance step between adjacent codes at 17.22 MHz (R5) (`code_step`) | <= 0.8 | 0.8136 | 0.8938 | 0.7613 | dB | extracted chain | **open** (pending) |
-| Least transimpedance step between adjacent codes: the code is monotonic (R5) (`code_monotonic`) | >= 0.05 | 0.6945 | 0.7088 | 0.6558 | dB | extracted chain | met |
-| Saturated drive at D (fundamental, 2 uA input), flat over supply and temperature (R6; second review, case 1) (`sat_drive`) | 230-260 | 351.6 | 323.6 | 336.8 | mV | extracted chain | **open** (pending) |
-| Settled full-code amplitude from the describing function, at least 3% above the highest trip allowed, 216 mV (second review, case 3) (`settle_margin`) | >= 223 | 236.7 | 239 | 197.8 | mV | extracted chain | **open** (pending) |
-| Mean of D less its rest level at the settled full-code point: the limit is symmetric (second review, case 1) (`mean_shift`) | +-20 | -0.1437 | 2.622 | -2.814 | mV | extracted chain | met |
-| Least ratio of adjacent legs' fundamentals at D, full code: the drive never falls as the input rises (second review, case 1) (`no_fold_over`) | >= 1 | 1.186 | 1.128 | 1.284 |  | extracted chain | met |
-| Largest excursion of D from its mean at any drive up to 2 uA, full code: the limit has a ceiling (R18) (`crest`) | <= 240 | 389.1 | 297.2 | 402.7 | mV | extracted chain | **open** (pending) |
-| Small-signal loop gain of the lowest code whose settled amplitude reaches the 200 mV trip, on the model from the stages' block simulations (R17) (`cross_x`) | >= 1.4 | 1.571-2.296 | 1.889-2.772 | 1.514-1.671 |  | model from the stages' schematics; detector and comparator schematics | **open** (pending), 7 runs without a figure |
-| Step in settled amplitude from that code to the code below, on the model (R17) (`cross_step`) | <= 12 | 3.603-9.407 | 2.327-5.693 | 6.378-12.26 | % | model from the stages' schematics; detector and comparator schematics | **open** (pending), 7 runs without a figure |
-| Full-code transimpedance inside the band that puts x(15) at 1.9-3.6 (R17) (`tz_margin`) | 122.5-128 | 125 | 128.4 | 121.4 | dBohm | extracted chain | **open** (pending) |
-| Full-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_full_ends`) | 122.5-128 | 123.4-126.7 | 126-129.4 | 120.6-124 | dBohm | extracted chain | **open** (pending) |
-| Lowest-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_low_ends`) | <= 116 | 112.3-114 | 114.7-116.3 | 109.7-111.5 | dBohm | extracted chain | **open** (pending) |
-| Least amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_min_ends`) | >= 160 | 185.3-188.5 | 177.7-182.1 | 192.2-195.2 | deg | extracted chain | met |
-| Largest amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_max_ends`) | <= 200 | 189.2-192.3 | 183-186.4 | 194.7-198.4 | deg | extracted chain | met |
-| Largest code step at both supply and both temperature ends of each corner (R23) (`code_step_ends`) | <= 0.8 | 0.7633-0.933 | 0.7771-0.9556 | 0.7499-0.915 | dB | extracted chain | **open** (pending) |
-| Phase margin of the output stage's replica loop, the worse of codes 0 and 15 (R15) (`pm_rep`) | >= 45 | 75.17 | 74.55 | 75.91 | deg | schematic | met |
-| Least Vds - Vdsat in the output stack at code 0 (R7) (`headroom`) | >= 100 | 196.3 | 134.9 | 102 | mV | schematic | met |
-| Output stage current against 8x the replica's, 10 us after one code step (R8) (`code_step_current`) | +-3 | -2.821 | -2.145 | -2.857 | % | schematic | met |
-| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | -2.816 | -1.648 | -3.837 | mV | extracted chain | met |
-| First-cycle motional current of the loop against 28.7 nA, a tenth of target (R1) (`kick_current`) | +-5 | -0.005749 | 0.03359 | -0.08446 | % | extracted chain | met |
-| Detector trip as the fundamental at D, with the output stage's own limited wave on the transistor detector, less the comparator's offset (second review, case 2) (`trip_limited`) | 184-216 | 192.3-201.4 | 186.2-212.6 | 196.2-206.9 | mV | model from the stages' schematics; detector and comparator schematics | met |
-| Detector trip by bisection with a sine, 189 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 183.3-194.7 | 186.7-189.4 | 186.8-189.3 | 189.2-191.6 | mV | schematic | met |
-| Comparator input offset, standard deviation over the mismatch samples (R4, R19) (`cmp_offset`) | <= 1 | 0.594 | 0.6034 | 0.5967 | mV | model from the stages' schematics; detector and comparator schematics | met |
+| Detector trip amplitude by bisection with a sine, 192 mV +- 3%, where the folded output stage's limited wave trips at about the same fundamental (R3, R19) (`trip_sine`) | 186.2-197.8 | 191.5 | 191.4 | 193.9 | mV | schematic | met |
+| Largest transimpedance step between adjacent codes at 17.22 MHz (R5) (`code_step`) | <= 0.8 | 0.8079 | 0.7744 | 0.8292 | dB | extracted chain | **open** (pending) |
+| Least transimpedance step between adjacent codes: the code is monotonic (R5) (`code_monotonic`) | >= 0.05 | 0.7354 | 0.6989 | 0.7522 | dB | extracted chain | met |
+| Saturated drive at D (fundamental, 2 uA input), flat over supply and temperature (R6; second review, case 1) (`sat_drive`) | 230-260 | 232.2 | 228.6 | 231.1 | mV | extracted chain | **open** (pending) |
+| Settled full-code amplitude from the describing function, at least 3% above the highest trip allowed, 216 mV (second review, case 3) (`settle_margin`) | >= 223 | 237.6 | 231.1 | 241.5 | mV | extracted chain | met |
+| Mean of D less its rest level at the settled full-code point: the limit is symmetric (second review, case 1) (`mean_shift`) | +-20 | 4.653 | 4.418 | 4.184 | mV | extracted chain | met |
+| Least ratio of adjacent legs' fundamentals at D, full code: the drive never falls as the input rises (second review, case 1) (`no_fold_over`) | >= 1 | 0.9868 | 0.9927 | 0.9596 |  | extracted chain | **open** (pending) |
+| Largest excursion of D from its mean at any drive up to 2 uA, full code: the limit has a ceiling (R18) (`crest`) | <= 240 | 222.4 | 211.7 | 241.9 | mV | extracted chain | **open** (pending) |
+| Small-signal loop gain of the lowest code whose settled amplitude reaches the 200 mV trip, on the model from the stages' block simulations (R17) (`cross_x`) | >= 1.4 | 1.185-1.412 | 1.231-1.874 | 1.211-1.419 |  | model from the stages' schematics; detector and comparator schematics | **open** (pending), 3 runs without a figure |
+| Step in settled amplitude from that code to the code below, on the model (R17) (`cross_step`) | <= 12 | 4.42-15.29 | 1.512-8.101 | 7.021-19.7 | % | model from the stages' schematics; detector and comparator schematics | **open** (pending), 3 runs without a figure |
+| Full-code transimpedance inside the band that puts x(15) at 1.9-3.6 (R17) (`tz_margin`) | 122.5-128 | 125.9 | 127.2 | 123.4 | dBohm | extracted chain | met |
+| Full-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_full_ends`) | 122.5-128 | 124.8-126.7 | 126.9-128.8 | 122.5-124.4 | dBohm | extracted chain | **open** (pending) |
+| Lowest-code transimpedance at both supply and both temperature ends of each corner (R23) (`tz_low_ends`) | <= 116 | 113.4-113.9 | 115.7-116.3 | 110.9-111.2 | dBohm | extracted chain | **open** (pending) |
+| Least amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_min_ends`) | >= 160 | 179.5-183.6 | 172.2-176.4 | 186.3-190.8 | deg | extracted chain | met |
+| Largest amplifier phase over the codes at both supply and both temperature ends (R23) (`phase_max_ends`) | <= 200 | 184.8-192 | 177.8-185 | 191.4-198.6 | deg | extracted chain | met |
+| Largest code step at both supply and both temperature ends of each corner (R23) (`code_step_ends`) | <= 0.8 | 0.7833-0.8786 | 0.7744-0.8442 | 0.7929-0.9127 | dB | extracted chain | **open** (pending) |
+| vbn unit current times a 38-square rppd, within +-1% of its tt value of 99.73 mV: a ratio of vref (R35) (`bias_flat`) | 0.09873-0.10073 | 0.09973 | 0.09971 | 0.09975 | V | schematic | met |
+| vbn unit current times a 38-square rppd at both supply and both temperature ends of each corner (R35) (`bias_flat_ends`) | 0.09873-0.10073 | 0.09972-0.09976 | 0.09971-0.09973 | 0.09973-0.09978 | V | schematic | met |
+| Phase margin of the bias cell's vbn loop (its OTA, forced leg and mirror), opened at the OTA's input (`pm_bias`) | >= 45 | 76.36 | 79.5 | 73.5 | deg | schematic | met |
+| Supply current of the bias cell at tt (`bias_current`) | <= 60 | 48.38 |  |  | uA | schematic | met |
+| Phase margin of the output stage's replica loop, the worse of codes 0 and 15 (R15) (`pm_rep`) | >= 45 | 59.42 | 62.83 | 57.53 | deg | schematic | met |
+| Least Vds - Vdsat in the output stack at code 0 (R7) (`headroom`) | >= 100 | 161.7 | 192.2 | 101.8 | mV | schematic | met |
+| Output stage current against 8x the replica's, 10 us after one code step (R8) (`code_step_current`) | +-3 | 0.1215 | 0.3126 | 0.04009 | % | schematic | met |
+| Output stage main gate less replica gate after start-up (R8) (`gate_track`) | +-5 | 0.1282 | 0.2092 | 0.0831 | mV | extracted chain | met |
+| First-cycle motional current of the loop against 28.7 nA, a tenth of target (R1) (`kick_current`) | +-5 | -0.005192 | -0.0276 | -0.04164 | % | extracted chain | met |
+| Detector trip as the fundamental at D, with the output stage's own limited wave on the transistor detector, less the comparator's offset (second review, case 2) (`trip_limited`) | 184-216 | 186.5-192.3 | 186.2-199.3 | 188.4-192.7 | mV | model from the stages' schematics; detector and comparator schematics | **missed**, 3 runs without a figure |
+| Detector trip by bisection with a sine, 192 mV +- 3%, every mismatch sample (R3, R4, R19) (`trip_mismatch`) | 186.2-197.8 | 190-192.7 | 190-192.6 | 192.6-195 | mV | schematic | met |
+| Settled full-code amplitude on the model less the sample's own trip and three noise sigmas: code 15 clears the trip with room (R25) (`cal_margin`) | >= 10 | 30.61-70.9 | 11.6-55.9 | 38.68-74.24 | mV | model from the stages' schematics; detector and comparator schematics | **missed**, 3 runs without a figure |
+| Comparator input offset, standard deviation over the mismatch samples (R4, R19) (`cmp_offset`) | <= 1 | -1.895--0.2148 | -1.895-0.4102 | -1.934-0.4102 | mV | model from the stages' schematics; detector and comparator schematics | **missed**, 3 runs without a figure |
 | Comparator decision time at 1 mV overdrive (`cmp_time`) | <= 50 | 5.349 | 6.243 | 6.206 | ns | schematic | met |
 | Wrong comparator decisions at +-1 mV, of 8 (`cmp_errors`) | 0 | 0 | 0 | 0 |  | schematic | met |
 | Squarer output swing from a 20 mV peak input, share of the supply (`sq_small`) | >= 90 | 100.6 | 100.8 | 100.4 | % | schematic | met |
 | Squarer duty cycle from a 200 mV peak input (`sq_duty`) | 45-55 | 51.25 | 50.59 | 51.98 | % | schematic | met |
 | Squarer input capacitance at 17.22 MHz, a load on D (`sq_load`) | <= 200 | 109.3 | 59.39 | 114.9 | fF | schematic | met |
-| Detector hold node settled after an 8% amplitude step, inside one relaxation time of the loop (`det_settle`) | <= 37 | 8.59 | 12.53 | 5.342 | us | schematic | met |
-
+| Detector hold node settled after an 8% amplitude step, inside one relaxation time of the loop (`det_settle`) | <= 37 | 8.706 | 12.59 | 5.284 | us | schematic | met |
 
 ## Curves
 
@@ -216,12 +200,14 @@ code earlier near the crossing (`doc/calrun.md`).
   model_agree). Its limit is fitted at code 15 only, on two legs of 3 us (which read the
   fundamental up to 0.3% low against 8 us).
 - The calibration rows rest on the model. The one calibration on transistors, `make calrun`
-  at tt with shortened periods, was made on the first output stage and has not been rerun on
-  the folded one; it is not run at the other corners or under mismatch.
+  at tt with shortened periods, was made on the first output stage. Rerun on the folded one,
+  its transistor run did not finish within its 150-minute time-out on a loaded machine, so
+  it has no figure there; it is not run at the other corners or under mismatch.
 - The trip in bench cal comes from the chain's own wave, rebuilt from seven harmonics and
   driven into the detector through 100 ohm, with the clocked comparator running for 14 us; the
   kickback that builds up over a longer run is not in it (signoff/pending, calrun_trip).
-- `make crossings` and `make cross` have not been rerun on the folded output stage.
+- `make crossings` was rerun on the folded output stage with benches tz, vdsat and step added
+  (doc/crossings.md); ltz, triplim and `make cross` were not rerun there.
 - The comparator's noise is the sampled noise of its input switches and the detector in front
   (.noise while it tracks); the latch's own noise is not included. It is an estimate.
 - The logic's flow is judged at the kit's slow and fast Liberty views with the flow's one

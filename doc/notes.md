@@ -298,6 +298,70 @@ Each entry: what failed, its cause, its fix. Newest last.
   at 10 us (about 11 instead of 9 minutes at slow_cold), where that crest still moves about
   0.14% a microsecond (row target 0.1%); the figures themselves did not change beyond
   0.06 mV (sat_drive 230.45 against 230.50 mV). A start nearer the settled state is not done.
+- **Why the 2 uA leg was lopsided (rows sat_drive, crest, no_fold_over).** We probed the 2 uA
+  leg inside the chain (a copy of bench ltz with that leg alone, 8 us, gear for clean branch
+  currents, schematic chain). Two stages each take a share.
+  The output stage's upper half was short. In the lower half the input device pulls x and y
+  down to about 30 mV while RL's current is 0, and at each rise of out y comes back to 0.88 V
+  in about 2 ns. Through XMF's gate-drain capacitance that step lifted pf, so I_F fell from
+  305 to 219 uA and came back on pf's diode with about 14 ns. RL's current follows I_F, so out
+  crept up along that recovery and stopped at 432 mV against I_F * RL = 465 mV, while its fall
+  (RL against 1.8 pF, 2.7 ns) was sharp (tt). With 100 pF on pf as a check, pf moved 1.2 mV,
+  I_F held 302 uA and the top went flat at 445 mV.
+  The intermediate stage set the duty. Its output rests at 0.50 V, clips 0.39 V under that
+  (M1 and the cascode in triode) and rises 0.53 V over it (tt; 0.31 and 0.48 V at fast_hot).
+  The pseudo-resistor centres the main gate's peaks on g, which is also about where the stage
+  turns over, and the skewed wave spends more than half the cycle below its peaks' midpoint
+  (median 147 mV under g at tt). D then sat in its upper half for 0.55 (tt) to 0.58
+  (fast_hot) of the cycle. With the droop gone this shows fully: at fast_hot D's mean rose
+  33 mV at 2 uA and its downward excursion reached 253 mV.
+- **Attempt 1: the fold source's gate filtered.** XMF's gate takes pf through 20 kohm with
+  20 pF to vdd (0.5 us, about nine periods), so y's step only moves it 3 mV. Bench ltz copy at
+  tt: sat_drive 246.2 mV, crest 231.4 mV, settled 249.0 mV, mean_shift 4.1 mV, but the least
+  ratio 0.987 (249.5 mV at 0.6 uA, 246.2 mV at 2 uA, D's mean 19.5 mV up at 2 uA). At
+  fast_hot the 2 uA leg's crest was 253 mV. The flat top is needed, but the duty is left.
+- **Attempt 2: more servo.** With the filter, the mean servo's tail 8x (2 uA) took the 2 uA
+  leg at fast_hot from a mean of +33 to +24 mV and a crest of 241 mV. Not kept: at that swing
+  the pseudo-resistor conducts hard both ways and pins the gate, and an 8x servo would put its
+  loop's crossing near its own 1.6 MHz low-pass. Halving the downward catch (onset kept in weak
+  inversion) changed nothing (+31.6 mV), so the catches do not set the duty.
+- **Attempt 3: the intermediate stage's rest raised.** A 345 kohm rppd from the mid's gate to
+  vss lifts out by about I*(R1 + R2). At 79 mV of lift tt came out even (duty 0.52, mean
+  -1.4 mV, 256 mV at 2 uA), but at 100 mV slow_cold turned the other way (its top clips near
+  vdd: duty 0.44, mean -41.5 mV) while fast_hot still read 0.55. A fixed lift can't follow
+  the corners, since the room over the rest grows with vdd and the room under it shrinks with
+  VGS. Not kept.
+- **Attempt 4: a top clamp in the intermediate stage.** A PMOS diode (4u/0.5u) from
+  out to g, in its own well on out, conducts once out rises about one threshold over g. The
+  room under the rest is also about one threshold (VGS less the stack's saturation voltages),
+  so both sides clip near the same distance at every corner. It is off at lock, where out
+  moves tens of mV, and it carries only what Rin draws from g. Copy of bench ltz with the 2u
+  clamp: tt sat_drive 249.1 mV, crest 220.5, settled 248.9, mean_shift 3.8, least ratio
+  0.998; fast_hot 252.5, 227.5, 249.5, 2.3, 0.996. With 4u (0.6 and 2 uA legs alone): ratio
+  1.0004 at slow_cold and 0.998 at fast_hot.
+  Bench ltz on the extracted chain with the 4u clamp (tt / slow_cold / fast_hot): sat_drive
+  248.9 / 243.2 / 252.2 mV, crest 228.7 / 221.7 / 234.4 mV, settled 248.4 / 241.4 / 249.6 mV,
+  mean_shift 10.8 / 10.0 / 9.5 mV, least ratio 1.0003 / 1.0004 / 0.9989. fast_hot still
+  folds over by 0.1% (252.5 mV at 0.6 uA, 252.2 mV at 2 uA, D's mean 18 mV up at 2 uA), so
+  no_fold_over stays open there. The filter run was drawn as one 115 um cap, since split in
+  three for the kit's MIM area limit (the same 20 pF).
+- **The two changes cost the small-signal chain gain and phase (rows tz_low, phase).** Bench
+  tz on the drawn chain: Tz(15) 126.47 / 127.76 / 123.93 dBohm, Tz(0) 114.62 / 116.74 /
+  111.81 dBohm, phase 175.0-179.3 / 163.4-169.1 / 182.4-185.5 deg (tt / slow_cold /
+  fast_hot), against Tz(0) 115.92 dBohm at slow_cold and 173.5-193.8 deg before. So tz_low
+  now fails at slow_cold by 0.74 dB, and the phase sits 8-12 deg under the 188-198 deg that
+  the loop's frequency wants. A copy of bench tz at tt on the schematic chain splits the cause:
+  the first cut 125.46 dBohm and 182.5-189.6 deg; the gate filter alone 125.83 dBohm and
+  183.0-186.3 deg (I_F no longer follows y at small signal); the clamp alone 125.78 dBohm and
+  176.5-183.9 deg; both 126.15 dBohm and 177.0-180.6 deg. The clamp's gate capacitance (about
+  30 fF from g to out, its well on out) sits across the T network and takes about 6 deg, which
+  also lifted pm_mid to 68-69 deg (bench stab). A smaller clamp (0.5u/0.13u) or a clamp
+  whose gate hangs on the T network's midpoint should give back most of it; not tried yet.
+  The other rows hold on the schematic: pm_rep 57.1-62.5 deg, headroom 101.8 mV at fast_hot,
+  code_step_current 0.03-0.31%. Attempts 1 and 4 were drawn and signed off (azumo_amp.toml,
+  on a branch) but not merged: tz_low is a binding row, and 163-169 deg at slow_cold would
+  pull the loop's frequency further than the -375 ppm it reads now. The schematic stays as
+  before both.
 
 ## Spread of the full-code transimpedance
 
