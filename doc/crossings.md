@@ -4,9 +4,8 @@ The three sign-off corners pair slow transistors with low supply, cold and worst
 passives, and fast transistors with high supply, heat and best-case passives. The
 specification's ranges allow other pairings, so each block's shortest bench was run once at
 four of them, outside CI, on the schematics and with the TIA's Cf at 10 fF (it is 24 fF now,
-and the whole-circuit benches simulate the chain extracted). The output stage (azumo_out and
-its benches tz, ltz, triplim, outls, step and vdsat) is left out here and will be rerun with
-its new design.
+and the whole-circuit benches simulate the chain extracted). The folded output stage was run at
+the crossings later, with benches tz, vdsat and step; its section follows the findings.
 
 | corner | transistors | VDD | temperature | rppd and cmim |
 |---|---|---|---|---|
@@ -86,6 +85,33 @@ fast_hot: their transimpedance is 107.5 dBohm at both, against 107.6 at fast_hot
 open-loop gain falls to 27.6 at fast_hot_low (29.9 at fast_hot, 30 in the budget) while its
 transimpedance stays at 91.0 dBohm. Whether the whole chain keeps Tz(15) >= 121 dBohm there
 depends on the output stage and is left to its rerun (`make crossings CROSSING_BENCHES=tz`).
+
+## The folded output stage at the crossings
+
+`make crossings CROSSING_BENCHES="biasflat tzchain stab trip det cmp cmpoff sq cin tz vdsat step"`
+ran every bench above and the output stage's tz (chain extracted), vdsat and step at the four
+crossings, with the detector's trip at 192 mV. The blocks above hold as before, with the trip
+at 191.3-194.4 mV (row 186.2-197.8) and pm_tia at least 65.2 and pm_mid at least 52.2 degrees
+(ss_passives_best).
+
+| figure | limit | slow_cold | fast_hot_low | ss_passives_best | ff_passives_worst |
+|---|---|---|---|---|---|
+| Tz(15), extracted (dBohm) | >= 121; 122.5-128 | 127.18 | 122.46 | 122.78 | 128.78 |
+| Tz(0), extracted (dBohm) | <= 116 | 115.93 | 110.91 | 111.31 | 116.20 |
+| phase over the codes (deg) | 160-200 | 173.5-181.1 | 186.3-191.4 | 190.9-196.2 | 173.9-181.9 |
+| largest code step (dB) | <= 0.8 | 0.774 | 0.793 | 0.786 | 0.863 |
+| least Vds - Vdsat in the output stack (mV) | >= 100 | 192.2 | 89.5 | 156.5 | 168.4 |
+| output stage current (uA) | | 519 | 952 | 803 | 730 |
+| replica ratio error at a code step (%) | <= 3 | 0.31 | 0.05 | 0.18 | 0.05 |
+
+Two findings are new. At ff_passives_worst, where fast devices meet worst-case passives, the
+chain has the highest gain of any pairing: Tz(15) 128.78 dBohm, Tz(0) 116.20 dBohm and a
+largest step of 0.863 dB, and up to 129.72 and 116.33 dBohm at its supply and temperature
+ends. This is the spread that tz_full_ends and tz_low_ends already list, where the mid's gain
+follows R*C and the output stage's follows gm. At fast_hot_low, fast and hot at 1.08 V, the
+input device keeps only 89.5 mV beyond saturation (101.8 mV at fast_hot). Both are on
+`signoff/pending` (crossings_tz, crossings_headroom). Bench ltz and bench triplim were not
+run at the crossings.
 
 ## The loop bench's own numerical error
 
