@@ -25,7 +25,7 @@ DF_CYCLES = 17
 
 # A 1 Tohm shunt on every node: at slow_cold one sample's operating point at one code failed
 # gmin and source stepping and fell back to a transient one (bench agree); with the shunt it
-# converges, and Tz(15) moves under one part in 10^6.
+# converges, and Tz(15) agrees to the six digits printed.
 CHAIN_OPTIONS = ".options klu rshunt=1e12\n"
 
 

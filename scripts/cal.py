@@ -137,9 +137,9 @@ echo "step {a} $&dm"
     if len(steps) != len(TRIP_FIRST):
         raise measure.MeasureError(f"caltrip: {len(steps)} of {len(TRIP_FIRST)} runs")
     (a0, g0), (a1, g1) = steps
-    # pk - ref is straight in the drive over this span: a third run at the secant's answer
-    # lands on the offset within 0.01 mV (cal, tt sample 1). The answer may fall a little
-    # outside the span, and no further.
+    # pk - ref is straight in the drive here: with runs at 0.19 and 0.21 a third run at the
+    # secant's answer landed within 0.006 mV of the offset, and this span moved the trips of
+    # tt samples 1 and 2 by 0.02 mV. The answer may fall a little outside the span.
     if g1 <= g0:
         raise measure.MeasureError(f"caltrip: pk - ref falls with drive ({g0 * 1e3:.3f} to "
                                    f"{g1 * 1e3:.3f} mV)")
@@ -236,8 +236,8 @@ Cq yq 0 0.1n
 Benv envr 0 V = 2*sqrt(v(yi)^2 + v(yq)^2 + 1e-10)
 Renv envr env 1k
 Cenv env 0 {DET_TAU / 1e3}
-* A PWL source searches its points from the start at every step, which cost a third of
-* this run; filesource keeps its place.
+* A PWL source searches its points from the start at every step (55 s against 12 s over
+* 8.5 ms on a resistor alone); filesource keeps its place.
 anoise %vd([nz 0]) cmpnoise
 .model cmpnoise filesource (file="cmpnoise.txt" amploffset=[0] amplscale=[1] timeoffset=0
 + timescale=1 timerelative=false amplstep=false)

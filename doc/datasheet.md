@@ -37,7 +37,13 @@ catches round the knee below it. The settled amplitude at a code is where the ch
 large-signal transimpedance falls to the motional resistance, about 235 mV at code 15.
 
 A source-follower peak detector compares the drive with a replica of vref, and a StrongARM
-comparator samples the result every microsecond. The calibration logic (`rtl/azumo_cal.sv`,
+comparator samples the result every microsecond. Both followers run in weak inversion at
+equal W/L, the reference's at 4.5 times the detector's sink current, and the detector's gate
+sits 181 mV under vref on an rppd divider. pk meets ref at a sine amplitude of about 192 mV
+(bench trip), and the folded stage's flat-topped wave trips within a few millivolts of that
+as a fundamental (bench cal, row trip_limited); the gap was set from trip runs, since the
+weak-inversion estimate k*a = gap + nUt*ln(sqrt(2*pi*k*a/nUt)/N), with k = 0.957 of the
+swing reaching the gate, reads 1 to 6 mV high against them. The calibration logic (`rtl/azumo_cal.sv`,
 `doc/logic.md`) waits 512 clocks after enable and then for 16 samples above target, steps the
 code down every 256 clocks while all of the last 16 samples are above, steps back up on the
 first code that falls below, and locks once a 256-clock SETTLE sees at least 8 of 16 above.

@@ -703,14 +703,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   offset, the comparator went metastable at an edge and the step fell to 1e-21 s (calmodel,
   tt). Fix: three runs, the third accepted within 0.5 mV of the offset and the trip taken by
   the secant through the last two, and gear integration in the trip deck.
-- **Bench cal took about 6 CPU-minutes a sample, 181 in the clean-clone run.** Per sample (tt,
+- **Bench cal took about 6 CPU-minutes a sample, 181 in the clean-clone run at ac8d27c.** Per sample (tt,
   sample 1, CPU seconds on a loaded machine): the chain's AC 15, the limit legs 35, the
   comparator's offset 26, the trip leg 26, the trip's secant 72 and the calibration transient
   114-126. The comparator's noise was a PWL source of 17,000 points, which ngspice searches
   from its first point at every iteration: alone on a resistor over 8.5 ms it cost 55 s
   against 12 s for a constant. Fixes: the noise comes from an XSPICE filesource, which keeps
   its place (14 s alone); the secant takes two runs, at 0.18 and 0.20 times the wave, since
-  a third run at the two-run answer landed within 0.006 mV of the offset; the record ends
+  with runs at 0.19 and 0.21 a third run at the two-run answer landed within 0.006 mV of the
+  offset; the record ends
   0.2 ms after lock instead of 0.5 ms (over the 30 samples of the clean-clone run the last
   20 us before 0.2 ms read within 0.32 mV of those before 0.5 ms). Same samples, same loaded
   machine: the secant 26% and the transient 30% cheaper; trips within 0.03 mV, the same codes
@@ -721,7 +722,8 @@ Each entry: what failed, its cause, its fix. Newest last.
   61,700 time points; with one adc_bridge on a grounded node added, 128,800 and 48,000
   rejected, and trtol, itl3, itl4 or gminsteps change nothing. The deck needs d_cosim and its
   bridges, so the transient stays at about 2.7 ns a step (105 CPU-s at tt, sample 2, loaded).
-- **Three samples of bench cal and bench agree at slow_cold gave no figure (clean-clone run).**
+- **Three samples of bench cal and bench agree at slow_cold gave no figure (clean-clone run
+  at 3383926).**
   Causes: at tt samples 7 and 10 an echoed figure lost its first characters where the kit
   resistors' warnings (OSDI, "voltage is greater than specified by vmax", thousands of lines
   during gmin stepping) met it in the log, so one code's transimpedance could not be read; at
@@ -729,5 +731,5 @@ Each entry: what failed, its cause, its fix. Newest last.
   transient one, which the benches refuse; and slow_cold sample 8 ran into the bench's
   10-minute time-out with the machine's cores oversubscribed. Fixes: every echo of the
   project's decks goes to a file of its own; the chain's decks carry a 1 Tohm shunt on every
-  node (`rshunt`), with which the failing deck converges directly and Tz(15) moves by under
-  one part in 10^6; the time-out is 25 minutes.
+  node (`rshunt`), with which the failing deck converges directly and Tz(15) agrees to the six
+  digits printed; the time-out is 25 minutes.
