@@ -42,9 +42,9 @@ XM3 out vcp y vdd sg13_lv_pmos w=160u l=0.3u ng=20 ad=27.2p as=29.92p pd=166.8u 
 XRL out vss vss rppd w=2u l=11.5u
 
 * degeneration: code k leaves through th(k-1)'s switch; code 0 through the whole chain.
-* Lengths 1.15 times the first cut's equal-ratio set, so that Tz(0) clears 116 dBohm at
-* slow_cold on the extracted chain; 1.2 times cost the input device its 100 mV of headroom
-* at fast_hot, code 0
+* Lengths 1.15 times the first cut's equal-ratio set. The end segment, which only code 0
+* uses, is 1.25 times, so that Tz(0) clears 116 dBohm at slow_cold. Its step was the
+* smallest at every corner, while a longer whole set would take the others past 0.8 dB at tt.
 XSA14 s th14 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 XRA13 s a13 vss rppd w=20u l=0.872u
 XSA13 a13 th13 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
@@ -74,7 +74,7 @@ XRA1 a2 a1 vss rppd w=20u l=3.139u
 XSA1 a1 th1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 XRA0 a1 a0 vss rppd w=20u l=3.451u
 XSA0 a0 th0 vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
-XRAE a0 vss vss rppd w=20u l=4.380u
+XRAE a0 vss vss rppd w=20u l=4.765u
 
 * flat-current mirrors from vbn (units w=2u l=1u), cascoded from vbc
 XMF0 nf vbn vss vss sg13_lv_nmos w=2.3u l=1u ng=1 ad=0.782p as=0.782p pd=5.28u ps=5.28u
@@ -116,11 +116,11 @@ XRR17 vr17 vss vss rppd w=2u l=11.5u
 * vref filter
 XCVR vref vss cap_cmim w=26u l=26u
 
-* NMOS cascode gate: a diode at XM2's density on 320 squares at the flat current, so x sits
+* NMOS cascode gate: a diode at XM2's density on 323 squares at the flat current, so x sits
 * about 0.42 V above vss at every supply (the input device's room at code 0)
 XMPVG vcg pp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XMVG vcg vcg cgr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRVG cgr vss vss rppd w=1u l=320u
+XRVG cgr vss vss rppd w=1u l=323u
 XCVG vcg vss cap_cmim w=26u l=26u
 
 * PMOS cascode gate: a diode at XM3's density under 218 squares at the flat current, so y
@@ -239,7 +239,7 @@ XRB1 b2 b1 vss rppd w=2.5u l=3.146u
 XSB1 b1 th1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 XRB0 b1 b0 vss rppd w=2.5u l=3.459u
 XSB0 b0 th0 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XRBE b0 vss vss rppd w=2.5u l=4.390u
+XRBE b0 vss vss rppd w=2.5u l=4.775u
 
 * OTA holding f at vref, PMOS pair (f sits near 0.23 V), its dominant pole at g; fi is its
 * input (f in azumo_out)

@@ -5,10 +5,10 @@ The plan was reviewed before any design work by hand analysis of concrete cases 
 range, stability and start-up at the worst corner; the logic's sequences; the CPU time of the
 longest run). Each finding below was worked through with the plan's own numbers; the
 architecture carries its fix. A second reading of the plan and the specification added
-cases S1 to S3, a review of the first circuit R14 to R23, and a review after the model, the
-logic and the drawn core R24 to R42. The last column names the bench
-and row of ``signoff/azumo.toml`` that covers each case, or the pending row where that test
-comes later.
+cases S1 to S3, a review of the first circuit R14 to R23, a review after the model, the
+logic and the drawn core R24 to R42, and a fault of bench tz R43. The last column names the
+bench and row of ``signoff/azumo.toml`` that covers each case, or the pending row where that
+test comes later.
 
 .. list-table::
    :header-rows: 1
@@ -328,10 +328,16 @@ comes later.
        the mean.
      - minor
      - The array 1.15 times the first cut's lengths, for Tz(0) at slow_cold; the largest
-       step is 0.83 dB at fast_hot (listed).
+       step is 0.82 dB at fast_hot (listed).
      - bench ``tz``, rows ``code_step``, ``code_step_ends``.
    * - R42
      - The plan's relaxation time near the crossing was short (24.5-33.5 us measured).
      - minor
      - The plan's figure corrected; 256 us is still over seven time constants.
      - bench ``cal``, row ``lock``; doc/calrun.md.
+   * - R43
+     - Bench tz drove sixteen chains on one bias; one chain alone reads Tz(0) 116.03 dBohm
+       at slow_cold.
+     - serious
+     - One chain a code; the code-0 end segment 1.25 times the first cut's.
+     - bench ``tz``, row ``tz_low``.

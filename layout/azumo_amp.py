@@ -472,7 +472,7 @@ def out_stage():
     segments = [(0.872, 0.874), (0.984, 0.987), (1.106, 1.109), (1.239, 1.241),
                 (1.385, 1.387), (1.543, 1.547), (1.716, 1.719), (1.906, 1.909),
                 (2.111, 2.116), (2.337, 2.341), (2.582, 2.587), (2.847, 2.853),
-                (3.139, 3.146), (3.451, 3.459), (4.380, 4.390)]
+                (3.139, 3.146), (3.451, 3.459), (4.765, 4.775)]
     main_w, replica_w = 20, 2.5
     pair_pitch = 13.3
     switch_main = (40, 0.13, 8)
@@ -482,7 +482,7 @@ def out_stage():
     rk2_length, rk2_count = 34.5, 4         # RK2: 138 squares at w=1u
     ru2_length, ru2_count = 40.25, 4        # RU2: 161 squares at w=1u
     rq_length, rq_count = 30, 16            # RQ: 480 squares at w=0.5u
-    rvg_length, rvg_count = 40, 8           # RVG: 320 squares at w=1u
+    rvg_length, rvg_count = 40.375, 8       # RVG: 323 squares at w=1u
     rya_length, rya_count = 27.25, 8        # RYA: 218 squares at w=1u
     # (size, top plate, bottom plate, top strap on the left): the couplers' bottom plates on the
     # side that drives them, the filters' on the rail

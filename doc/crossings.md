@@ -92,26 +92,31 @@ depends on the output stage and is left to its rerun (`make crossings CROSSING_B
 ran every bench above and the output stage's tz (chain extracted), vdsat and step at the four
 crossings, with the detector's trip at 192 mV. The blocks above hold as before, with the trip
 at 191.3-194.4 mV (row 186.2-197.8) and pm_tia at least 65.2 and pm_mid at least 52.2 degrees
-(ss_passives_best).
+(ss_passives_best). Bench tz, vdsat and step were run again on the chain as it stands (bench tz
+with one chain a code on its own bias, the code-0 end segment at 4.765 um, XRVG at 323
+squares) with `signoff sim crossings/azumo_crossings.toml tz vdsat step --corner
+slow_cold,fast_hot_low,ss_passives_best,ff_passives_worst --samples 0`, which gives the table.
 
 | figure | limit | slow_cold | fast_hot_low | ss_passives_best | ff_passives_worst |
 |---|---|---|---|---|---|
-| Tz(15), extracted (dBohm) | >= 121; 122.5-128 | 127.18 | 122.46 | 122.78 | 128.78 |
-| Tz(0), extracted (dBohm) | <= 116 | 115.93 | 110.91 | 111.31 | 116.20 |
-| phase over the codes (deg) | 160-200 | 173.5-181.1 | 186.3-191.4 | 190.9-196.2 | 173.9-181.9 |
-| largest code step (dB) | <= 0.8 | 0.774 | 0.793 | 0.786 | 0.863 |
-| least Vds - Vdsat in the output stack (mV) | >= 100 | 192.2 | 89.5 | 156.5 | 168.4 |
+| Tz(15), extracted (dBohm) | >= 121; 122.5-128 | 127.11 | 122.53 | 122.82 | 128.78 |
+| Tz(0), extracted (dBohm) | <= 116 | 115.97 | 111.02 | 111.52 | 116.18 |
+| phase over the codes (deg) | 160-200 | 172.2-177.4 | 185.4-188.5 | 189.7-192.6 | 172.9-178.4 |
+| largest code step (dB) | <= 0.8 | 0.762 | 0.783 | 0.765 | 0.858 |
+| least Vds - Vdsat in the output stack (mV) | >= 100 | 192.7 | 90.1 | 157.8 | 170.0 |
 | output stage current (uA) | | 519 | 952 | 803 | 730 |
 | replica ratio error at a code step (%) | <= 3 | 0.31 | 0.05 | 0.18 | 0.05 |
 
-Two findings are new. At ff_passives_worst, where fast devices meet worst-case passives, the
-chain has the highest gain of any pairing: Tz(15) 128.78 dBohm, Tz(0) 116.20 dBohm and a
-largest step of 0.863 dB, and up to 129.72 and 116.33 dBohm at its supply and temperature
+At ff_passives_worst, where fast devices meet worst-case passives, the
+chain has the highest gain of any pairing: Tz(15) 128.78 dBohm, Tz(0) 116.18 dBohm and a
+largest step of 0.858 dB, and up to 129.73 and 116.59 dBohm at its supply and temperature
 ends. This is the spread that tz_full_ends and tz_low_ends already list, where the mid's gain
-follows R*C and the output stage's follows gm. At fast_hot_low, fast and hot at 1.08 V, the
-input device keeps only 89.5 mV beyond saturation (101.8 mV at fast_hot). Both are on
-`signoff/pending` (crossings_tz, crossings_headroom). Bench ltz and bench triplim were not
-run at the crossings.
+follows R*C and the output stage's follows gm. At the other extreme, ss_passives_best's 1.08 V,
+85 C end reads Tz(15) 121.82 dBohm, above tz_full's 121 but under tz_margin's 122.5. At
+fast_hot_low, fast and hot at 1.08 V, the NMOS cascode keeps 90.1 mV beyond saturation and the
+input device 90.4 mV (103.4 mV at fast_hot, the input device). These findings are on
+`signoff/pending` (crossings_tz, crossings_headroom). Bench ltz and bench triplim were not run
+at the crossings.
 
 ## The loop bench's own numerical error
 

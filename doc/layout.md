@@ -113,17 +113,17 @@ LVS catches it.
 |---|---|---|
 | azumo_tia | 91.4 x 84.3 | 7,705 |
 | azumo_mid | 184.0 x 88.2 | 16,229 |
-| azumo_out | 741.4 x 204.5 | 151,585 |
-| azumo_amp | | 207,893 |
+| azumo_out | 753.4 x 204.6 | 154,132 |
+| azumo_amp | | 210,475 |
 
 The stage sizes are from `make layout` on each stage alone. azumo_amp's area is the figure
-azumo_amp.area_um2 of the run below, which also gives 3.37 pF of wiring capacitance in all
+azumo_amp.area_um2 of the run below, which also gives 3.38 pF of wiring capacitance in all
 (azumo_amp.wiring_fF).
 
 | figure (extracted, bench amp, `signoff run signoff/azumo_amp.toml`) | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| tz_full_dbohm | 126.49 | 127.75 | 124.04 | >= 121 |
-| tz_full_dbohm, with wiring resistance | 125.78 | 127.08 | 122.81 | |
+| tz_full_dbohm | 126.49 | 127.74 | 124.03 | >= 121 |
+| tz_full_dbohm, with wiring resistance | 125.75 | 127.05 | 122.79 | |
 
 The second row is from `signoff sim` on a copy of signoff/azumo_amp.toml with `parasitics =
 "rc"` (bench amp). The wiring resistance costs 0.7 to 1.2 dB at full code. Without the code-15
@@ -143,7 +143,7 @@ Magic writes every finger as a device of its own (385 MOS instances against the 
 80), which made the transient benches about three times slower than the schematic. Folded, a
 1.5 us cut of bench loop at tt took 62 s of CPU time against 48 s on the schematic. The
 benches with many devices (tz, loop, start, ltz, triplim and cross) set KLU, since the default
-sparse solver did not finish the operating point of bench tz's sixteen extracted chains. Bench
+sparse solver did not finish the operating point of sixteen extracted chains in one deck. Bench
 noise keeps Sparse 1.3, because ngspice refuses .noise under KLU.
 
 The netlist is flat, so inner nets take flattened names (the main gate is

@@ -363,6 +363,23 @@ Each entry: what failed, its cause, its fix. Newest last.
   pull the loop's frequency further than the -375 ppm it reads now. The schematic stays as
   before both.
 
+- **One chain alone missed tz_low at slow_cold (116.03 dBohm, row 116), where bench tz had
+  read 115.93.** Cause: the bench drove sixteen chains at once, one a code, on one azumo_bias,
+  vref and en, so each leg's signal reached the others through those lines. Every figure of
+  the bench held the other legs' signal as well as its own (phases up to about 4 deg off), and
+  the degeneration's code-0 end had been sized against that reading. Fix, bench: one chain in
+  azumo_core on its own bias, the gain lines moved with alter, one AC run a code. Fix, circuit:
+  the end segment, which only code 0 uses, from 4.38 to 4.765 um (main) and 4.39 to 4.775 um
+  (replica), 1.25 times the first cut's: Tz(0) 115.97 dBohm at slow_cold (bench tz,
+  extracted). Its step had been the smallest at every corner and is now 0.754 / 0.792 /
+  0.801 dB (slow_cold / tt / fast_hot), from 0.687 / 0.723 / 0.729. Every other step at tt
+  sits at 0.795-0.800 dB, so a longer whole set would have taken code_step at tt past 0.8.
+  The longer segment lifts s at code 0 by about 2 mV at fast_hot, where the input device had
+  1.8 mV to spare (bench vdsat, row headroom 100 mV), so XRVG went from 320 to 323 squares and
+  x rose about 4 mV: headroom 103.4 mV at fast_hot (101.8 before). At 324 squares the NMOS
+  cascode became the least device at fast_hot_low, 89.2 mV against the 89.5 mV that listed
+  crossing had; at 323 the input device and the cascode keep 90.4 and 90.1 mV there.
+
 ## Spread of the full-code transimpedance
 
 - **Where the 8.7 dB of Tz(15) over the ends comes from.** We split it with a scratch copy of
