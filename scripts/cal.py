@@ -52,15 +52,63 @@ def model_parameters(vdd):
     levels = blocks.df_levels(gain / measure.RM_OHM)
     legs = [(f"df{n}", 15, level / gain) for n, level in enumerate(levels)]
     # At a 2 ns step the legs' fundamentals read 0.2% under a 1 ns step, at half the time.
-    control = blocks.chain_ac(vdd, codes=[15])[0] + blocks.chain_legs(legs, vdd, 15, step=2e-9)
-    words = blocks.run("blocks_df", chain_deck("cal: the chain in its limit", control))
-    check_draw(tz[15], blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+    run_legs("blocks_df", "cal: the chain in its limit", legs, vdd, tz[15], 2e-9)
 
     points = []
     for (name, _, _), level in zip(legs, levels):
         t, d, t0, t1 = blocks.leg_wave(name)
         points.append((level, abs(measure.fundamental(t, d, measure.F0_HZ, t0, t1)) / level))
     return tz, points
+
+
+def run_legs(name, title, legs, vdd, tz15, step):
+    """The chain's large-signal legs, each written to its NAME.txt, in one deck at `step`.
+    When a transient stops with 'Timestep too small', that leg and the deck's later ones (every
+    leg, if the deck failed) run again, each alone in a deck of its own at half the step; any
+    other failure raises."""
+    # At tt sample 8 the first leg stopped at 1.13 us with a timestep of 2.5e-21 s (trouble
+    # at node vref). The same leg runs through at a 1 ns step, at 2 ns without KLU, and at
+    # 2 ns with the cascode gate's resistor 3 squares shorter.
+    control = blocks.chain_ac(vdd, codes=[15])[0] + blocks.chain_legs(legs, vdd, 15, step=step)
+    try:
+        words = blocks.run(name, chain_deck(title, control))
+    except measure.MeasureError:
+        if not stopped(name):
+            raise
+        broken = [0]
+    else:
+        check_draw(tz15, blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+        broken = [n for n, leg in enumerate(legs) if not whole(leg[0])]
+        if not broken:
+            return
+        if not stopped(name):
+            raise measure.MeasureError(f"{name}: no whole record of {legs[broken[0]][0]}")
+    for leg in legs[broken[0]:]:
+        retry = f"{name}_{leg[0]}"
+        control = (blocks.chain_ac(vdd, codes=[15])[0]
+                   + blocks.chain_legs([leg], vdd, 15, step=step / 2))
+        words = blocks.run(retry, chain_deck(title + ", one leg at half the step", control))
+        check_draw(tz15, blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+        if not whole(leg[0]):
+            raise measure.MeasureError(f"{retry}: no whole record of {leg[0]}")
+        print(f"cal: {leg[0]} ran again alone at a {step / 2:.3g} s step", file=sys.stderr)
+
+
+def stopped(name):
+    """True when a transient of deck NAME stopped on a too small timestep."""
+    if not os.path.isfile(f"{name}.log"):
+        return False
+    with open(f"{name}.log") as log:
+        return "timestep too small" in log.read().lower()
+
+
+def whole(leg):
+    """True when the leg's record covers its measuring window."""
+    try:
+        t, _, t0, t1 = blocks.leg_wave(leg)
+    except measure.MeasureError:
+        return False
+    return len(t) > 1 and t[0] <= t0 and t[-1] >= t1 * (1 - 1e-9)
 
 
 def check_draw(first, again):
@@ -76,10 +124,8 @@ def trip_wave(tz, vs, p, code, vdd, target=TRIP_TARGET):
     its mean and harmonics, each as (amplitude over the fundamental's, phase in radians with
     the fundamental's at zero)."""
     amplitude = blocks.linear_for(target, vs, p) / abs(tz[code])
-    control = (blocks.chain_ac(vdd, codes=[15])[0]
-               + blocks.chain_legs([("tripleg", code, amplitude)], vdd, 15))
-    words = blocks.run("tripleg", chain_deck("cal: the chain's wave at the trip", control))
-    check_draw(tz[15], blocks.read_table(blocks.read_complex(words), codes=[15])[15])
+    run_legs("tripleg", "cal: the chain's wave at the trip", [("tripleg", code, amplitude)],
+             vdd, tz[15], 1e-9)
     t, d, t0, t1 = blocks.leg_wave("tripleg")
     first = measure.fundamental(t, d, measure.F0_HZ, t0, t1)
     terms = []

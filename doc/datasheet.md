@@ -159,7 +159,7 @@ runs, the gain lines moved by `alter` between them, give the transimpedance and 
 code. Two transient legs at code 15, 3 us each at a 2 ns step, drive S with sines whose linear
 output would be 0.28 V and 0.235 V times the full-code loop gain, and vs and p are fitted to
 their describing function; the fit prints its residual, and a fit on its grid's edge voids the
-sample. Later decks parse the same netlist under the same seed and repeat the code-15 AC point,
+sample. A leg whose transient stops on too small a timestep runs again alone at 1 ns. Later decks parse the same netlist under the same seed and repeat the code-15 AC point,
 so that a different draw would void the sample too.
 
 For the trip, the same chain runs at the code where the model first settles above 200 mV,

@@ -750,3 +750,15 @@ Each entry: what failed, its cause, its fix. Newest last.
   project's decks goes to a file of its own; the chain's decks carry a 1 Tohm shunt on every
   node (`rshunt`), with which the failing deck converges directly and Tz(15) agrees to the six
   digits printed; the time-out is 25 minutes.
+- **Three samples of bench cal gave no figure (clean-clone run at 5a0562c: tt sample 8,
+  fast_hot samples 1 and 8).** Cause: in each, the first limit leg's transient stopped with
+  "Timestep too small" (timestep 2.5e-21 s, trouble at node vref) between 1.1 and 2.2 us,
+  so its record was missing or short, and in fast_hot sample 8 the next leg of the same deck
+  failed as well. The run of 5a0562c was the first with XRVG at 323 squares; with 320 the same
+  tt sample 8 deck runs through, as it does at a 1 ns step, or at 2 ns without KLU, so the
+  stop is a numerical accident of one operating point rather than a fault of the circuit.
+  Fix: a leg that stops, and the deck's later legs, run again, each alone in a deck of its own
+  at half the step (the same die, checked by the code-15 transimpedance), and any other
+  failure still voids the sample. The three samples then gave frozen 205.2 / 204.2 /
+  202.6 mV and lock 3.60 / 2.32 / 2.84 ms (scripts/cal.py run by hand in copies of their run
+  folders).
