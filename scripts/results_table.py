@@ -39,8 +39,9 @@ def limit_text(row):
 
 
 def figure(values):
+    # Five digits: at four, 115.966 dBohm printed as 116, the row's limit.
     values = sorted(values)
-    text = [f"{v:.4g}" for v in (values[0], values[-1])]
+    text = [f"{v:.5g}" for v in (values[0], values[-1])]
     return text[0] if text[0] == text[1] else f"{text[0]}-{text[1]}"
 
 

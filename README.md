@@ -30,23 +30,33 @@ decoded to 15 thermometer lines, and freezes it; a self-biased squarer gives the
 ## Results
 
 `doc/datasheet.md` has every row at the three corners, from the clean-clone run of `.ci/run`
-at 3383926 (the circuit as it stands). In short, at tt / slow_cold / fast_hot:
+at fde6025 (the circuit as it stands). In short, at tt / slow_cold / fast_hot, with each row's
+status as the datasheet gives it:
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
-| full-code transimpedance, extracted (dBohm) | 125.87 | 127.18 | 123.44 | >= 121, met |
-| lowest-code transimpedance, extracted (dBohm) | 113.83 | 115.93 | 111.17 | <= 116, met |
-| closed-loop frequency error, whole circuit (ppm) | -179.7 | -374.7 | -144.2 | +-300, open |
+| full-code transimpedance, extracted (dBohm) | 125.89 | 127.11 | 123.53 | >= 121, met |
+| lowest-code transimpedance, extracted (dBohm) | 113.93 | 115.97 | 111.34 | <= 116, met |
+| closed-loop frequency error, whole circuit (ppm) | -179.4 | -374.5 | -144.1 | +-300, open |
 | supply current, whole circuit (mA) | 1.457 | | | <= 1.5, met |
-| frozen amplitude, model with logic (mV) | 192.4-204.6 | 191.6-200.6 | 195.0-209.4 | 160-240, met |
+| frozen amplitude, model with logic (mV) | 190.2-205.2 | 191.6-200.6 | 195.2-209.5 | 160-240, met |
 | enable to lock, worst sample (ms) | 3.86 | 4.12 | 2.84 | <= 8, met |
-| saturated drive at 2 uA, extracted (mV) | 232.2 | 228.6 | 231.1 | 230-260, open |
+| saturated drive at 2 uA, extracted (mV) | 232.3 | 228.6 | 231.3 | 230-260, open |
+
+The closed loop's frequency also misses at the slow corner's 1.08 V, 85 C end, by more than at
+slow_cold itself: -437.4 ppm (`signoff sim signoff/azumo.toml loop --corner slow_cold --at
+temp=85`). The frozen amplitude holds at the supply and temperature at which the calibration
+ran: the code does not follow later changes of either, so the drive then follows the chain's
+gain at the frozen code, and a code frozen at one end of the range and held at the other can
+settle outside 160 to 240 mV (it does, low, for a calibration at tt, 1.32 V, -40 C held at tt,
+1.08 V, 85 C).
 
 The open rows, each with its best figure and attempts, are on `signoff/pending`: the closed
-loop's frequency at slow_cold, the code step and the spread over the supply and temperature
-ends, the saturated drive, crest and fold-over of the limit at large drive, the crossing on the
-model, the model's trip against the transistors', and CI's CPU budget (337 CPU-minutes in that
-run). signoff/azumo_amp.toml (the drawn core: DRC, LVS, amp_tz_full) is SIGNOFF PASS.
+loop's frequency at slow_cold and its 1.08 V, 85 C end, the code step and the spread over the
+supply and temperature ends, the saturated drive, crest and fold-over of the limit at large
+drive, the crossing on the model, the model's trip against the transistors', and CI's CPU
+budget (184 CPU-minutes in that run). signoff/azumo_amp.toml (the drawn core: DRC, LVS,
+amp_tz_full) is SIGNOFF PASS.
 
 ## Commands
 
