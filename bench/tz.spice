@@ -57,8 +57,12 @@ Cclk clk_out 0 0.2p
 .options klu
 .control
 * Each ac run takes its own operating point, and its results go to a new plot, so every
-* vector that the loop keeps is made before the first run.
+* vector that the loop keeps is made before the first run. Each plot is destroyed once read:
+* a run that fails then leaves no v(d), the count of good codes falls short, and no figure
+* is printed, where a kept plot would hand the last code's v(d) on as this one's.
 let vsup = @vdd[dc]
+let good = 0
+let fresh = 0
 let phmin = 1000
 let phmax = -1000
 let stepmax = -1000
@@ -78,6 +82,9 @@ while k < 16
     alter vc$&line dc = $&vsup
   end
   ac lin 1 17.22meg 17.22meg
+  let fresh = 0
+  let fresh = length(v(d))
+  let good = good + fresh
   let tzk = db(v(d))
   let phk = 180 / pi * ph(v(d))
   if phk <= 0
@@ -107,14 +114,19 @@ while k < 16
     let ph15 = phk
   end
   let prev = tzk
+  destroy
   let k = k + 1
 end
-echo "tz_full_dbohm = $&tzfull"
-echo "tz_low_dbohm = $&tzlow"
-echo "phase_full_deg = $&ph15"
-echo "phase_min_deg = $&phmin"
-echo "phase_max_deg = $&phmax"
-echo "max_step_db = $&stepmax"
-echo "min_step_db = $&stepmin"
+if good = 16
+  echo "tz_full_dbohm = $&tzfull"
+  echo "tz_low_dbohm = $&tzlow"
+  echo "phase_full_deg = $&ph15"
+  echo "phase_min_deg = $&phmin"
+  echo "phase_max_deg = $&phmax"
+  echo "max_step_db = $&stepmax"
+  echo "min_step_db = $&stepmin"
+else
+  echo "tz: only $&good of 16 codes gave a result, so no figure is printed"
+end
 .endc
 .end
