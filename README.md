@@ -49,7 +49,8 @@ temp=85`). The frozen amplitude holds at the supply and temperature at which the
 ran: the code does not follow later changes of either, so the drive then follows the chain's
 gain at the frozen code, and a code frozen at one end of the range and held at the other can
 settle outside 160 to 240 mV (it does, low, for a calibration at tt, 1.32 V, -40 C held at tt,
-1.08 V, 85 C).
+1.08 V, 85 C, where the gain at codes 5 to 8 is 1.1 to 1.3 dB lower by bench tz; no bench runs
+that sequence).
 
 The open rows, each with its best figure and attempts, are on `signoff/pending`: the closed
 loop's frequency at slow_cold and its 1.08 V, 85 C end, the code step and the spread over the

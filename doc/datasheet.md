@@ -55,8 +55,9 @@ later changes of either. The drive then follows the chain's gain at the frozen c
 frozen amplitude of 160 to 240 mV holds at the calibration's own supply and temperature, and a
 code frozen at one end of the range and held at the other can settle outside it. It does, low,
 for a calibration at tt, 1.32 V, -40 C held at tt, 1.08 V, 85 C, where the chain's gain at
-codes 5 to 8 is 1.1 to 1.3 dB lower (bench tz at those two ends). A clock generator that must
-hold the drive over such a change has to calibrate again (en low, then high).
+codes 5 to 8 is 1.1 to 1.3 dB lower (bench tz at those two ends); no bench of the project
+runs that sequence. A clock generator that must hold the drive over such a change has to
+calibrate again (en low, then high).
 
 The clock comes from an AC-coupled self-biased inverter and a kit buffer on d.
 
@@ -83,6 +84,7 @@ rising together with the supply, both ramped over 10 us (bench start). When en r
 long power-down with the supply already on, the output stage's cascode bias (vbc, pp) starts
 near its zero-current state and leaves it on sub-threshold current only, so at slow_cold those
 nodes settle many times later than the row's figure, though still far inside the 8 ms to lock.
+No bench of the project runs that case.
 The closed loop's frequency misses at slow_cold, and by more at the slow corner's 1.08 V, 85 C
 end: -437.4 ppm (`signoff sim signoff/azumo.toml loop --corner slow_cold --at temp=85` on the
 circuit as it stands).
@@ -214,9 +216,9 @@ and the model through the same logic, start and 360 us run (bench calmodel, in
 the folded stage its transistor run has not finished (Not run, below). The model steps 15, 14,
 13, 12, 11 every 32 us from 85 us on, finds code 11 at 194.8 mV under its 199.4 mV trip,
 returns to 12, and locks at 245 us with 202.7 mV at D. The transistors step once further, to
-code 10, return through two SETTLEs, and lock at 307.5 us on code 12 with 205.4 mV. Their trip on the chain's own wave, with the
-clocked comparator, is 193.7 mV, 5.7 mV under the model's, which is why the model stops one
-code earlier near the crossing (`doc/calrun.md`).
+code 10, return through two SETTLEs, and lock at 307.5 us on code 12 with 205.4 mV. Their trip
+on the chain's own wave, with the clocked comparator, is 193.7 mV, 5.7 mV under the model's,
+which is why the model stops one code earlier near the crossing (`doc/calrun.md`).
 
 
 ## Not run

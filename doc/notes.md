@@ -756,7 +756,7 @@ Each entry: what failed, its cause, its fix. Newest last.
   so its record was missing or short, and in fast_hot sample 8 the next leg of the same deck
   failed as well. The run of 5a0562c was the first with XRVG at 323 squares; with 320 the same
   tt sample 8 deck runs through, as it does at a 1 ns step, or at 2 ns without KLU, so the
-  stop is a numerical accident of one operating point rather than a fault of the circuit.
+  stop looks numerical: the integration's, not the circuit's.
   Fix: a leg that stops, and the deck's later legs, run again, each alone in a deck of its own
   at half the step (the same die, checked by the code-15 transimpedance), and any other
   failure still voids the sample. The three samples then gave frozen 205.2 / 204.2 /
